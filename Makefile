@@ -1,0 +1,44 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= checkerboard
+CORNER ?= tt
+# a whole-macro run holds about 3.5 GB while the kit's models expand, so parallel runs are limited by memory
+JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_AVPHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(memory // 4.5))))")
+
+.PHONY: all build tables benches check-generated checkerboard bench pytest signoff test
+
+all: build
+
+build: check-generated
+
+# generated files are committed; the build remakes them and fails if the committed copies are stale
+tables:
+	$(PYTHON) -m lovage.tables tables
+
+benches:
+	$(PYTHON) -m lovage.benchgen benches
+
+check-generated:
+	rm -rf build/generated && mkdir -p build/generated/benches build/generated/tables
+	$(PYTHON) -m lovage.benchgen build/generated/benches
+	$(PYTHON) -m lovage.tables build/generated/tables
+	for file in build/generated/benches/*.sp; do cmp $$file benches/$$(basename $$file) || exit 1; done
+	for file in build/generated/tables/*.csv; do cmp $$file tables/$$(basename $$file) || exit 1; done
+
+# the main job: every word of the checkerboard at typical, then the access time
+checkerboard:
+	signoff sim signoff/lovage.toml checkerboard --corner tt
+	signoff sim signoff/lovage.toml access --corner tt
+
+bench:
+	signoff sim signoff/lovage.toml $(BENCH) --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+
+test: build pytest signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
