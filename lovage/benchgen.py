@@ -19,6 +19,16 @@ MACRO_PORTS = (["clk", "ce", "we", "cal"] + [f"addr{k}" for k in range(6)] + [f"
                + [f"trim{k}" for k in range(16)] + [f"dout{k}" for k in range(4)] + ["vdd", "vddc", "vss"])
 
 
+BENCH_DRIVE = [
+    ".subckt bench_drive in out vdd vss",
+    "xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+    "xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
+    "xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
+    "xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3",
+    ".ends",
+]
+
+
 def edge_time(cycle):
     """Rising clock edge that starts a cycle; cycle 0 starts after one idle period."""
     return (cycle + 1) * PERIOD
@@ -94,20 +104,18 @@ def header(title, corner_note):
     lines = [title, corner_note, ""]
     lines += [f".include spice/{name}.spice" for name in INCLUDES]
     lines += ["",
-              "* bench drivers on their own supply, so the macro's supply current is the macro's alone",
-              ".subckt bench_drive in out vdd vss",
-              "xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
-              "xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
-              "xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
-              "xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3",
-              ".ends",
-              "",
+              "* bench drivers on their own supply, so the macro's supply current is the macro's alone"]
+    lines += BENCH_DRIVE
+    lines += ["",
               "* next stage of dout: a 4x inverter and 15 fF of wire",
               ".subckt bench_load in vdd vss",
               "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
               "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3",
               "cw in vss 15f",
               ".ends",
+              "",
+              "* KLU solves the macro's matrix about 1.5 times faster than the default solver; no bench here runs .noise",
+              ".option klu",
               "",
               "vdd vdd 0 {vdd}",
               "vddc vddc 0 {vddc}",
@@ -179,7 +187,7 @@ def access_deck():
     lines += stimulus(cycles)
     lines += [""] + cell_ic(patterns.cell_contents(patterns.data_of("checkerboard")))
     lines += state_ic(0)
-    tran, saves = transient(cycles, ["v(xm.sae)", "v(xm.bl15)", "v(xm.blb15)"], max_step=0.02)
+    tran, saves = transient(cycles, ["v(xm.sae)", "v(xm.bl15)", "v(xm.blb15)"], max_step=0.05)
     lines += [""] + tran
     lines += [".control", "run", "wrdata dout.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"

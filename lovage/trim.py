@@ -10,6 +10,7 @@ import os
 import subprocess
 import sys
 
+from lovage.benchgen import BENCH_DRIVE
 from lovage.offset import OffsetError, threshold_from_decisions
 
 MID_CODE = 8
@@ -47,14 +48,7 @@ def deck(env):
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}"]
     lines += [
-        "",
-        ".subckt bench_drive in out vdd vss",
-        "xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
-        "xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
-        "xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
-        "xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3",
-        ".ends",
-        "",
+        "", *BENCH_DRIVE, "",
         f".param t0=0 t1=0 t2=0 t3=1 calmode=1 precharge=1 diff=0",
         f"vdd vdd 0 {vdd}",
         f"vddc vddc 0 {vddc}",

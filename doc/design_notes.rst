@@ -1,0 +1,81 @@
+Design notes
+============
+
+Each note records a failure met while designing, with its cause and the fix or the state it was left in.
+Figures are from the schematic unless a note says otherwise, and each names the run that gave it.
+
+Sense amplifier output latch loaded the latch unequally
+--------------------------------------------------------
+
+A NAND set-reset latch hung directly on ``setb`` and ``resetb`` moved the amplifier's offset by about 25 mV,
+because the latch's own state loaded the two outputs differently (``senseamp`` bench, tt, no mismatch).
+The outputs now drive two inverters that feed a NOR latch, and the state dependence fell to 0.2 mV.
+
+Reset devices set the offset
+----------------------------
+
+The pfets that reset ``setb`` and ``resetb`` still conduct while the tail turns on, so their mismatch reaches
+the latch directly. At minimum size the untrimmed offset sigma was 6.9 mV (``senseamp`` bench, tt, 20
+samples). At 0.84/0.50 it is 3.7 mV. A longer 0.42/1.0 device was too slow to reset at ss.
+
+Trim step falls below its budget at ss
+--------------------------------------
+
+The budget of the plan asks for a step of 2.3 to 4 mV at every corner. The step scales about as VDD to the
+power 2.2 and rises as the nfet threshold falls, so it is 2.17 mV at ss and 4.33 mV at ff (``trim`` bench,
+``signoff sim``, no mismatch). Changes of tail size, input device, latch strength, ``sae`` edge and source
+impedance never brought the ratio of ff to ss below about 1.8, which the 2.3 to 4 mV window cannot hold.
+The specification's limit is on the trimmed offset, and half of the smallest step is 1.1 mV, so the
+budget miss costs range rather than residue. The range at ss is 7.5 steps of 2.17 mV, 16 mV, about 3.3
+sigma of the untrimmed offset, short of the 3.5 sigma of the plan. A step that tracks the supply (a tail
+biased from a replica rather than from ``sae`` at full swing) is the next attempt.
+
+Mode decode glitched in calibration cycles
+------------------------------------------
+
+With ``we`` registered raw and the read and write modes decoded after the flip-flops, ``rd`` pulsed to
+0.77 V at the start of a calibration cycle while the registers loaded (``control`` bench, tt). The decoded
+modes are now registered (``xfrd`` holds a read, ``xfwe`` a write), so they switch once a cycle.
+
+Bitline split far above its budget
+----------------------------------
+
+The cell reads with about 120 uA at tt, and the control holds the word line 0.41 ns before ``sae``, so the
+split at ``sae`` is about 1.05 V (``access`` bench, tt) against a budget of at most 0.4 V. Reads are correct,
+but the bitlines swing further than they need, which costs read energy and takes the split out of the range
+where the model is close to linear. The split window is set by ``lsplit`` in the control's delay chain and
+can shrink by about 0.25 ns before ss runs short of the 80 mV floor. Not changed yet.
+
+Column select falls on a floating bitline
+-----------------------------------------
+
+``cs`` couples about 4.9 fF into ``bl`` of each column. In a write, ``wen`` releases the written bitline
+before ``cs`` falls, so the bitline, held at 0 V, is pushed about 0.3 V below ground until precharge returns
+0.14 ns later (array check at tt). The pattern benches run through this, and any disturbed cell would read
+back wrong. Moving the fall of ``wen`` after that of ``cs`` is the fix if a pattern shows a disturb.
+
+Read energy of the periphery
+----------------------------
+
+The control block alone draws about 2.9 pJ a read at tt with its own bench loads (``control`` bench), of
+which the ``cs`` line and its drivers take 0.7 pJ, the delay chain 0.45 pJ, the flip-flops 0.34 pJ and the
+row decoder 0.34 pJ. The four sense amplifiers add about 1.3 pJ, because their internal nodes and trim banks
+swing rail to rail. This is over the plan's 2.3 pJ budget before the array and slices are counted. The
+``energy`` row gives the whole-macro figure.
+
+ngspice traps met in the benches
+--------------------------------
+
+- A ``.ic`` line whose substituted value is followed by another node was rejected as a syntax error, so every
+  bench ``.ic`` names one node a line.
+- In a ``.control`` script, ``>`` inside ``let`` is taken as output redirection, so comparisons use ``gt``.
+- A vector made with ``let`` after a transient lives in that transient's plot and is gone after the next one.
+  The trim search makes all of its vectors in the ``const`` plot before the first run.
+
+Simulation setup time of the whole macro
+----------------------------------------
+
+Every instance of the kit's ``nfet_01v8`` and ``pfet_01v8`` expands about sixty binned models, and the
+expansion time grows faster than the device count: 2 s for 250 devices, 22 s for 1,000 and 275 s for the
+macro's 3,300, with 3.5 GB of memory per run (ngspice's own timing report, tt). The cost is paid once per
+run. Parallel macro runs are therefore limited by memory in the Makefile, not by cores.

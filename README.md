@@ -1,0 +1,106 @@
+# lovage-bank
+
+lovage-bank is a 256-bit SRAM macro (64 words of 4 bits) for the register file of a low-power
+microcontroller on SKY130, built from nfet_01v8 and pfet_01v8 only. Its cell is a differential 8T cell
+whose access pair is gated by a local inverter: the inverter's input is the row's active-low word line
+`wlb` and its supply is the column select `cs`, so only the addressed cell of a row opens and words can be
+interleaved four ways for ECC. The selected column's cell supply `vc` rises from VDDC to VDD for a read and
+stays at VDDC for hold and write. Each of the four sense amplifiers is an NMOS-input voltage latch with a
+4-bit binary-weighted trim of switched nfet gate capacitors, set by a successive-approximation search.
+
+```
+            clk ce we cal addr[5:0] din[3:0]                trim[15:0]
+                      |                                         |
+              +---------------+  ra, wlen   +-----------+      |
+              | lovage_control|------------>|lovage_rowdec|    |
+              | flip-flops,   |             +-----------+      |
+              | delay chain   |                  | wlb[15:0]   |
+              +---------------+                  v             |
+                 | cs[3:0]      +--------------------------+   |
+                 +------------->| lovage_array 16 x 16     |   |
+                 |              | lovage_bitcell (8T)      |   |
+                 |              +--------------------------+   |
+                 |                 | bl, blb, vc (4 columns a slice)
+                 | csel, rd,       v                           |
+                 | pre_b, wen,  +--------------------------+   |
+                 | sae, calq,   | lovage_slice x 4         |<--+
+                 +------------->| headers, precharge, mux, |
+                   rdin[b]      | write driver, trimmed    |
+                                | sense amplifier          |
+                                +--------------------------+
+                                             | dout[3:0]
+```
+
+Bit `b` of the word at row `r` and column address `c` sits in physical column `4b + c`. The circuits are
+hand-written SPICE subcircuits under `spice/`, one block a file; `doc/design_review.rst` holds the review
+of the plan and `doc/design_notes.rst` the failures met while designing.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| clk | input | a rising edge starts a cycle; 100 MHz, 50% duty; held low in standby |
+| ce | input | cycle enable, active high |
+| we | input | write when high, read when low |
+| cal | input | calibration cycle: no word line, the selected bitlines held equalized, the sense amplifiers fire |
+| addr[5:0] | input | addr[5:2] selects the row, addr[1:0] the column of each slice |
+| din[3:0] | input | write data, registered in write cycles only |
+| trim[15:0] | input | trim code of bit b in trim[4b+3:4b], offset binary about mid-code, not registered |
+| dout[3:0] | output | read data, held from one read or calibration cycle to the next |
+| vdd | supply | 1.62 to 1.98 V |
+| vddc | supply | VDD minus 0.3 V, cell supply in hold and write; it must sink the charge a read column returns |
+| vss | ground | |
+
+Inputs are sampled on the rising edge and may move 1.0 ns after it. `trim` must be stable from the end of
+the cycle before a calibration cycle to the end of that cycle, so a search spends two cycles a bit.
+
+## Trim
+
+The switched bank sits on the internal node of the `dlb` side, and a low trim bit turns its units on. The
+fixed bank on the `dl` side holds 7 units, a half unit switched by the registered `cal` (on in reads, off in
+calibration) and 7.5 units held off, so that the off-state parasitics match at mid-code. The read state
+balances at code 7.5 and the calibration state sits half a step lower.
+
+| quantity | convention |
+|---|---|
+| offset Vos | `dout` = 1 when `dl` - `dlb` > Vos at the rising edge of `sae` |
+| code | a higher code raises Vos by one step |
+| `dout` in a calibration cycle | 1 means that Vos is negative with the present code |
+| search | from the MSB, set the trial bit, fire a calibration cycle, keep the bit when `dout` = 1 |
+| residue | the search ends on the largest code whose calibration offset is negative, so the read offset is within half a step of zero |
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and comes from the run named in its row:
+`signoff run` is the whole sign-off run of `signoff/lovage.toml` in this tree on 2026-12-23, and `signoff
+sim` a single bench. Mismatch rows use 30 fixed-seed samples at each of the five corners. The
+specification's limits are in `signoff/lovage.limits.toml`.
+
+RESULTS_TABLE
+
+Rows that are not met, and every part of the specification that is not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice
+and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that everything that failed is on the pending list.
+
+The main job, the checkerboard over all 64 words at typical followed by the read access, prints the words
+read back right and the access time:
+
+    make checkerboard
+
+The tests, as CI runs them (generated files checked, the Python tests, then `signoff run` on every
+configuration under `signoff/`, and the pending list):
+
+    make test
+
+`make bench BENCH=trim CORNER=ss` runs one bench at one corner. `make tables` regenerates the gm/ID and
+inverter delay tables under `tables/`, and `make benches` the generated macro testbenches under `benches/`.
+Both are committed with their generators (`lovage/tables.py`, `lovage/benchgen.py`).
+
+## Run time
+
+CPU_TABLE
