@@ -61,11 +61,24 @@ The control block alone draws about 2.9 pJ a read at tt with its own bench loads
 which the ``cs`` line and its drivers take 0.7 pJ, the delay chain 0.45 pJ, the flip-flops 0.34 pJ and the
 row decoder 0.34 pJ. The four sense amplifiers add about 1.3 pJ, because their internal nodes and trim banks
 swing rail to rail. This is over the plan's 2.3 pJ budget before the array and slices are counted. The
-``energy`` row gives the whole-macro figure.
+whole macro takes 4.15 pJ a read (``energy`` bench, tt, ``signoff sim``) against the 3 pJ limit, so the row
+stands in ``signoff/pending``. A lighter ``cs`` line, a shorter delay chain, a smaller split and a trim bank
+with less swing are the candidates. No attempt at the limit has been made yet.
+
+Standby leakage
+---------------
+
+With the clock stopped the macro draws 7.7 uA from VDD and 0.25 uA from VDDC at ff, 1.98 V and 85 C, which
+is 31.0 nA a bit against the 5 nA limit (``leakage`` bench, ``signoff sim``). The cells on VDDC are not the
+problem. The bitlines stay precharged to VDD in standby, so every cell leaks through the access device on
+its low side, and the 1,300 periphery devices are never gated. Letting the bitlines float or sit at VDDC in
+standby, and gating the periphery's supply, are the candidates. No attempt at the limit has been made yet.
 
 ngspice traps met in the benches
 --------------------------------
 
+- ngspice allows at most 99 ``par()`` calls in a deck, so the energy and leakage benches, which measure
+  every cell, failed in the first whole sign-off run. Each node is now measured alone.
 - A ``.ic`` line whose substituted value is followed by another node was rejected as a syntax error, so every
   bench ``.ic`` names one node a line.
 - In a ``.control`` script, ``>`` inside ``let`` is taken as output redirection, so comparisons use ``gt``.

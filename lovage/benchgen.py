@@ -170,8 +170,10 @@ def cell_measures(when):
     lines = []
     for row in range(patterns.ROWS):
         for column in range(patterns.COLUMNS):
+            # each node is measured alone: ngspice allows at most 99 par() calls in a deck
             cell = f"xm.xarray.xr{row}c{column}"
-            lines.append(f".meas tran cell_{row}_{column} find par('v({cell}.q)-v({cell}.qb)') at={when:.3f}n")
+            lines.append(f".meas tran cellq_{row}_{column} find v({cell}.q) at={when:.3f}n")
+            lines.append(f".meas tran cellqb_{row}_{column} find v({cell}.qb) at={when:.3f}n")
     return lines
 
 

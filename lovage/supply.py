@@ -15,23 +15,24 @@ from lovage import benchgen, patterns
 from lovage.waveform import WaveformError, load_wrdata
 
 SUPPLIES = ["vdd", "vddc", "i_vdd", "i_vddc"]
-CELL_LINE = re.compile(r"^\s*cell_(\d+)_(\d+)\s*=\s*(\S+)")
+CELL_LINE = re.compile(r"^\s*cell(q|qb)_(\d+)_(\d+)\s*=\s*(\S+)")
 BITS = 256
 
 
 def cell_margins(log_text):
-    """q - qb of every cell, from the deck's cell_ROW_COLUMN measures."""
-    margins = {}
+    """q - qb of every cell, from the deck's cellq_ROW_COLUMN and cellqb_ROW_COLUMN measures."""
+    nodes = {"q": {}, "qb": {}}
     for line in log_text.splitlines():
         match = CELL_LINE.match(line)
         if match:
             try:
-                margins[(int(match.group(1)), int(match.group(2)))] = float(match.group(3))
+                nodes[match.group(1)][(int(match.group(2)), int(match.group(3)))] = float(match.group(4))
             except ValueError:
                 raise WaveformError(f"unreadable cell measure: {line.strip()}") from None
-    if len(margins) != BITS:
-        raise WaveformError(f"found {len(margins)} of {BITS} cell measures in the log")
-    return margins
+    for node, values in nodes.items():
+        if len(values) != BITS:
+            raise WaveformError(f"found {len(values)} of {BITS} {node} measures in the log")
+    return {cell: nodes["q"][cell] - nodes["qb"][cell] for cell in nodes["q"] if cell in nodes["qb"]}
 
 
 def metastable_cells(margins, vddc):

@@ -40,8 +40,13 @@ def test_window_without_samples_fails():
         supply.mean_current(waves(time, time, time), "vdd", 5e-9, 6e-9)
 
 
-def log_of(margins):
-    return "\n".join(f"cell_{row}_{column} = {value:.6e}" for (row, column), value in margins.items())
+def log_of(margins, vddc=1.5):
+    lines = []
+    for (row, column), value in margins.items():
+        q = (vddc + value) / 2
+        lines.append(f"cellq_{row}_{column} = {q:.6e}")
+        lines.append(f"cellqb_{row}_{column} = {q - value:.6e}")
+    return "\n".join(lines)
 
 
 def test_metastable_cells_are_found_in_either_sign():
@@ -55,7 +60,7 @@ def test_metastable_cells_are_found_in_either_sign():
 def test_missing_or_garbled_cell_measures_fail():
     margins = {(row, column): 1.5 for row in range(16) for column in range(16)}
     del margins[(0, 0)]
-    with pytest.raises(WaveformError, match="255 of 256"):
+    with pytest.raises(WaveformError, match="255 of 256 q measures"):
         supply.cell_margins(log_of(margins))
     with pytest.raises(WaveformError, match="unreadable"):
-        supply.cell_margins(log_of({(0, 0): 1.0}).replace("1.000000e+00", "nan(x") + "\n")
+        supply.cell_margins(log_of({(0, 0): 1.0}).replace("1.250000e+00", "nan(x") + "\n")

@@ -76,7 +76,27 @@ Every figure below is from the schematic (no block is drawn yet) and comes from 
 sim` a single bench. Mismatch rows use 30 fixed-seed samples at each of the five corners. The
 specification's limits are in `signoff/lovage.limits.toml`.
 
-RESULTS_TABLE
+| row | limit | figure | corners and samples | source | run |
+|---|---|---|---|---|---|
+| read access, clock to valid data | at most 5.0 ns | 3.55 ns at ss (tt 2.38, ff 1.84, sf 3.21, fs 2.95) | five corners | schematic | `signoff run`, bench access |
+| half-selected SNM, mean minus 3 sigma, VDDC 1.32 V | at least 250 mV | 388 mV at sf (tt 504) | five corners, 30 samples | schematic | `signoff run`, bench snm_half |
+| read SNM, mean minus 3 sigma, cell supply 1.62 V | at least 100 mV | 349 mV at sf (tt 396) | five corners, 30 samples | schematic | `signoff run`, bench snm_read |
+| write trip, mean minus 3 sigma, VDD 1.98 V | at least 200 mV | 547 mV at fs (tt 705) | five corners, 30 samples | schematic | `signoff run`, bench wtp |
+| offset after trim, worst sample | at most 5 mV | 3.91 mV at sf | five corners, 30 samples | schematic slice | `signoff run`, bench trim |
+| offset sigma before trim (stretch) | at most 10 mV | 3.38 mV at sf | five corners, 30 samples | schematic slice | `signoff run`, bench trim |
+| standby leakage at ff, 1.98 V, 85 C | at most 5 nA per bit | 31.0 nA per bit, not met | ff | schematic | `signoff sim`, bench leakage |
+| read energy at tt | at most 3 pJ | 4.15 pJ, not met | tt | schematic | `signoff sim`, bench energy |
+| model split against transistors | within 15% | no model yet | | | |
+| checkerboard, 64 words | 64 | 64 at every corner | five corners | schematic | `signoff run`, bench checkerboard |
+| inverse checkerboard at tt | 64 | 64 | tt | schematic | `signoff run`, bench inverse |
+| address as data at tt | 64 | 64 | tt | schematic | `signoff run`, bench address |
+| checkerboard at VDD 1.5 V (stretch) | 64 | 64 | tt | schematic | `signoff run`, bench checkerboard |
+
+The trim bench also prints the step and range. The step is 3.4 to 3.6 mV at tt, 2.0 to 2.25 mV at ss and
+4.3 to 4.5 mV at ff over the 30 samples (`signoff run`, bench trim). The bitline split at `sae` is 0.81 to
+1.16 V over the five corners (`signoff run`, bench access, nominal cell), well above the 0.4 V that the
+plan budgets. The leakage and energy figures come from single `signoff sim` runs made after the whole
+`signoff run`, because their decks failed there on an ngspice limit that has since been mended.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -103,4 +123,15 @@ Both are committed with their generators (`lovage/tables.py`, `lovage/benchgen.p
 
 ## Run time
 
-CPU_TABLE
+A whole `signoff run` of `signoff/lovage.toml` took 83 minutes on 8 cores with six runs at a time, and 380
+CPU minutes (the run of the table above). That is over the 200 core-minutes that the plan allows CI. Each
+whole-macro run first spends about 5 minutes and 3.2 GB expanding the kit's models (see the design notes),
+which is why the Makefile sets the number of parallel runs from free memory.
+
+| bench | runs | minutes a run |
+|---|---|---|
+| access | 5 | 5 to 6 |
+| checkerboard, inverse, address | 8 | 29 to 36 |
+| energy, leakage | 2 | about 15 |
+| trim | 150 | about 0.5 |
+| snm_half, snm_read, wtp | 450 | under 0.1 |
