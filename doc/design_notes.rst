@@ -21,13 +21,13 @@ samples). At 0.84/0.50 it is 3.7 mV. A longer 0.42/1.0 device was too slow to re
 Trim step falls below its budget at ss
 --------------------------------------
 
-The budget of the plan asks for a step of 2.3 to 4 mV at every corner. The step scales about as VDD to the
+The budget asks for a step of 2.3 to 4 mV at every corner. The step scales about as VDD to the
 power 2.2 and rises as the nfet threshold falls, so it is 2.17 mV at ss and 4.33 mV at ff (``trim`` bench,
 ``signoff sim``, no mismatch). Changes of tail size, input device, latch strength, ``sae`` edge and source
 impedance never brought the ratio of ff to ss below about 1.8, which the 2.3 to 4 mV window cannot hold.
 The specification's limit is on the trimmed offset, and half of the smallest step is 1.1 mV, so the
 budget miss costs range rather than residue. The range at ss is 7.5 steps of 2.17 mV, 16 mV, about 3.3
-sigma of the untrimmed offset, short of the 3.5 sigma of the plan. A step that tracks the supply (a tail
+sigma of the untrimmed offset, short of the 3.5 sigma budgeted. A step that tracks the supply (a tail
 biased from a replica rather than from ``sae`` at full swing) is the next attempt.
 
 Mode decode glitched in calibration cycles
@@ -60,7 +60,7 @@ Read energy of the periphery
 The control block alone draws about 2.9 pJ a read at tt with its own bench loads (``control`` bench), of
 which the ``cs`` line and its drivers take 0.7 pJ, the delay chain 0.45 pJ, the flip-flops 0.34 pJ and the
 row decoder 0.34 pJ. The four sense amplifiers add about 1.3 pJ, because their internal nodes and trim banks
-swing rail to rail. This is over the plan's 2.3 pJ budget before the array and slices are counted. The
+swing rail to rail. This is over the 2.3 pJ budget before the array and slices are counted. The
 whole macro takes 4.15 pJ a read (``energy`` bench, tt, ``signoff sim``) against the 3 pJ limit, so the row
 stands in ``signoff/pending``. A lighter ``cs`` line, a shorter delay chain, a smaller split and a trim bank
 with less swing are the candidates. No attempt at the limit has been made yet.

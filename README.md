@@ -94,8 +94,8 @@ specification's limits are in `signoff/lovage.limits.toml`.
 
 The trim bench also prints the step and range. The step is 3.4 to 3.6 mV at tt, 2.0 to 2.25 mV at ss and
 4.3 to 4.5 mV at ff over the 30 samples (`signoff run`, bench trim). The bitline split at `sae` is 0.81 to
-1.16 V over the five corners (`signoff run`, bench access, nominal cell), well above the 0.4 V that the
-plan budgets. The leakage and energy figures come from single `signoff sim` runs made after the whole
+1.16 V over the five corners (`signoff run`, bench access, nominal cell), well above the 0.4 V budgeted
+for it. The leakage and energy figures come from single `signoff sim` runs made after the whole
 `signoff run`, because their decks failed there on an ngspice limit that has since been mended.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
@@ -124,7 +124,7 @@ Both are committed with their generators (`lovage/tables.py`, `lovage/benchgen.p
 ## Run time
 
 A whole `signoff run` of `signoff/lovage.toml` took 83 minutes on 8 cores with six runs at a time, and 380
-CPU minutes (the run of the table above). That is over the 200 core-minutes that the plan allows CI. Each
+CPU minutes (the run of the table above). That is over the 200 core-minutes budgeted for CI. Each
 whole-macro run first spends about 5 minutes and 3.2 GB expanding the kit's models (see the design notes),
 which is why the Makefile sets the number of parallel runs from free memory.
 
