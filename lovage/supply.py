@@ -32,7 +32,9 @@ def cell_margins(log_text):
     for node, values in nodes.items():
         if len(values) != BITS:
             raise WaveformError(f"found {len(values)} of {BITS} {node} measures in the log")
-    return {cell: nodes["q"][cell] - nodes["qb"][cell] for cell in nodes["q"] if cell in nodes["qb"]}
+    if nodes["q"].keys() != nodes["qb"].keys():
+        raise WaveformError("the q and qb measures name different cells")
+    return {cell: nodes["q"][cell] - nodes["qb"][cell] for cell in nodes["q"]}
 
 
 def metastable_cells(margins, vddc):

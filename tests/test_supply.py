@@ -64,3 +64,10 @@ def test_missing_or_garbled_cell_measures_fail():
         supply.cell_margins(log_of(margins))
     with pytest.raises(WaveformError, match="unreadable"):
         supply.cell_margins(log_of({(0, 0): 1.0}).replace("1.250000e+00", "nan(x") + "\n")
+
+
+def test_q_and_qb_of_different_cells_fail():
+    margins = {(row, column): 1.5 for row in range(16) for column in range(16)}
+    text = log_of(margins).replace("cellqb_0_0 =", "cellqb_16_0 =")
+    with pytest.raises(WaveformError, match="different cells"):
+        supply.cell_margins(text)
