@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= checkerboard
 CORNER ?= tt
-# a whole-macro run holds about 3.2 GB while the kit's models expand, so parallel runs are limited by memory
-JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_AVPHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(memory // 3.5))))")
+# parallel runs: the cores this process may use (its affinity, not the machine's count), and at most one
+# whole-macro run for each 2.5 GB of free memory
+JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_AVPHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // 2.5))))")
 
 .PHONY: all build tables benches check-generated checkerboard bench pytest signoff test
 

@@ -114,8 +114,10 @@ def main(argv):
                 _, split = split_at(time, waves["sae"][1], waves["bl"][1], waves["blb"][1], threshold,
                                     edge, edge + benchgen.PERIOD * 0.5e-9)
                 splits.append(abs(split))
-            if splits:
-                print(f"split_mv = {min(splits) * 1e3:.2f}")
+            if not splits:
+                raise WaveformError("no read of the far word, so no split at sae")
+            print(f"split_min_mv = {min(splits) * 1e3:.2f}")
+            print(f"split_max_mv = {max(splits) * 1e3:.2f}")
     except (WaveformError, ValueError) as error:
         print(f"lovage.macro: {error}", file=sys.stderr)
         return 1

@@ -7,8 +7,18 @@ from lovage.waveform import WaveformError
 VDD = 1.8
 
 
-def synthetic(cycles, delays, corrupt=None):
-    """Waveforms of a macro that answers each read after the given delay (seconds)."""
+def ramped(values, seconds):
+    """Steps turned into linear ramps of the given length, starting where each step was."""
+    width = max(1, int(round(seconds / 10e-12)))
+    padded = np.concatenate([np.full(width - 1, values[0]), values])
+    return np.convolve(padded, np.ones(width) / width, mode="valid")
+
+
+def synthetic(cycles, delays, corrupt=None, dout_edge=0.0, clock_edge=0.0):
+    """Waveforms of a macro that answers each read after the given delay (seconds).
+
+    With dout_edge or clock_edge, each step becomes a ramp of that length that starts at the step.
+    """
     stop = benchgen.edge_time(len(cycles)) + benchgen.PERIOD
     time = np.arange(0, stop * 1e-9, 10e-12)
     clock = np.zeros_like(time)
@@ -23,9 +33,9 @@ def synthetic(cycles, delays, corrupt=None):
         change = benchgen.edge_time(index) * 1e-9 + delays.get(index, 2e-9)
         for bit in range(4):
             bits[bit][time >= change] = VDD if (word >> bit) & 1 else 0.0
-    waves = {"clk": (time, clock)}
+    waves = {"clk": (time, ramped(clock, clock_edge) if clock_edge else clock)}
     for bit in range(4):
-        waves[f"dout{bit}"] = (time, bits[bit])
+        waves[f"dout{bit}"] = (time, ramped(bits[bit], dout_edge) if dout_edge else bits[bit])
     return waves
 
 
@@ -62,6 +72,16 @@ def test_access_time_is_the_worst_read_in_either_order(slow):
     measured = macro.access_times(synthetic(cycles, delays), cycles)
     assert max(measured) == pytest.approx(3.5e-9, abs=20e-12)
     assert min(measured) == pytest.approx(2.0e-9, abs=20e-12)
+
+
+def test_access_time_is_taken_at_half_the_supply_on_finite_edges():
+    # dout ramps over 400 ps and the clock over 80 ps, so the half-supply crossings are 200 ps and 40 ps
+    # after the steps; a threshold at an eighth of the supply would read 150 ps less
+    cycles = patterns.access_sequence()
+    waves = synthetic(cycles, {}, dout_edge=400e-12, clock_edge=80e-12)
+    measured = macro.access_times(waves, cycles)
+    assert max(measured) == pytest.approx(2.0e-9 + 200e-12 - 40e-12, abs=15e-12)
+    assert min(measured) == pytest.approx(2.0e-9 + 200e-12 - 40e-12, abs=15e-12)
 
 
 def test_a_wrong_read_has_no_access_time():
