@@ -6,7 +6,10 @@ CORNER ?= tt
 # whole-macro run for each 2.5 GB of free memory
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_AVPHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // 2.5))))")
 
-.PHONY: all build tables benches check-generated checkerboard bench pytest signoff test
+CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_rc_low ff_rc_high
+CROSSING_BENCHES := snm_half snm_read wtp access
+
+.PHONY: all build tables benches check-generated checkerboard bench crossings pytest signoff test
 
 all: build
 
@@ -33,6 +36,18 @@ checkerboard:
 
 bench:
 	signoff sim signoff/lovage.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench once at the corners that cross the specification's ranges, outside CI;
+# doc/crossings.rst records the figures
+crossings:
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$corner.$$bench.txt 2>&1 || status=1; \
+	  done; \
+	  signoff sim sweeps/crossings.toml trim --corner $$corner --samples 1 > build/crossings/$$corner.trim.txt 2>&1 || status=1; \
+	done; \
+	tail -n 4 build/crossings/*.txt; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
