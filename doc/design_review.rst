@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work began, by reading and hand calculation. A second reading of the
-plan added three cases (C1 to C3). Each finding is listed with the case that fails, its severity, the fix
+plan added three cases (C1 to C3). The first whole macro was then reviewed from its own runs (F1 to F6), and
+the revised plan once more (G1 to G5). Each finding is listed with the case that fails, its severity, the fix
 that the design carries and the test or run that covers it. Where the covering part is not built yet, the
 row names the part and the finding stands in ``signoff/pending``.
 
@@ -99,3 +100,79 @@ row names the part and the finding stands in ``signoff/pending``.
      - The half unit is switched by the registered ``cal``: off in calibration and on in reads, so the read
        state sits half a step above the calibration state and the residue is centred.
      - ``trim`` bench measures the trimmed offset in the read state.
+   * - F1
+     - The whole sign-off took 79 minutes on 8 cores and about 380 CPU minutes, over three hours on two cores.
+       A kit device sized by an expression keeps every binned model, so each macro run spent 275 s and 3.5 GB
+       before its transient.
+     - serious
+     - Fixed-size gates with literal ``w``, ``l``, ``ad``, ``as``, ``pd`` and ``ps`` on every kit device line.
+       The step ceiling is chosen against a fine-step reference, the trim bench runs shorter transients, and the
+       macro benches share generated include files.
+     - The README's table of CPU minutes a bench from a whole run, and the step comparison in the design notes.
+   * - F2
+     - Standby leakage was 31.0 nA per bit at ff, set by off pfets of minimum length in the periphery, not by
+       the bitlines.
+     - serious
+     - Every pfet that holds VDD across it in standby is long enough or stacked, chosen path by path, and the
+       cell's pull-ups are chosen for leakage and write trip together.
+     - ``leakage`` row, which prints each supply's current.
+   * - F3
+     - A read swung the bitline almost to ground (split above 1 V at ``sae``), and the control block cost
+       2.9 pJ a read, so a read took 4.15 pJ. An idle cycle cost 1.2 pJ, and returned charge was credited.
+     - serious
+     - Split inside its budget, read mux off once ``sae`` rises, ``wen`` falling after ``cs``, drivers sized
+       for their loads, delay chain and registers still when ``ce`` is low, no credit for returned charge.
+     - ``read_energy`` row with the idle-cycle energy beside it, and ``access`` printing the split range.
+   * - F4
+     - The search left more than half a step in 58 of 150 samples, because calibration and a read present
+       different common modes to the amplifier.
+     - serious
+     - The trimmed offset is measured as a read presents it, with one input at VDD and the other falling at a
+       read's slope, and the split is held in a narrow window.
+     - ``offset_trimmed`` row, and the ``trim`` bench's residue and shift in steps for every sample.
+   * - F5
+     - The trim search and the supply figures had no test that a wrong branch, a wrong window or a factor of
+       two could fail, and the access test used ideal edges.
+     - serious
+     - The search, its parsing and its figures are functions with tests against a comparator of known offset.
+       The supply figures are tested on waveforms whose reads, writes and idle cycles draw different currents,
+       with a spike before the standby window, and access on finite edges at half the supply.
+     - ``tests/test_trim.py``, ``tests/test_supply.py`` and ``tests/test_macro.py``, each seen failing on the
+       change it guards.
+   * - F6
+     - The configuration named a slice bench with no deck, and the documents disagreed with the netlists.
+     - minor
+     - The stale bench entry is removed. The documents follow the netlists.
+     - ``signoff validate`` and the whole ``signoff run``.
+   * - G1
+     - Once the slice is extracted and flat, a ``.ic`` on ``xm.xs0.xsa.q`` names no node, so every macro
+       bench would fail.
+     - serious
+     - The benches take the latch node paths from one function that follows the extracted names, and the
+       metastable check of the energy and leakage benches counts the sense-amplifier latches.
+     - ``energy`` and ``leakage`` print ``metastable_latches``. The extracted slice is not in the macro yet.
+   * - G2
+     - A layout fault without a rebuild, or a schematic fault in a drawn block, changes nothing simulated.
+     - serious
+     - The layout fault rebuilds the GDS (``build = "make layout"``), and the model fault patches what the
+       extracted benches simulate.
+     - Neither fault is planted yet: both wait for the drawn slice and the model, and are listed as pending.
+   * - G3
+     - Longer pfets on every gate would cost about 3.5 pJ a read and slow access at ss.
+     - serious
+     - Lengths chosen path by path from a block table, with energy, access and leakage rerun together.
+     - ``leakage``, ``read_energy`` and ``access`` from the same run.
+   * - G4
+     - Calibration holds the lines at VDD while a read presents VDD minus half the split, so no single half
+       unit centres the residue at every corner.
+     - serious
+     - A narrow split window at every corner, the offset measured with a real read input, and the shift
+       printed in steps.
+     - ``offset_trimmed`` row and the ``trim`` bench's shift and residue figures.
+   * - G5
+     - Driving the trim bench from the SystemVerilog search at the real clock would double its cost, and a
+       replay of decisions that the search itself made proves nothing.
+     - serious
+     - The whole run is held to 150 CPU minutes, and the SystemVerilog code is to be compared with the tested
+       Python search replayed on recorded decisions.
+     - The README's run-time table. The SystemVerilog search is not built yet and is listed as pending.

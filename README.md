@@ -101,6 +101,10 @@ for it. The leakage and energy figures come from single `signoff sim` runs made 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending`, which CI prints.
 
+No stability or start-up row applies. The macro holds no feedback amplifier (the sense amplifier is a
+clocked latch that is reset every cycle) and no self-biased block (every bias is a rail or a clocked
+gate, and VDDC is a supply of the user's).
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice
