@@ -80,8 +80,11 @@ def access_sequence():
     ]
 
 
+ENERGY_IDLE = 2
+
+
 def energy_sequence():
-    """Eight reads over every column and both data values, after writing them."""
+    """Eight reads over every column and both data values, after writing them, then idle cycles."""
     addresses = [0x3C, 0x3D, 0x3E, 0x3F, 0x3C, 0x3D, 0x3E, 0x3F]
     values = [0xF, 0x0, 0xF, 0x0]
     cycles = [Cycle(ce=1, we=1, address=addresses[k], data=values[k]) for k in range(4)]
@@ -92,4 +95,6 @@ def energy_sequence():
     cycles += reads[:4]
     cycles += [Cycle(ce=1, we=1, address=addresses[k], data=values[k] ^ 0xF) for k in range(4)]
     cycles += [Cycle(ce=1, we=0, address=addresses[k], expect=values[k] ^ 0xF) for k in range(4)]
+    # the clock keeps running with ce low, so the energy of a cycle that does nothing can be read
+    cycles += [Cycle() for _ in range(ENERGY_IDLE)]
     return cycles
