@@ -5,14 +5,14 @@ control and row decoder block bench
 
 * source buffer, 60 ps edges at the pin
 .subckt source in out vdd vss
-x1 in mid vdd vss lovage_inv
-x2 mid out vdd vss lovage_inv wn=0.84 wp=1.68
+x1 in mid vdd vss lovage_inv_1
+x2 mid out vdd vss lovage_inv_2
 .ends
 
-* local inverters of one row, 16 cells
+* local inverters of one row, 16 cells lumped into one wide pair
 .subckt rowload wlb vdd vss
-xn lwl wlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp lwl wlb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn lwl wlb vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+xp lwl wlb vss vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 cw wlb vss 20f
 .ends
 

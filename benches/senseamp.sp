@@ -25,7 +25,7 @@ cdlb dlb 0 40f
 * sense enable
 vsaeb saeb 0 pwl(0 {vdd} 1.0n {vdd} 1.08n 0 {tend} 0 {tend+0.08n} {vdd}
 + 4.0n {vdd} 4.08n 0 5.0n 0 5.08n {vdd} 7.0n {vdd} 7.08n 0 8.0n 0 8.08n {vdd})
-xsaedrv saeb sae vdd 0 lovage_inv wn=0.84 wp=1.68
+xsaedrv saeb sae vdd 0 lovage_inv_2
 
 * static trim and cal levels through 2x inverters
 vt0 trimb0 0 {vdd*(1-b0)}
@@ -33,16 +33,16 @@ vt1 trimb1 0 {vdd*(1-b1)}
 vt2 trimb2 0 {vdd*(1-b2)}
 vt3 trimb3 0 {vdd*(1-b3)}
 vcal calb 0 {vdd*(1-calon)}
-xt0 trimb0 trim0 vdd 0 lovage_inv wn=0.84 wp=1.68
-xt1 trimb1 trim1 vdd 0 lovage_inv wn=0.84 wp=1.68
-xt2 trimb2 trim2 vdd 0 lovage_inv wn=0.84 wp=1.68
-xt3 trimb3 trim3 vdd 0 lovage_inv wn=0.84 wp=1.68
-xcal calb cal vdd 0 lovage_inv wn=0.84 wp=1.68
+xt0 trimb0 trim0 vdd 0 lovage_inv_2
+xt1 trimb1 trim1 vdd 0 lovage_inv_2
+xt2 trimb2 trim2 vdd 0 lovage_inv_2
+xt3 trimb3 trim3 vdd 0 lovage_inv_2
+xcal calb cal vdd 0 lovage_inv_2
 
 xsa dl dlb sae cal trim0 trim1 trim2 trim3 dout vsa 0 lovage_senseamp
 
 * next stage
-xload dout load vdd 0 lovage_inv wn=1.68 wp=3.36
+xload dout load vdd 0 lovage_inv_4
 cdout dout 0 15f
 
 .ic v(xsa.q)=0 v(xsa.qb)={vdd}

@@ -3,8 +3,8 @@
 
 * break-before-make gate drive
 * each header turns on only once the other gate has turned its device off, so vdd never shorts to vddc
-xgr rdsel hold_g read_g vdd vss lovage_nand2 wn=0.42 wp=0.42
-xgh rdsel_b read_g hold_g vdd vss lovage_nand2 wn=0.42 wp=0.42
+xgr rdsel hold_g read_g vdd vss lovage_nand2_1
+xgh rdsel_b read_g hold_g vdd vss lovage_nand2_1
 
 * read header, vc to vdd
 * charges about 40 fF of column by 0.3 V in 0.2 ns at ss (60 uA at |vgs| 1.62 V)

@@ -3,42 +3,42 @@
 + rd pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc vss
 
 * column 0
-xsb0 csel0 sel_b0 vdd vss lovage_inv wn=0.42 wp=0.84
-xs0 sel_b0 sel0 vdd vss lovage_inv wn=0.84 wp=1.68
-xrn0 rd csel0 rdsel_b0 vdd vss lovage_nand2 wn=0.42 wp=0.42
-xr0 rdsel_b0 rdsel0 vdd vss lovage_inv wn=0.42 wp=0.84
-xpn0 pre_b csel0 release_b0 vdd vss lovage_nand2 wn=0.42 wp=0.42
-xp0 release_b0 release0 vdd vss lovage_inv wn=0.84 wp=1.68
+xsb0 csel0 sel_b0 vdd vss lovage_inv_1
+xs0 sel_b0 sel0 vdd vss lovage_inv_2
+xrn0 rd csel0 rdsel_b0 vdd vss lovage_nand2_1
+xr0 rdsel_b0 rdsel0 vdd vss lovage_inv_1
+xpn0 pre_b csel0 release_b0 vdd vss lovage_nand2_1
+xp0 release_b0 release0 vdd vss lovage_inv_2
 xh0 rdsel0 rdsel_b0 vc0 vdd vddc vss lovage_header
 xc0 bl0 blb0 dl dlb release0 sel0 sel_b0 vdd vss lovage_column
 
 * column 1
-xsb1 csel1 sel_b1 vdd vss lovage_inv wn=0.42 wp=0.84
-xs1 sel_b1 sel1 vdd vss lovage_inv wn=0.84 wp=1.68
-xrn1 rd csel1 rdsel_b1 vdd vss lovage_nand2 wn=0.42 wp=0.42
-xr1 rdsel_b1 rdsel1 vdd vss lovage_inv wn=0.42 wp=0.84
-xpn1 pre_b csel1 release_b1 vdd vss lovage_nand2 wn=0.42 wp=0.42
-xp1 release_b1 release1 vdd vss lovage_inv wn=0.84 wp=1.68
+xsb1 csel1 sel_b1 vdd vss lovage_inv_1
+xs1 sel_b1 sel1 vdd vss lovage_inv_2
+xrn1 rd csel1 rdsel_b1 vdd vss lovage_nand2_1
+xr1 rdsel_b1 rdsel1 vdd vss lovage_inv_1
+xpn1 pre_b csel1 release_b1 vdd vss lovage_nand2_1
+xp1 release_b1 release1 vdd vss lovage_inv_2
 xh1 rdsel1 rdsel_b1 vc1 vdd vddc vss lovage_header
 xc1 bl1 blb1 dl dlb release1 sel1 sel_b1 vdd vss lovage_column
 
 * column 2
-xsb2 csel2 sel_b2 vdd vss lovage_inv wn=0.42 wp=0.84
-xs2 sel_b2 sel2 vdd vss lovage_inv wn=0.84 wp=1.68
-xrn2 rd csel2 rdsel_b2 vdd vss lovage_nand2 wn=0.42 wp=0.42
-xr2 rdsel_b2 rdsel2 vdd vss lovage_inv wn=0.42 wp=0.84
-xpn2 pre_b csel2 release_b2 vdd vss lovage_nand2 wn=0.42 wp=0.42
-xp2 release_b2 release2 vdd vss lovage_inv wn=0.84 wp=1.68
+xsb2 csel2 sel_b2 vdd vss lovage_inv_1
+xs2 sel_b2 sel2 vdd vss lovage_inv_2
+xrn2 rd csel2 rdsel_b2 vdd vss lovage_nand2_1
+xr2 rdsel_b2 rdsel2 vdd vss lovage_inv_1
+xpn2 pre_b csel2 release_b2 vdd vss lovage_nand2_1
+xp2 release_b2 release2 vdd vss lovage_inv_2
 xh2 rdsel2 rdsel_b2 vc2 vdd vddc vss lovage_header
 xc2 bl2 blb2 dl dlb release2 sel2 sel_b2 vdd vss lovage_column
 
 * column 3
-xsb3 csel3 sel_b3 vdd vss lovage_inv wn=0.42 wp=0.84
-xs3 sel_b3 sel3 vdd vss lovage_inv wn=0.84 wp=1.68
-xrn3 rd csel3 rdsel_b3 vdd vss lovage_nand2 wn=0.42 wp=0.42
-xr3 rdsel_b3 rdsel3 vdd vss lovage_inv wn=0.42 wp=0.84
-xpn3 pre_b csel3 release_b3 vdd vss lovage_nand2 wn=0.42 wp=0.42
-xp3 release_b3 release3 vdd vss lovage_inv wn=0.84 wp=1.68
+xsb3 csel3 sel_b3 vdd vss lovage_inv_1
+xs3 sel_b3 sel3 vdd vss lovage_inv_2
+xrn3 rd csel3 rdsel_b3 vdd vss lovage_nand2_1
+xr3 rdsel_b3 rdsel3 vdd vss lovage_inv_1
+xpn3 pre_b csel3 release_b3 vdd vss lovage_nand2_1
+xp3 release_b3 release3 vdd vss lovage_inv_2
 xh3 rdsel3 rdsel_b3 vc3 vdd vddc vss lovage_header
 xc3 bl3 blb3 dl dlb release3 sel3 sel_b3 vdd vss lovage_column
 

@@ -3,11 +3,11 @@
 
 * data gating
 * din high writes a 1, so dlb is pulled low and bl stays high
-xnd1 din wen one_b vdd vss lovage_nand2 wn=0.42 wp=0.42
-xni1 one_b one vdd vss lovage_inv wn=0.84 wp=1.26
-xinv din din_b vdd vss lovage_inv wn=0.42 wp=0.84
-xnd0 din_b wen zero_b vdd vss lovage_nand2 wn=0.42 wp=0.42
-xni0 zero_b zero vdd vss lovage_inv wn=0.84 wp=1.26
+xnd1 din wen one_b vdd vss lovage_nand2_1
+xni1 one_b one vdd vss lovage_inv_2r
+xinv din din_b vdd vss lovage_inv_1
+xnd0 din_b wen zero_b vdd vss lovage_nand2_1
+xni0 zero_b zero vdd vss lovage_inv_2r
 
 * pull-downs
 * 2.5 um with the 1.26 um mux gives about 3 kohm to ground from a bitline
