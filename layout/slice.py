@@ -1,0 +1,529 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# device sizes (um), one row a schematic device or group
+SIZES = {
+    "tail": (1.5, 0.3),
+    "input": (5.0, 0.3),      # a finger; two fingers a side
+    "latch_n": (2.0, 0.25),   # a finger; two fingers a side
+    "latch_p": (1.5, 0.15),
+    "reset_d": (0.42, 0.15),
+    "reset_s": (0.84, 0.5),
+    "trim": (0.42, 0.15),
+    "buffer_n": (0.42, 0.15),
+    "buffer_p": (0.42, 0.15),
+    "sr_n": (0.42, 0.15),
+    "sr_p": (0.84, 0.15),
+    "dout_n": (1.0, 0.15),
+    "dout_p": (2.0, 0.15),
+}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+    "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16),
+}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.axis = None
+
+    def mx(self, x):
+        return x if self.axis is None else 2 * self.axis - x
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = self.mx(x0), self.mx(x1)
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(self, layer, text, x, y):
+        x0, y0 = snap(self.mx(x) - 0.1), snap(y - 0.1)
+        axis, self.axis = self.axis, None
+        self.box(layer + "_pin", x0, y0, x0 + 0.2, y0 + 0.2)
+        self.axis = axis
+        self.cell.shapes(self.index[layer + "_label"]).insert(db.DText(text, db.DTrans(db.DVector(snap(self.mx(x)), snap(y)))))
+
+    def close_gaps(self):
+        """merge implant and npc shapes across gaps narrower than their spacing rule"""
+        original = {key: db.Region(self.cell.shapes(self.index[key])) for key in ("nsdm", "psdm", "npc")}
+        for key, gap, opposite in (("npc", 0.27, None), ("nsdm", 0.38, "psdm"), ("psdm", 0.38, "nsdm")):
+            half = int(round(gap / 2 / self.layout.dbu)) + 1
+            region = original[key].sized(half).sized(-half)
+            if opposite:
+                region -= original[opposite]
+            self.cell.shapes(self.index[key]).clear()
+            self.cell.shapes(self.index[key]).insert(region.merged())
+
+    def write(self, path):
+        self.close_gaps()
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+# contacts and vias
+
+def licon_column(d, x, y0, y1):
+    """licons centred on x between y0 and y1; returns the bottom and top of the stack"""
+    count = max(1, int((y1 - y0 + 0.17 + 1e-6) / 0.34))
+    span = count * 0.34 - 0.17
+    start = snap(y0 + (y1 - y0 - span) / 2)
+    for k in range(count):
+        d.box("licon", x - 0.085, start + k * 0.34, x + 0.085, start + k * 0.34 + 0.17)
+    return start, start + span
+
+
+def mcon(d, x, y):
+    d.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def stack(d, x, y, top=1):
+    """contacts from li up to met1 (top 1), met2 (2) or met3 (3) at one spot"""
+    d.box("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    mcon(d, x, y)
+    d.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    if top >= 2:
+        via1(d, x, y)
+    if top >= 3:
+        via2(d, x, y)
+
+
+def via1(d, x, y, across=False):
+    """across: the met1 pad is long in x, as on a channel track"""
+    d.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    if across:
+        d.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    else:
+        d.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    d.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(d, x, y):
+    d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    d.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    d.box("met3", x - 0.165, y - 0.185, x + 0.165, y + 0.185)
+
+
+def spine(d, x, y0, y1):
+    d.box("met2", x - 0.13, min(y0, y1) - 0.16, x + 0.13, max(y0, y1) + 0.16)
+
+
+class Channel:
+    """horizontal met1 tracks between two device rows; entries of nets share one track"""
+
+    def __init__(self, d, y0, nets):
+        self.d = d
+        self.y = {}
+        self.xs = {}
+        for index, entry in enumerate(nets):
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                self.y[net] = snap(y0 + 0.27 + 0.4 * index)
+                self.xs[net] = []
+        self.bottom = y0
+        self.top = snap(y0 + 0.27 + 0.4 * (len(nets) - 1) + 0.27)
+
+    def mark(self, net, x):
+        self.xs[net].append(self.d.mx(x))
+
+    def li(self, x, y_from, net):
+        """li column from a device (y_from on its li) to the track"""
+        track = self.y[net]
+        low, high = sorted((y_from, track))
+        self.d.box("li", x - 0.085, low - 0.085, x + 0.085, high + 0.085)
+        mcon(self.d, x, track)
+        self.mark(net, x)
+
+    def drop(self, x, y_at, net):
+        """met2 from a contact stack on a device li at y_at to the track"""
+        track = self.y[net]
+        stack(self.d, x, y_at, 2)
+        spine(self.d, x, y_at, track)
+        via1(self.d, x, track, True)
+        self.mark(net, x)
+
+    def via(self, x, net):
+        via1(self.d, x, self.y[net], True)
+        self.mark(net, x)
+
+    def draw(self):
+        axis, self.d.axis = self.d.axis, None
+        for net, xs in self.xs.items():
+            if xs:
+                self.d.box("met1", min(xs) - 0.2, self.y[net] - 0.13, max(xs) + 0.2, self.y[net] + 0.13)
+        self.d.axis = axis
+
+
+# transistors
+
+class Mos:
+    """a row of fingers on one diffusion; terminals are x centres of the li columns"""
+
+    def __init__(self, d, kind, x, y, width, length, fingers=1, gate_side="top", gates=None, space=0.30):
+        self.kind, self.x, self.y, self.w, self.l = kind, x, y, width, length
+        pitch = length + space
+        self.length = space + fingers * pitch
+        self.sd = [snap(x + space / 2 + j * pitch) for j in range(fingers + 1)]
+        self.gx = [snap(x + space + i * pitch + length / 2) for i in range(fingers)]
+        d.box("diff", x, y, x + self.length, y + width)
+        implant = "nsdm" if kind == "n" else "psdm"
+        d.box(implant, x - 0.125, y - 0.125, x + self.length + 0.125, y + width + 0.125)
+
+        # source and drain columns
+        self.li_y = []
+        for xc in self.sd:
+            bottom, top = licon_column(d, xc, y + 0.065, y + width - 0.065)
+            self.li_y.append((bottom - 0.08, top + 0.08))
+            d.box("li", xc - 0.085, bottom - 0.08, xc + 0.085, top + 0.08)
+        self.mid = snap(y + min(0.3, width / 2))
+
+        # gates: groups of finger indices that share one contact bar
+        if gates is None:
+            gates = [(list(range(fingers)), gate_side)]
+        self.gate_y = {}
+        npc = {}
+        for xg in self.gx:
+            d.box("poly", xg - length / 2, y - 0.13, xg + length / 2, y + width + 0.13)
+        for group, side in gates:
+            xs = [self.gx[i] for i in group]
+            # a poly contact keeps 0.235 from p diffusion but only 0.19 from n diffusion
+            offset = 0.11 if kind == "n" else 0.16
+            if side == "top":
+                bar0 = y + width + offset
+                stem0, stem1 = y + width, bar0
+            else:
+                bar0 = y - offset - 0.33
+                stem0, stem1 = bar0 + 0.33, y
+            extension = max(0.0, 0.135 - length / 2)
+            d.box("poly", min(xs) - length / 2 - extension, bar0, max(xs) + length / 2 + extension, bar0 + 0.33)
+            for xg in xs:
+                d.box("poly", xg - length / 2, stem0, xg + length / 2, stem1)
+            cy = bar0 + 0.08
+            for xg in xs:
+                d.box("licon", xg - 0.085, cy, xg + 0.085, cy + 0.17)
+            low, high = npc.get(side, (min(xs), max(xs)))[:2]
+            npc[side] = (min(low, min(xs)), max(high, max(xs)), cy)
+            d.box("li", min(xs) - 0.165, cy, max(xs) + 0.165, cy + 0.17)
+            for i in group:
+                self.gate_y[i] = cy + 0.085
+        for low, high, cy in npc.values():
+            d.box("npc", low - 0.185, cy - 0.1, high + 0.185, cy + 0.27)
+
+    def tie(self, d, column, gate=0):
+        """li from a gate pad to a source or drain column, for dummies"""
+        gy, xc = self.gate_y[gate], self.sd[column]
+        bottom, top = self.li_y[column]
+        if gy > self.y:
+            d.box("li", xc - 0.085, top - 0.1, xc + 0.085, gy + 0.085)
+        else:
+            d.box("li", xc - 0.085, gy - 0.085, xc + 0.085, bottom + 0.1)
+        d.box("li", min(xc, self.gx[gate]) - 0.085, gy - 0.085, max(xc, self.gx[gate]) + 0.085, gy + 0.085)
+
+
+def tap(d, kind, x0, y0, x1, y1):
+    """substrate (p) or well (n) tap with a licon row along its long side and li over it"""
+    d.box("tap", x0, y0, x1, y1)
+    d.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if y1 - y0 >= x1 - x0:
+        bottom, top = licon_column(d, (x0 + x1) / 2, y0 + 0.12, y1 - 0.12)
+        d.box("li", (x0 + x1) / 2 - 0.085, bottom - 0.08, (x0 + x1) / 2 + 0.085, top + 0.08)
+    else:
+        count = max(1, int((x1 - x0 - 0.24 + 0.17 + 1e-6) / 0.34))
+        span = count * 0.34 - 0.17
+        start = snap(x0 + (x1 - x0 - span) / 2)
+        yc = (y0 + y1) / 2
+        for k in range(count):
+            d.box("licon", start + k * 0.34, yc - 0.085, start + k * 0.34 + 0.17, yc + 0.085)
+        d.box("li", start - 0.08, yc - 0.085, start + span + 0.08, yc + 0.085)
+
+
+def dummy(d, kind, x, y, width, length, gate_side, tap_side):
+    """a finger with source, drain and gate tied together and to a tap beside it"""
+    device = Mos(d, kind, x, y, width, length, 1, gate_side)
+    device.tie(d, 0)
+    d.box("li", device.sd[0] - 0.085, device.mid - 0.085, device.sd[1] + 0.085, device.mid + 0.085)
+    if tap_side == "left":
+        tx = x - 0.6
+        tap(d, "p" if kind == "n" else "n", tx, y, tx + 0.3, y + width)
+        d.box("li", tx + 0.065, device.mid - 0.085, device.sd[0], device.mid + 0.085)
+    return device
+
+
+# sense amplifier
+
+CENTRE = 8.8
+OWN = {"in": "dl", "d": "di", "q": "setb", "buf": "s", "out": "qb"}
+OTHER = {"in": "dlb", "d": "dib", "q": "resetb", "buf": "r", "out": "q"}
+
+# trim islands from the centre outward, as (row, fingers, fixed-bank net, switched-bank net, riser column)
+TRIM_ISLANDS = [
+    ("a", 1, "cal", "trim3", 1),
+    ("a", 15, "vdd", "trim3", 2),
+    ("b", 2, "vss", "trim0", 0),
+    ("b", 4, "vss", "trim1", 3),
+    ("b", 8, "vss", "trim2", 4),
+]
+
+# met2 spines of the left half, as offsets from the centre
+SPINE = {"in": -2.9, "d": -4.0, "q": -4.5, "sae": -5.0, "vss": -5.5, "vdd": -6.5}
+
+
+def both(d, draw):
+    d.axis = None
+    draw(OWN, OTHER, "left")
+    d.axis = CENTRE
+    draw(OTHER, OWN, "right")
+    d.axis = None
+
+
+def rail(d, kind, x0, x1, y, tap_x0=None, tap_x1=None):
+    tap(d, kind, tap_x0 if tap_x0 is not None else x0, y - 0.15, tap_x1 if tap_x1 is not None else x1, y + 0.15)
+    d.box("met1", x0, y - 0.25, x1, y + 0.25)
+    left = tap_x0 if tap_x0 is not None else x0
+    right = tap_x1 if tap_x1 is not None else x1
+    for k in range(int((right - left - 0.8) / 0.5) + 1):
+        mcon(d, left + 0.4 + k * 0.5, y)
+
+
+def li_to(d, x, y_from, y_to):
+    d.box("li", x - 0.085, min(y_from, y_to) - 0.085, x + 0.085, max(y_from, y_to) + 0.085)
+
+
+def senseamp(d, y0):
+    c = CENTRE
+    w_in, l_in = SIZES["input"]
+    w_latch, l_latch = SIZES["latch_n"]
+    w_tail, l_tail = SIZES["tail"]
+    w_trim, l_trim = SIZES["trim"]
+    ports = {}
+
+    # output stage rails
+    y_vss = y0 + 0.25
+    rail(d, "p", 0.4, 17.2, y_vss)
+    yn_top = y0 + 1.8
+    o_channel = Channel(d, yn_top + 0.54, [("setb", "resetb"), ("s", "r"), "q", "qb", "dout"])
+    y_op = o_channel.top + 0.54
+    y_vdd = y_op + max(SIZES["dout_p"][0], SIZES["sr_p"][0]) + 0.48
+    rail(d, "n", 0.4, 17.2, y_vdd, c - 4.0, c + 4.2)
+
+    def output_half(own, other, side):
+        w_n, l_n = SIZES["sr_n"]
+        w_p, l_p = SIZES["sr_p"]
+        gates_n = [([0], "top"), ([1], "top")]
+        gates_p = [([0], "bottom"), ([1], "bottom")]
+        nor_n = Mos(d, "n", c - 1.68, yn_top - w_n, w_n, l_n, 2, gates=gates_n, space=0.36)
+        nor_p = Mos(d, "p", c - 1.68, y_op, w_p, l_p, 2, gates=gates_p, space=0.36)
+        li_to(d, nor_n.sd[1], nor_n.li_y[1][0], y_vss)
+        li_to(d, nor_p.sd[0], nor_p.li_y[0][1], y_vdd)
+        o_channel.drop(nor_n.sd[0], nor_n.mid, own["out"])
+        o_channel.drop(nor_n.sd[2], nor_n.mid, own["out"])
+        o_channel.drop(nor_p.sd[2], nor_p.mid, own["out"])
+        for finger, net in ((0, own["buf"]), (1, other["out"])):
+            x = nor_n.gx[finger]
+            li_to(d, x, nor_n.gate_y[finger], nor_p.gate_y[finger])
+            mcon(d, x, o_channel.y[net])
+            o_channel.mark(net, x)
+
+        w_bn, l_bn = SIZES["buffer_n"]
+        w_bp, l_bp = SIZES["buffer_p"]
+        inv_n = Mos(d, "n", c - 2.95, yn_top - w_bn, w_bn, l_bn, 1, "top", space=0.36)
+        inv_p = Mos(d, "p", c - 2.95, y_op, w_bp, l_bp, 1, "bottom", space=0.36)
+        li_to(d, inv_n.sd[0], inv_n.li_y[0][0], y_vss)
+        li_to(d, inv_p.sd[0], inv_p.li_y[0][1], y_vdd)
+        o_channel.drop(inv_n.sd[1], inv_n.mid, own["buf"])
+        o_channel.drop(inv_p.sd[1], inv_p.mid, own["buf"])
+        x = inv_n.gx[0]
+        li_to(d, x, inv_n.gate_y[0], inv_p.gate_y[0])
+        mcon(d, x, o_channel.y[own["q"]])
+        o_channel.mark(own["q"], x)
+        o_channel.via(c + SPINE["q"], own["q"])
+
+    both(d, output_half)
+
+    # dout driver
+    w_dn, l_dn = SIZES["dout_n"]
+    w_dp, l_dp = SIZES["dout_p"]
+    dout_n = Mos(d, "n", c + 3.35, yn_top - w_dn, w_dn, l_dn, 1, "top", space=0.36)
+    dout_p = Mos(d, "p", c + 3.35, y_op, w_dp, l_dp, 1, "bottom", space=0.36)
+    li_to(d, dout_n.sd[1], dout_n.li_y[1][0], y_vss)
+    li_to(d, dout_p.sd[1], dout_p.li_y[1][1], y_vdd)
+    o_channel.drop(dout_n.sd[0], dout_n.mid, "dout")
+    o_channel.drop(dout_p.sd[0], dout_p.mid, "dout")
+    x = dout_n.gx[0]
+    li_to(d, x, dout_n.gate_y[0], dout_p.gate_y[0])
+    mcon(d, x, o_channel.y["qb"])
+    o_channel.mark("qb", x)
+    o_channel.mark("dout", c + 5.0)
+    ports["dout"] = ("met1", c + 5.0, o_channel.y["dout"])
+    o_channel.draw()
+    d.box("nwell", c - 4.3, y_op - 0.3, c + 4.5, y_vdd + 0.5 + 1.5 + 0.3)
+
+    # pfet latch and resets
+    y_p = y_vdd + 0.45
+    pn_channel = Channel(d, y_p + SIZES["latch_p"][0] + 0.54, ["sae", "setb", "resetb", ("di", "dib")])
+
+    def pfet_half(own, other, side):
+        w, l = SIZES["latch_p"]
+        latch = Mos(d, "p", c - 1.15, y_p, w, l, 1, "top")
+        li_to(d, latch.sd[0], latch.li_y[0][0], y_vdd)
+        pn_channel.drop(latch.sd[1], latch.mid, own["q"])
+        pn_channel.li(latch.gx[0], latch.gate_y[0], other["q"])
+        w, l = SIZES["reset_s"]
+        reset_q = Mos(d, "p", c - 2.65, y_p, w, l, 1, "top")
+        li_to(d, reset_q.sd[0], reset_q.li_y[0][0], y_vdd)
+        pn_channel.drop(reset_q.sd[1], reset_q.mid, own["q"])
+        pn_channel.li(reset_q.gx[0], reset_q.gate_y[0], "sae")
+        w, l = SIZES["reset_d"]
+        reset_d = Mos(d, "p", c - 3.8, y_p, w, l, 1, "top")
+        li_to(d, reset_d.sd[0], reset_d.li_y[0][0], y_vdd)
+        pn_channel.drop(reset_d.sd[1], reset_d.mid, own["d"])
+        pn_channel.li(reset_d.gx[0], reset_d.gate_y[0], "sae")
+        pn_channel.via(c + SPINE["q"], own["q"])
+        pn_channel.via(c + SPINE["d"], own["d"])
+
+    both(d, pfet_half)
+    pn_channel.via(c + SPINE["sae"], "sae")
+    ports["sae"] = ("met1", c + SPINE["sae"] - 0.5, pn_channel.y["sae"])
+    pn_channel.mark("sae", c + SPINE["sae"] - 0.5)
+
+    # latch nfets, common centroid in two rows
+    y_n1 = pn_channel.top + 0.54
+    latch_channel = Channel(d, y_n1 + w_latch + 0.1, ["vss", "di", "dib", "setb", "resetb"])
+    y_n2 = latch_channel.top + 0.1
+    ni_channel = Channel(d, y_n2 + w_latch + 0.54, ["sae", "resetb", "setb", "dl", "dlb"])
+
+    def latch_half(own, other, side):
+        lower = Mos(d, "n", c - 2.5, y_n1, w_latch, l_latch, 1, "bottom")
+        pn_channel.li(lower.gx[0], lower.gate_y[0], own["q"])
+        latch_channel.li(lower.sd[0], lower.li_y[0][1], other["d"])
+        latch_channel.li(lower.sd[1], lower.li_y[1][1], other["q"])
+        dummy(d, "n", c - 3.62, y_n1, w_latch, l_latch, "bottom", "left")
+        upper = Mos(d, "n", c - 2.5, y_n2, w_latch, l_latch, 1, "top")
+        latch_channel.drop(upper.sd[0], upper.mid, own["d"])
+        latch_channel.drop(upper.sd[1], upper.mid, own["q"])
+        ni_channel.li(upper.gx[0], upper.gate_y[0], other["q"])
+        dummy(d, "n", c - 3.62, y_n2, w_latch, l_latch, "top", "left")
+        for channel in (latch_channel, ni_channel):
+            channel.via(c + SPINE["q"], own["q"])
+        latch_channel.via(c + SPINE["d"], own["d"])
+        tap(d, "p", c - 1.35, y_n2, c - 1.05, y_n2 + w_tail / 2)
+
+    both(d, latch_half)
+
+    # tail, two fingers about the centre
+    tail = Mos(d, "n", c - 0.75, y_n2, w_tail / 2, l_tail, 2, "top")
+    for column in (0, 2):
+        latch_channel.drop(tail.sd[column], tail.mid, "vss")
+        x_tap = c - 1.2 if column == 0 else c + 1.2
+        d.box("li", min(x_tap, tail.sd[column]) - 0.085, tail.mid - 0.085, max(x_tap, tail.sd[column]) + 0.085, tail.mid + 0.085)
+    latch_channel.via(c + SPINE["vss"], "vss")
+    ni_channel.li(c, tail.gate_y[0], "sae")
+    ni_channel.via(c + SPINE["sae"], "sae")
+
+    # input pair, common centroid in two rows
+    y_i1 = ni_channel.top + 0.54
+    input_channel = Channel(d, y_i1 + w_in + 0.1, ["tail", "di", "dib"])
+    y_i2 = input_channel.top + 0.1
+    it_channel = Channel(d, y_i2 + w_in + 0.54, [("dl", "dlb"), ("di", "dib")])
+
+    def input_half(own, other, side):
+        lower = Mos(d, "n", c - 0.75, y_i1, w_in, l_in, 1, "bottom")
+        d.box("li", c - 0.635, lower.gate_y[0] - 0.085, c - 0.3, lower.gate_y[0] + 0.085)
+        ni_channel.li(c - 0.55, lower.gate_y[0], other["in"])
+        input_channel.li(lower.sd[0], lower.li_y[0][1], other["d"])
+        dummy(d, "n", c - 1.92, y_i1, w_in, l_in, "bottom", "left")
+        upper = Mos(d, "n", c - 0.75, y_i2, w_in, l_in, 1, "top")
+        input_channel.drop(upper.sd[0], upper.mid, own["d"])
+        it_channel.li(upper.gx[0], upper.gate_y[0], own["in"])
+        dummy(d, "n", c - 1.92, y_i2, w_in, l_in, "top", "left")
+        ni_channel.via(c + SPINE["in"], own["in"])
+        it_channel.via(c + SPINE["in"], own["in"])
+        input_channel.via(c + SPINE["d"], own["d"])
+
+    both(d, input_half)
+    input_channel.li(c, y_i1 + w_in - 0.2, "tail")
+    input_channel.drop(c, y_i2 + 0.3, "tail")
+    stack(d, c, tail.mid, 2)
+    stack(d, c, y_i1 + 0.3, 2)
+    spine(d, c, tail.mid, y_i1 + 0.3)
+
+    # trim banks, mirrored: the fixed bank on di at left, the switched bank on dib at right
+    y_ta = it_channel.top + 0.54
+    tt_channel = Channel(d, y_ta + w_trim + 0.1, [("di", "dib")])
+    y_tb = tt_channel.top + 0.54
+    top_channel = Channel(d, y_tb + w_trim + 0.1, [("cal", "trim3"), ("vdd", "trim0"), ("vss", "trim1"), "trim2"])
+
+    def trim_half(own, other, side):
+        edge = {"a": c - 0.2, "b": c - 0.2}
+        for row, fingers, fixed, switched, riser in TRIM_ISLANDS:
+            net = fixed if side == "left" else switched
+            length = 0.30 + fingers * (l_trim + 0.30)
+            x = edge[row] - length
+            edge[row] = x - 0.27
+            y = y_ta if row == "a" else y_tb
+            island = Mos(d, "n", x, y, w_trim, l_trim, fingers, "bottom")
+            for xc in island.sd:
+                mcon(d, xc, island.mid)
+            d.box("met1", island.sd[0] - 0.145, island.mid - 0.13, island.sd[-1] + 0.145, island.mid + 0.13)
+            top_channel.drop(island.sd[riser], island.mid, net)
+            channel = it_channel if row == "a" else tt_channel
+            x_gate = island.gx[-1] - 0.1 if fingers < 4 else island.gx[fingers // 2]
+            channel.li(x_gate, island.gate_y[0], own["d"])
+        it_channel.via(c + SPINE["d"], own["d"])
+        tt_channel.via(c + SPINE["d"], own["d"])
+
+    both(d, trim_half)
+    for net in ("vss", "vdd"):
+        top_channel.via(c + SPINE[net], net)
+    for net, x in (("cal", c - 1.0), ("trim3", c + 7.6), ("trim0", c + 1.6), ("trim1", c + 2.6), ("trim2", c + 6.4)):
+        top_channel.mark(net, x)
+        ports[net] = ("met1", x, top_channel.y[net])
+    for channel in (pn_channel, latch_channel, ni_channel, input_channel, it_channel, tt_channel, top_channel):
+        channel.draw()
+
+    # spines
+    top = top_channel.top
+    for sign in (1, -1):
+        spine(d, c + sign * SPINE["in"], ni_channel.y["dl"], top + 0.5)
+        spine(d, c + sign * SPINE["d"], pn_channel.y["di"], tt_channel.y["di"])
+        spine(d, c + sign * SPINE["q"], o_channel.y["setb"], ni_channel.y["setb"])
+    spine(d, c + SPINE["sae"], pn_channel.y["sae"], ni_channel.y["sae"])
+    spine(d, c + SPINE["vss"], y_vss, top_channel.y["vss"])
+    spine(d, c + SPINE["vdd"], y_vdd, top_channel.y["vdd"])
+    via1(d, c + SPINE["vss"], y_vss, True)
+    via1(d, c + SPINE["vdd"], y_vdd, True)
+    ports["dl"] = ("met2", c + SPINE["in"], top + 0.4)
+    ports["dlb"] = ("met2", c - SPINE["in"], top + 0.4)
+    ports["vss"] = ("met1", 1.0, y_vss)
+    ports["vdd"] = ("met1", 1.0, y_vdd)
+    return ports, top + 0.66
+
+
+def main(argv):
+    out = Path(argv[1]) if len(argv) > 1 else Path("build/layout/lovage_slice.gds")
+    name = out.stem
+    d = Drawing(name)
+    ports, top = senseamp(d, 0.0)
+    for net, (layer, x, y) in ports.items():
+        d.label(layer, net, x, y)
+    d.write(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
