@@ -18,6 +18,29 @@ SIZES = {
     "sr_p": (0.84, 0.15),
     "dout_n": (1.0, 0.15),
     "dout_p": (2.0, 0.15),
+    "precharge": (0.84, 0.15),
+    "equalize": (0.42, 0.15),
+    "read_mux": (1.0, 0.15),
+    "write_mux": (1.26, 0.15),
+    "header_read": (1.0, 0.15),
+    "header_hold": (1.0, 0.15),
+    "pull_down": (2.52, 0.15),
+    "data_precharge": (0.84, 0.15),
+    "data_equalize": (0.42, 0.15),
+}
+
+# logic gates: nfet width and length, pfet width and length (um)
+GATES = {
+    "header_nand": (0.42, 0.15, 0.42, 0.15),
+    "sel_b_inv": (0.42, 0.15, 0.84, 0.15),
+    "sel_inv": (0.84, 0.15, 1.68, 0.15),
+    "rdsel_b_nand": (0.42, 0.15, 0.42, 0.15),
+    "rdsel_inv": (0.42, 0.15, 0.84, 0.15),
+    "release_b_nand": (0.42, 0.15, 0.42, 0.15),
+    "release_inv": (0.84, 0.15, 1.68, 0.15),
+    "data_nand": (0.42, 0.15, 0.42, 0.15),
+    "data_inv": (0.84, 0.15, 1.26, 0.15),
+    "din_inv": (0.42, 0.15, 0.84, 0.15),
 }
 
 LAYERS = {
@@ -174,12 +197,14 @@ class Channel:
 class Mos:
     """a row of fingers on one diffusion; terminals are x centres of the li columns"""
 
-    def __init__(self, d, kind, x, y, width, length, fingers=1, gate_side="top", gates=None, space=0.30):
+    def __init__(self, d, kind, x, y, width, length, fingers=1, gate_side="top", gates=None, space=0.30, narrow=False,
+                 end=None):
         self.kind, self.x, self.y, self.w, self.l = kind, x, y, width, length
+        end = space if end is None else end
         pitch = length + space
-        self.length = space + fingers * pitch
-        self.sd = [snap(x + space / 2 + j * pitch) for j in range(fingers + 1)]
-        self.gx = [snap(x + space + i * pitch + length / 2) for i in range(fingers)]
+        self.length = 2 * end + fingers * length + (fingers - 1) * space
+        self.sd = [snap(x + end - space / 2 + j * pitch) for j in range(fingers + 1)]
+        self.gx = [snap(x + end + i * pitch + length / 2) for i in range(fingers)]
         d.box("diff", x, y, x + self.length, y + width)
         implant = "nsdm" if kind == "n" else "psdm"
         d.box(implant, x - 0.125, y - 0.125, x + self.length + 0.125, y + width + 0.125)
@@ -218,7 +243,11 @@ class Mos:
                 d.box("licon", xg - 0.085, cy, xg + 0.085, cy + 0.17)
             low, high = npc.get(side, (min(xs), max(xs)))[:2]
             npc[side] = (min(low, min(xs)), max(high, max(xs)), cy)
-            d.box("li", min(xs) - 0.165, cy, max(xs) + 0.165, cy + 0.17)
+            if narrow:
+                for xg in xs:
+                    d.box("li", xg - 0.085, cy - 0.08, xg + 0.085, cy + 0.25)
+            else:
+                d.box("li", min(xs) - 0.165, cy, max(xs) + 0.165, cy + 0.17)
             for i in group:
                 self.gate_y[i] = cy + 0.085
         for low, high, cy in npc.values():
@@ -503,8 +532,8 @@ def senseamp(d, y0):
         spine(d, c + sign * SPINE["d"], pn_channel.y["di"], tt_channel.y["di"])
         spine(d, c + sign * SPINE["q"], o_channel.y["setb"], ni_channel.y["setb"])
     spine(d, c + SPINE["sae"], pn_channel.y["sae"], ni_channel.y["sae"])
-    spine(d, c + SPINE["vss"], y_vss, top_channel.y["vss"])
-    spine(d, c + SPINE["vdd"], y_vdd, top_channel.y["vdd"])
+    spine(d, c + SPINE["vss"], y_vss, top + 0.5)
+    spine(d, c + SPINE["vdd"], y_vdd, top + 0.5)
     via1(d, c + SPINE["vss"], y_vss, True)
     via1(d, c + SPINE["vdd"], y_vdd, True)
     ports["dl"] = ("met2", c + SPINE["in"], top + 0.4)
@@ -514,11 +543,319 @@ def senseamp(d, y0):
     return ports, top + 0.66
 
 
+# column periphery and write driver
+
+WIDTH = 17.6
+PITCH = 4.4
+COLUMNS = 4
+# a source or drain li that leaves beside a narrow gate pad needs 0.53 um between gates
+LOGIC_SPACE = 0.53
+LOGIC_END = LOGIC_SPACE / 2 + 0.15
+# column-local x of the met2 verticals
+VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "release": 1.05, "read_g": 1.5, "hold_g": 1.95,
+            "sel_b": 2.4, "sel": 2.85, "rdsel": 3.3, "rdsel_b": 0.6, "csel": 3.8}
+STRAP = {"vss": 4.4, "vdd": 8.8, "pre_b": 17.45}
+DATA_X = {"dl": 4.4, "dlb": 13.2}
+
+
+def per_column(name):
+    return tuple(f"{name}{c}" for c in range(COLUMNS))
+
+
+def logic_block(d, y_rail, flipped, wn_max, wp_max, nets):
+    """rows and channel of a block of gates; its far rail is returned, its near rail is drawn by the caller"""
+    if not flipped:
+        n_y = y_rail + 0.45 + wn_max
+        channel = Channel(d, n_y + 0.54, nets)
+        p_y = channel.top + 0.59
+        far = p_y + wp_max + 0.45
+        rows = {"n_side": "top", "n_y": n_y, "p_side": "bottom", "p_y": p_y, "vss": y_rail, "vdd": far}
+        d.box("nwell", 0.0, p_y - 0.3, WIDTH, far + 0.45)
+    else:
+        p_y = y_rail + 0.45
+        channel = Channel(d, p_y + wp_max + 0.59, nets)
+        n_y = channel.top + 0.54
+        far = n_y + wn_max + 0.45
+        rows = {"n_side": "bottom", "n_y": n_y, "p_side": "top", "p_y": p_y, "vss": far, "vdd": y_rail}
+        d.box("nwell", 0.0, y_rail - 0.45, WIDTH, p_y + wp_max + 0.3)
+    rail(d, "p" if flipped else "n", 0.1, WIDTH - 0.1, far, 0.3, WIDTH - 0.3)
+    return channel, rows, far
+
+
+def pair(d, rows, kind, x, width, length, fingers, lmax, gates):
+    """one half of a gate, aligned to the row, with gate centres on the pitch of the longest channel"""
+    side = rows[kind + "_side"]
+    y = rows[kind + "_y"] - width if kind == "n" and side == "top" else rows[kind + "_y"]
+    return Mos(d, kind, x, y, width, length, fingers, gates=[([i], side) for i in range(gates)],
+               space=LOGIC_SPACE + lmax - length, narrow=True, end=LOGIC_END + (lmax - length) / 2)
+
+
+def logic_length(fingers, length):
+    return 2 * LOGIC_END + fingers * length + (fingers - 1) * LOGIC_SPACE
+
+
+def facing(device, column, rows, kind):
+    """end of a source or drain li that faces the channel"""
+    return device.li_y[column][1] if rows[kind + "_side"] == "top" else device.li_y[column][0]
+
+
+def logic_gate(d, channel, rows, kind, x, size, inputs, output):
+    wn, ln, wp, lp = size
+    fingers = 1 if kind == "inv" else 2
+    lmax = max(ln, lp)
+    n = pair(d, rows, "n", x, wn, ln, fingers, lmax, fingers)
+    p = pair(d, rows, "p", x, wp, lp, fingers, lmax, fingers)
+    if kind == "inv":
+        n_out, n_rail, p_out, p_rails = 1, [0], 1, [0]
+    else:
+        n_out, n_rail, p_out, p_rails = 0, [2], 1, [0, 2]
+    channel.li(n.sd[n_out], facing(n, n_out, rows, "n"), output)
+    channel.li(p.sd[p_out], facing(p, p_out, rows, "p"), output)
+    away_n = 0 if rows["n_side"] == "top" else 1
+    away_p = 0 if rows["p_side"] == "top" else 1
+    for column in n_rail:
+        li_to(d, n.sd[column], n.li_y[column][away_n], rows["vss"])
+    for column in p_rails:
+        li_to(d, p.sd[column], p.li_y[column][away_p], rows["vdd"])
+    for finger, net in enumerate(inputs):
+        x_gate = n.gx[finger]
+        li_to(d, x_gate, n.gate_y[finger], p.gate_y[finger])
+        mcon(d, x_gate, channel.y[net])
+        channel.mark(net, x_gate)
+    return x + logic_length(fingers, lmax)
+
+
+def periphery(d, y0):
+    """write driver, column logic, muxes, precharge and headers, from y0 upward"""
+    ports = {}
+    columns = range(COLUMNS)
+    y_vdd_w = y0
+    rail(d, "n", 0.1, WIDTH - 0.1, y_vdd_w, 0.3, WIDTH - 0.3)
+
+    # write driver
+    w_nets = ["pre_b", "wen", "din", "din_b", "zero_b", "one_b", "zero", "one", "dl", "dlb"]
+    w_channel, w_rows, y = logic_block(d, y_vdd_w, True, SIZES["pull_down"][0], GATES["data_inv"][2], w_nets)
+    x = 0.5
+    x = logic_gate(d, w_channel, w_rows, "inv", x, GATES["din_inv"], ["din"], "din_b") + 0.27
+    x = logic_gate(d, w_channel, w_rows, "nand", x, GATES["data_nand"], ["din_b", "wen"], "zero_b") + 0.27
+    x = logic_gate(d, w_channel, w_rows, "inv", x, GATES["data_inv"], ["zero_b"], "zero") + 0.27
+    x_right = WIDTH - 0.5
+    for kind, size, inputs, output in (("nand", GATES["data_nand"], ["din", "wen"], "one_b"),
+                                       ("inv", GATES["data_inv"], ["one_b"], "one")):
+        x_right -= logic_length(1 if kind == "inv" else 2, max(size[1], size[3]))
+        logic_gate(d, w_channel, w_rows, kind, x_right, size, inputs, output)
+        x_right -= 0.27
+
+    # data line pull-downs and precharge, mirrored about the centre
+    def data_half(own, other, side):
+        width, length = SIZES["pull_down"]
+        net = "dl" if side == "left" else "dlb"
+        gate = "zero" if side == "left" else "one"
+        pull = Mos(d, "n", x, w_rows["n_y"], width, length, 1, "bottom", space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
+        li_to(d, pull.sd[0], pull.li_y[0][1], w_rows["vss"])
+        w_channel.li(pull.sd[1], pull.li_y[1][0], net)
+        w_channel.li(pull.gx[0], pull.gate_y[0], gate)
+
+    both(d, data_half)
+    width, length = SIZES["data_precharge"]
+    pre = Mos(d, "p", CENTRE - logic_length(2, length) / 2, w_rows["p_y"], width, length, 2, "top",
+              space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
+    li_to(d, pre.sd[1], pre.li_y[1][0], w_rows["vdd"])
+    w_channel.li(pre.sd[0], pre.li_y[0][1], "dl")
+    w_channel.li(pre.sd[2], pre.li_y[2][1], "dlb")
+    w_channel.li(pre.gx[0], pre.gate_y[0], "pre_b")
+    width, length = SIZES["data_equalize"]
+    equalize = Mos(d, "p", pre.x + pre.length + 0.27, w_rows["p_y"], width, length, 1, "top",
+                   space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
+    w_channel.li(equalize.sd[0], equalize.li_y[0][1], "dl")
+    w_channel.li(equalize.sd[1], equalize.li_y[1][1], "dlb")
+    w_channel.li(equalize.gx[0], equalize.gate_y[0], "pre_b")
+    for net in ("dl", "dlb"):
+        stack_m3(d, DATA_X[net], w_channel.y[net])
+        w_channel.mark(net, DATA_X[net])
+    w_channel.mark("wen", 0.3)
+    w_channel.mark("din", 0.3)
+    w_channel.via(STRAP["pre_b"], "pre_b")
+    ports["wen"] = ("met1", 0.3, w_channel.y["wen"])
+    ports["din"] = ("met1", 0.3, w_channel.y["din"])
+    y_vss_w = y
+
+    # column logic, four blocks
+    blocks = [
+        ("select", False, [per_column("csel"), per_column("sel_b"), per_column("sel")]),
+        ("release", True, ["pre_b"] + [f"csel{c}" for c in columns] + [per_column("release_b"), per_column("release")]),
+        ("read", False, ["rd", per_column("csel"), per_column("rdsel_b"), per_column("rdsel")]),
+        ("header", True, [per_column("read_g"), per_column("hold_g"), per_column("rdsel"), per_column("rdsel_b")]),
+    ]
+    channels = {"write": w_channel}
+    rails = {"vdd": [y_vdd_w], "vss": [y_vss_w]}
+    column_gates = [size for key, size in GATES.items() if not key.startswith(("data", "din"))]
+    wn = max(size[0] for size in column_gates)
+    wp = max(size[2] for size in column_gates)
+    for name, flipped, nets in blocks:
+        channel, rows, y_far = logic_block(d, y, flipped, wn, wp, nets)
+        channels[name] = channel
+        rails["vss" if flipped else "vdd"].append(y_far)
+        for c in columns:
+            x = c * PITCH + 0.3
+            if name == "select":
+                x = logic_gate(d, channel, rows, "inv", x, GATES["sel_b_inv"], [f"csel{c}"], f"sel_b{c}") + 0.27
+                logic_gate(d, channel, rows, "inv", x, GATES["sel_inv"], [f"sel_b{c}"], f"sel{c}")
+            elif name == "release":
+                x = logic_gate(d, channel, rows, "nand", x, GATES["release_b_nand"], ["pre_b", f"csel{c}"],
+                               f"release_b{c}") + 0.27
+                logic_gate(d, channel, rows, "inv", x, GATES["release_inv"], [f"release_b{c}"], f"release{c}")
+            elif name == "read":
+                x = logic_gate(d, channel, rows, "nand", x, GATES["rdsel_b_nand"], ["rd", f"csel{c}"],
+                               f"rdsel_b{c}") + 0.27
+                logic_gate(d, channel, rows, "inv", x, GATES["rdsel_inv"], [f"rdsel_b{c}"], f"rdsel{c}")
+            else:
+                x = logic_gate(d, channel, rows, "nand", x, GATES["header_nand"], [f"rdsel{c}", f"hold_g{c}"],
+                               f"read_g{c}") + 0.27
+                logic_gate(d, channel, rows, "nand", x, GATES["header_nand"], [f"rdsel_b{c}", f"read_g{c}"],
+                               f"hold_g{c}")
+        y = y_far
+    for c in columns:
+        channels["release"].mark(f"csel{c}", 0.3)
+        channels["release"].mark(f"csel{c}", WIDTH - 0.3)
+        ports[f"csel{c}"] = ("met1", 0.3, channels["release"].y[f"csel{c}"])
+    channels["release"].mark("pre_b", 0.3)
+    channels["release"].mark("pre_b", WIDTH - 0.15)
+    channels["release"].via(STRAP["pre_b"], "pre_b")
+    ports["pre_b"] = ("met1", 0.3, channels["release"].y["pre_b"])
+    channels["read"].mark("rd", 0.3)
+    channels["read"].mark("rd", WIDTH - 0.3)
+    ports["rd"] = ("met1", 0.3, channels["read"].y["rd"])
+    y_vss_top = y
+
+    # write mux (nfets), read mux and precharge (pfets), headers
+    select_channel = Channel(d, y_vss_top + 0.3, [per_column("sel")])
+    y_b = select_channel.top + 0.54
+    width_b = SIZES["write_mux"][0]
+    bit_channel = Channel(d, y_b + width_b + 0.1, ["dl", "dlb", per_column("bl"), per_column("blb")])
+    y_a2 = bit_channel.top + 0.1
+    width_a2 = SIZES["read_mux"][0]
+    gate_channel = Channel(d, y_a2 + width_a2 + 0.59, [per_column("sel_b"), per_column("hold_g"),
+                                                        per_column("read_g"), per_column("release")])
+    y_a1 = gate_channel.top + 0.59
+    height_a1 = max(SIZES["precharge"][0], SIZES["equalize"][0], SIZES["header_read"][0])
+    top_channel = Channel(d, y_a1 + height_a1 + 0.1, [per_column("bl"), per_column("blb"), per_column("vc"), "vddc"])
+    y_vdd_top = top_channel.top + 0.35
+    rail(d, "n", 0.1, WIDTH - 0.1, y_vdd_top, 0.3, WIDTH - 0.3)
+    d.box("nwell", 0.0, y_a2 - 0.3, WIDTH, y_vdd_top + 0.45)
+    rails["vdd"].append(y_vdd_top)
+    top = y_vdd_top + 0.7
+
+    for c in columns:
+        x0 = c * PITCH
+        bl, blb, vc = f"bl{c}", f"blb{c}", f"vc{c}"
+
+        # muxes: the read pfet and the write nfet of a bitline share their columns
+        for width, length, kind, y, side, gate, target in (
+                (SIZES["write_mux"][0], SIZES["write_mux"][1], "n", y_b, "bottom", f"sel{c}", select_channel),
+                (SIZES["read_mux"][0], SIZES["read_mux"][1], "p", y_a2, "top", f"sel_b{c}", gate_channel)):
+            left = Mos(d, kind, x0 + 0.25, y, width, length, 1, side)
+            right = Mos(d, kind, x0 + PITCH - 0.28 - left.length, y, width, length, 1, side)
+            end = 1 if kind == "n" else 0
+            for device, nets in ((left, ("dl", bl)), (right, (blb, "dlb"))):
+                for column, net in enumerate(nets):
+                    bit_channel.li(device.sd[column], device.li_y[column][end], net)
+                target.li(device.gx[0], device.gate_y[0], gate)
+
+        # precharge, equalizer and headers
+        width, length = SIZES["precharge"]
+        pre = Mos(d, "p", x0 + 0.25, y_a1, width, length, 2, "bottom")
+        width, length = SIZES["equalize"]
+        equalize = Mos(d, "p", pre.x + pre.length + 0.27, y_a1, width, length, 1, "bottom")
+        width, length = SIZES["header_read"]
+        header = Mos(d, "p", equalize.x + equalize.length + 0.27, y_a1, width, length, 2,
+                     gates=[([0], "bottom"), ([1], "bottom")], space=0.36)
+        assert header.x + header.length <= x0 + PITCH - 0.2, "column devices overrun the pitch"
+        for device, nets in ((pre, (bl, "vdd", blb)), (equalize, (bl, blb)), (header, ("vdd", vc, "vddc"))):
+            for column, net in enumerate(nets):
+                if net == "vdd":
+                    li_to(d, device.sd[column], device.li_y[column][1], y_vdd_top)
+                else:
+                    top_channel.li(device.sd[column], device.li_y[column][1], net)
+        gate_channel.li(pre.gx[1], pre.gate_y[1], f"release{c}")
+        gate_channel.li(equalize.gx[0], equalize.gate_y[0], f"release{c}")
+        gate_channel.li(header.gx[0], header.gate_y[0], f"read_g{c}")
+        gate_channel.li(header.gx[1], header.gate_y[1], f"hold_g{c}")
+
+        # bitline and column supply pins
+        for net in ("bl", "blb", "vc"):
+            x = x0 + VERTICAL[net]
+            top_channel.via(x, f"{net}{c}")
+            spine(d, x, top_channel.y[f"{net}{c}"], top - 0.16)
+            ports[f"{net}{c}"] = ("met2", x, top - 0.3)
+            if net != "vc":
+                bit_channel.via(x, f"{net}{c}")
+                spine(d, x, bit_channel.y[f"{net}{c}"], top_channel.y[f"{net}{c}"])
+
+        # verticals between blocks
+        links = {
+            "release": [(channels["release"], "release"), (gate_channel, "release")],
+            "read_g": [(channels["header"], "read_g"), (gate_channel, "read_g")],
+            "hold_g": [(channels["header"], "hold_g"), (gate_channel, "hold_g")],
+            "sel_b": [(channels["select"], "sel_b"), (gate_channel, "sel_b")],
+            "sel": [(channels["select"], "sel"), (select_channel, "sel")],
+            "rdsel": [(channels["read"], "rdsel"), (channels["header"], "rdsel")],
+            "rdsel_b": [(channels["read"], "rdsel_b"), (channels["header"], "rdsel_b")],
+            "csel": [(channels["select"], "csel"), (channels["release"], "csel"), (channels["read"], "csel")],
+        }
+        for net, ends in links.items():
+            x = x0 + VERTICAL[net]
+            ys = []
+            for channel, name in ends:
+                channel.via(x, f"{name}{c}")
+                ys.append(channel.y[f"{name}{c}"])
+            spine(d, x, min(ys), max(ys))
+
+    # data lines on met3 from the bitline channel to the write driver
+    for net in ("dl", "dlb"):
+        stack_m3(d, DATA_X[net], bit_channel.y[net])
+        bit_channel.mark(net, DATA_X[net])
+        d.box("met3", DATA_X[net] - 0.15, w_channel.y[net] - 0.185, DATA_X[net] + 0.15, bit_channel.y[net] + 0.185)
+    top_channel.mark("vddc", 0.3)
+    top_channel.mark("vddc", WIDTH - 0.3)
+    ports["vddc"] = ("met1", 0.3, top_channel.y["vddc"])
+    for channel in list(channels.values()) + [select_channel, bit_channel, gate_channel, top_channel]:
+        channel.draw()
+
+    # supply and pre_b straps
+    for y in rails["vdd"]:
+        via1(d, STRAP["vdd"], y, True)
+    spine(d, STRAP["vdd"], min(rails["vdd"]), max(rails["vdd"]))
+    vss_rails = [y for y in rails["vss"]]
+    for y in vss_rails:
+        via1(d, STRAP["vss"], y, True)
+    spine(d, STRAP["vss"], min(vss_rails), max(vss_rails))
+    spine(d, STRAP["pre_b"], w_channel.y["pre_b"], channels["release"].y["pre_b"])
+    return ports, {"vdd": y_vdd_w, "vss": y_vss_w, "dl": w_channel.y["dl"], "dlb": w_channel.y["dlb"]}, top
+
+
+def stack_m3(d, x, y):
+    via1(d, x, y, True)
+    via2(d, x, y)
+
+
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else Path("build/layout/lovage_slice.gds")
-    name = out.stem
-    d = Drawing(name)
-    ports, top = senseamp(d, 0.0)
+    d = Drawing(out.stem)
+    ports, sa_top = senseamp(d, 0.0)
+    if out.stem == "lovage_slice":
+        for net in ("dl", "dlb", "vdd", "vss"):
+            del ports[net]
+        more, joins, top = periphery(d, sa_top + 0.4)
+        ports.update(more)
+
+        # sense amplifier spines up into the write driver
+        for net, x, y_from in (("dl", CENTRE + SPINE["in"], sa_top), ("dlb", CENTRE - SPINE["in"], sa_top),
+                               ("vdd", CENTRE + SPINE["vdd"], sa_top), ("vss", CENTRE + SPINE["vss"], sa_top)):
+            spine(d, x, y_from - 0.8, joins[net])
+            via1(d, x, joins[net], True)
+        ports["vdd"] = ("met1", 0.3, joins["vdd"])
+        ports["vss"] = ("met1", 0.3, joins["vss"])
     for net, (layer, x, y) in ports.items():
         d.label(layer, net, x, y)
     d.write(out)
