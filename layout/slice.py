@@ -12,12 +12,6 @@ SIZES = {
     "reset_d": (0.42, 0.15),
     "reset_s": (0.84, 0.5),
     "trim": (0.42, 0.15),
-    "buffer_n": (0.42, 0.15),
-    "buffer_p": (0.42, 0.15),
-    "sr_n": (0.42, 0.15),
-    "sr_p": (0.84, 0.15),
-    "dout_n": (1.0, 0.15),
-    "dout_p": (2.0, 0.15),
     "precharge": (0.84, 0.15),
     "equalize": (0.42, 0.15),
     "read_mux": (1.0, 0.15),
@@ -31,6 +25,9 @@ SIZES = {
 
 # logic gates: nfet width and length, pfet width and length (um)
 GATES = {
+    "latch_buffer": (0.42, 0.15, 0.42, 0.15),
+    "sr_nor": (0.42, 0.15, 0.84, 0.15),
+    "dout_inv": (1.0, 0.15, 2.0, 0.15),
     "header_nand": (0.42, 0.15, 0.42, 0.15),
     "sel_b_inv": (0.42, 0.15, 0.84, 0.15),
     "sel_inv": (0.84, 0.15, 1.68, 0.15),
@@ -341,91 +338,69 @@ def senseamp(d, y0):
     w_trim, l_trim = SIZES["trim"]
     ports = {}
 
-    # output stage rails
+    # output stage
     y_vss = y0 + 0.25
-    rail(d, "p", 0.4, 17.2, y_vss)
-    yn_top = y0 + 1.8
+    rail(d, "p", 0.1, WIDTH - 0.1, y_vss, 0.3, WIDTH - 0.3)
+    output = [GATES[key] for key in ("latch_buffer", "sr_nor", "dout_inv")]
+    yn_top = y_vss + 0.45 + max(size[0] for size in output)
     o_channel = Channel(d, yn_top + 0.54, [("setb", "resetb"), ("s", "r"), "q", "qb", "dout"])
-    y_op = o_channel.top + 0.54
-    y_vdd = y_op + max(SIZES["dout_p"][0], SIZES["sr_p"][0]) + 0.48
-    rail(d, "n", 0.4, 17.2, y_vdd, c - 4.0, c + 4.2)
+    y_op = o_channel.top + 0.59
+    y_vdd = y_op + max(size[2] for size in output) + 0.45
+    rows = {"n_side": "top", "n_y": yn_top, "p_side": "bottom", "p_y": y_op, "vss": y_vss, "vdd": y_vdd}
+    edge = {}
 
     def output_half(own, other, side):
-        w_n, l_n = SIZES["sr_n"]
-        w_p, l_p = SIZES["sr_p"]
-        gates_n = [([0], "top"), ([1], "top")]
-        gates_p = [([0], "bottom"), ([1], "bottom")]
-        nor_n = Mos(d, "n", c - 1.68, yn_top - w_n, w_n, l_n, 2, gates=gates_n, space=0.36)
-        nor_p = Mos(d, "p", c - 1.68, y_op, w_p, l_p, 2, gates=gates_p, space=0.36)
-        li_to(d, nor_n.sd[1], nor_n.li_y[1][0], y_vss)
-        li_to(d, nor_p.sd[0], nor_p.li_y[0][1], y_vdd)
-        o_channel.drop(nor_n.sd[0], nor_n.mid, own["out"])
-        o_channel.drop(nor_n.sd[2], nor_n.mid, own["out"])
-        o_channel.drop(nor_p.sd[2], nor_p.mid, own["out"])
-        for finger, net in ((0, own["buf"]), (1, other["out"])):
-            x = nor_n.gx[finger]
-            li_to(d, x, nor_n.gate_y[finger], nor_p.gate_y[finger])
-            mcon(d, x, o_channel.y[net])
-            o_channel.mark(net, x)
-
-        w_bn, l_bn = SIZES["buffer_n"]
-        w_bp, l_bp = SIZES["buffer_p"]
-        inv_n = Mos(d, "n", c - 2.95, yn_top - w_bn, w_bn, l_bn, 1, "top", space=0.36)
-        inv_p = Mos(d, "p", c - 2.95, y_op, w_bp, l_bp, 1, "bottom", space=0.36)
-        li_to(d, inv_n.sd[0], inv_n.li_y[0][0], y_vss)
-        li_to(d, inv_p.sd[0], inv_p.li_y[0][1], y_vdd)
-        o_channel.drop(inv_n.sd[1], inv_n.mid, own["buf"])
-        o_channel.drop(inv_p.sd[1], inv_p.mid, own["buf"])
-        x = inv_n.gx[0]
-        li_to(d, x, inv_n.gate_y[0], inv_p.gate_y[0])
-        mcon(d, x, o_channel.y[own["q"]])
-        o_channel.mark(own["q"], x)
+        size = GATES["sr_nor"]
+        x = c - 0.3 - logic_length(2, max(size[1], size[3]))
+        strip(d, o_channel, rows, x, size, [own["buf"], other["out"]], ["vdd", None, own["out"]],
+              [own["out"], "vss", own["out"]])
+        size = GATES["latch_buffer"]
+        x -= 0.4 + logic_length(1, max(size[1], size[3]))
+        inverter(d, o_channel, rows, x, size, own["q"], own["buf"])
         o_channel.via(c + SPINE["q"], own["q"])
+        edge["output"] = c - x
 
     both(d, output_half)
-
-    # dout driver
-    w_dn, l_dn = SIZES["dout_n"]
-    w_dp, l_dp = SIZES["dout_p"]
-    dout_n = Mos(d, "n", c + 3.35, yn_top - w_dn, w_dn, l_dn, 1, "top", space=0.36)
-    dout_p = Mos(d, "p", c + 3.35, y_op, w_dp, l_dp, 1, "bottom", space=0.36)
-    li_to(d, dout_n.sd[1], dout_n.li_y[1][0], y_vss)
-    li_to(d, dout_p.sd[1], dout_p.li_y[1][1], y_vdd)
-    o_channel.drop(dout_n.sd[0], dout_n.mid, "dout")
-    o_channel.drop(dout_p.sd[0], dout_p.mid, "dout")
-    x = dout_n.gx[0]
-    li_to(d, x, dout_n.gate_y[0], dout_p.gate_y[0])
-    mcon(d, x, o_channel.y["qb"])
-    o_channel.mark("qb", x)
-    o_channel.mark("dout", c + 5.0)
-    ports["dout"] = ("met1", c + 5.0, o_channel.y["dout"])
+    size = GATES["dout_inv"]
+    x = c + edge["output"] + 0.4
+    x_end = inverter(d, o_channel, rows, x, size, "qb", "dout")
+    edge["dout"] = x_end - c
+    o_channel.mark("dout", x_end + 0.3)
+    ports["dout"] = ("met1", x_end + 0.3, o_channel.y["dout"])
     o_channel.draw()
-    d.box("nwell", c - 4.3, y_op - 0.3, c + 4.5, y_vdd + 0.5 + 1.5 + 0.3)
 
     # pfet latch and resets
     y_p = y_vdd + 0.45
-    pn_channel = Channel(d, y_p + SIZES["latch_p"][0] + 0.54, ["sae", "setb", "resetb", ("di", "dib")])
+    pfets = [SIZES[key] for key in ("latch_p", "reset_s", "reset_d")]
+    pn_channel = Channel(d, y_p + max(w for w, l in pfets) + 0.59, ["sae", "setb", "resetb", ("di", "dib")])
 
     def pfet_half(own, other, side):
         w, l = SIZES["latch_p"]
-        latch = Mos(d, "p", c - 1.15, y_p, w, l, 1, "top")
+        x = c - 0.4 - (0.3 + (l + 0.3))
+        latch = Mos(d, "p", x, y_p, w, l, 1, "top")
         li_to(d, latch.sd[0], latch.li_y[0][0], y_vdd)
         pn_channel.drop(latch.sd[1], latch.mid, own["q"])
         pn_channel.li(latch.gx[0], latch.gate_y[0], other["q"])
         w, l = SIZES["reset_s"]
-        reset_q = Mos(d, "p", c - 2.65, y_p, w, l, 1, "top")
+        x -= 0.4 + (0.3 + (l + 0.3))
+        reset_q = Mos(d, "p", x, y_p, w, l, 1, "top")
         li_to(d, reset_q.sd[0], reset_q.li_y[0][0], y_vdd)
         pn_channel.drop(reset_q.sd[1], reset_q.mid, own["q"])
         pn_channel.li(reset_q.gx[0], reset_q.gate_y[0], "sae")
         w, l = SIZES["reset_d"]
-        reset_d = Mos(d, "p", c - 3.8, y_p, w, l, 1, "top")
+        x -= 0.4 + (0.3 + (l + 0.3))
+        reset_d = Mos(d, "p", x, y_p, w, l, 1, "top")
         li_to(d, reset_d.sd[0], reset_d.li_y[0][0], y_vdd)
         pn_channel.drop(reset_d.sd[1], reset_d.mid, own["d"])
         pn_channel.li(reset_d.gx[0], reset_d.gate_y[0], "sae")
         pn_channel.via(c + SPINE["q"], own["q"])
         pn_channel.via(c + SPINE["d"], own["d"])
+        edge["pfet"] = c - x
 
     both(d, pfet_half)
+    reach = max(edge.values()) + 0.4
+    d.box("nwell", c - reach, y_op - 0.3, c + reach, y_p + max(w for w, l in pfets) + 0.3)
+    rail(d, "n", 0.1, WIDTH - 0.1, y_vdd, c - reach + 0.3, c + reach - 0.3)
     pn_channel.via(c + SPINE["sae"], "sae")
     ports["sae"] = ("met1", c + SPINE["sae"] - 0.5, pn_channel.y["sae"])
     pn_channel.mark("sae", c + SPINE["sae"] - 0.5)
@@ -594,35 +569,39 @@ def logic_length(fingers, length):
     return 2 * LOGIC_END + fingers * length + (fingers - 1) * LOGIC_SPACE
 
 
-def facing(device, column, rows, kind):
-    """end of a source or drain li that faces the channel"""
-    return device.li_y[column][1] if rows[kind + "_side"] == "top" else device.li_y[column][0]
-
-
-def logic_gate(d, channel, rows, kind, x, size, inputs, output):
+def strip(d, channel, rows, x, size, inputs, p_nets, n_nets):
+    """pfet and nfet fingers facing the channel; vdd and vss go to the rails, None stays open"""
     wn, ln, wp, lp = size
-    fingers = 1 if kind == "inv" else 2
+    fingers = len(inputs)
     lmax = max(ln, lp)
     n = pair(d, rows, "n", x, wn, ln, fingers, lmax, fingers)
     p = pair(d, rows, "p", x, wp, lp, fingers, lmax, fingers)
-    if kind == "inv":
-        n_out, n_rail, p_out, p_rails = 1, [0], 1, [0]
-    else:
-        n_out, n_rail, p_out, p_rails = 0, [2], 1, [0, 2]
-    channel.li(n.sd[n_out], facing(n, n_out, rows, "n"), output)
-    channel.li(p.sd[p_out], facing(p, p_out, rows, "p"), output)
-    away_n = 0 if rows["n_side"] == "top" else 1
-    away_p = 0 if rows["p_side"] == "top" else 1
-    for column in n_rail:
-        li_to(d, n.sd[column], n.li_y[column][away_n], rows["vss"])
-    for column in p_rails:
-        li_to(d, p.sd[column], p.li_y[column][away_p], rows["vdd"])
+    for device, kind, nets in ((n, "n", n_nets), (p, "p", p_nets)):
+        toward = 1 if rows[kind + "_side"] == "top" else 0
+        for column, net in enumerate(nets):
+            if net in ("vdd", "vss"):
+                li_to(d, device.sd[column], device.li_y[column][1 - toward], rows[net])
+            elif net:
+                channel.li(device.sd[column], device.li_y[column][toward], net)
     for finger, net in enumerate(inputs):
-        x_gate = n.gx[finger]
-        li_to(d, x_gate, n.gate_y[finger], p.gate_y[finger])
-        mcon(d, x_gate, channel.y[net])
-        channel.mark(net, x_gate)
+        li_to(d, n.gx[finger], n.gate_y[finger], p.gate_y[finger])
+        mcon(d, n.gx[finger], channel.y[net])
+        channel.mark(net, n.gx[finger])
     return x + logic_length(fingers, lmax)
+
+
+def inverter(d, channel, rows, x, size, a, y):
+    return strip(d, channel, rows, x, size, [a], ["vdd", y], ["vss", y])
+
+
+def nand(d, channel, rows, x, size, a, b, y):
+    return strip(d, channel, rows, x, size, [a, b], ["vdd", y, "vdd"], [y, None, "vss"])
+
+
+def nand_pair(d, channel, rows, x, size, first, second):
+    """two nand2 gates on shared diffusions, the second mirrored; each is (a, b, y)"""
+    (a1, b1, y1), (a2, b2, y2) = first, second
+    return strip(d, channel, rows, x, size, [a1, b1, b2, a2], ["vdd", y1, "vdd", y2, "vdd"], [y1, None, "vss", None, y2])
 
 
 def periphery(d, y0):
@@ -636,15 +615,15 @@ def periphery(d, y0):
     w_nets = ["pre_b", "wen", "din", "din_b", "zero_b", "one_b", "zero", "one", "dl", "dlb"]
     w_channel, w_rows, y = logic_block(d, y_vdd_w, True, SIZES["pull_down"][0], GATES["data_inv"][2], w_nets)
     x = 0.5
-    x = logic_gate(d, w_channel, w_rows, "inv", x, GATES["din_inv"], ["din"], "din_b") + 0.27
-    x = logic_gate(d, w_channel, w_rows, "nand", x, GATES["data_nand"], ["din_b", "wen"], "zero_b") + 0.27
-    x = logic_gate(d, w_channel, w_rows, "inv", x, GATES["data_inv"], ["zero_b"], "zero") + 0.27
-    x_right = WIDTH - 0.5
-    for kind, size, inputs, output in (("nand", GATES["data_nand"], ["din", "wen"], "one_b"),
-                                       ("inv", GATES["data_inv"], ["one_b"], "one")):
-        x_right -= logic_length(1 if kind == "inv" else 2, max(size[1], size[3]))
-        logic_gate(d, w_channel, w_rows, kind, x_right, size, inputs, output)
-        x_right -= 0.27
+    x = inverter(d, w_channel, w_rows, x, GATES["din_inv"], "din", "din_b") + 0.27
+    x = nand(d, w_channel, w_rows, x, GATES["data_nand"], "din_b", "wen", "zero_b") + 0.27
+    x = inverter(d, w_channel, w_rows, x, GATES["data_inv"], "zero_b", "zero") + 0.27
+    size = GATES["data_nand"]
+    x_right = WIDTH - 0.5 - logic_length(2, max(size[1], size[3]))
+    nand(d, w_channel, w_rows, x_right, size, "din", "wen", "one_b")
+    size = GATES["data_inv"]
+    x_right -= 0.27 + logic_length(1, max(size[1], size[3]))
+    inverter(d, w_channel, w_rows, x_right, size, "one_b", "one")
 
     # data line pull-downs and precharge, mirrored about the centre
     def data_half(own, other, side):
@@ -699,21 +678,18 @@ def periphery(d, y0):
         for c in columns:
             x = c * PITCH + 0.3
             if name == "select":
-                x = logic_gate(d, channel, rows, "inv", x, GATES["sel_b_inv"], [f"csel{c}"], f"sel_b{c}") + 0.27
-                logic_gate(d, channel, rows, "inv", x, GATES["sel_inv"], [f"sel_b{c}"], f"sel{c}")
+                x = inverter(d, channel, rows, x, GATES["sel_b_inv"], f"csel{c}", f"sel_b{c}") + 0.27
+                x = inverter(d, channel, rows, x, GATES["sel_inv"], f"sel_b{c}", f"sel{c}")
             elif name == "release":
-                x = logic_gate(d, channel, rows, "nand", x, GATES["release_b_nand"], ["pre_b", f"csel{c}"],
-                               f"release_b{c}") + 0.27
-                logic_gate(d, channel, rows, "inv", x, GATES["release_inv"], [f"release_b{c}"], f"release{c}")
+                x = nand(d, channel, rows, x, GATES["release_b_nand"], "pre_b", f"csel{c}", f"release_b{c}") + 0.27
+                x = inverter(d, channel, rows, x, GATES["release_inv"], f"release_b{c}", f"release{c}")
             elif name == "read":
-                x = logic_gate(d, channel, rows, "nand", x, GATES["rdsel_b_nand"], ["rd", f"csel{c}"],
-                               f"rdsel_b{c}") + 0.27
-                logic_gate(d, channel, rows, "inv", x, GATES["rdsel_inv"], [f"rdsel_b{c}"], f"rdsel{c}")
+                x = nand(d, channel, rows, x, GATES["rdsel_b_nand"], "rd", f"csel{c}", f"rdsel_b{c}") + 0.27
+                x = inverter(d, channel, rows, x, GATES["rdsel_inv"], f"rdsel_b{c}", f"rdsel{c}")
             else:
-                x = logic_gate(d, channel, rows, "nand", x, GATES["header_nand"], [f"rdsel{c}", f"hold_g{c}"],
-                               f"read_g{c}") + 0.27
-                logic_gate(d, channel, rows, "nand", x, GATES["header_nand"], [f"rdsel_b{c}", f"read_g{c}"],
-                               f"hold_g{c}")
+                x = nand_pair(d, channel, rows, x, GATES["header_nand"], (f"rdsel{c}", f"hold_g{c}", f"read_g{c}"),
+                              (f"rdsel_b{c}", f"read_g{c}", f"hold_g{c}"))
+            assert x <= (c + 1) * PITCH - 0.18, f"the {name} gates of column {c} overrun the pitch"
         y = y_far
     for c in columns:
         channels["release"].mark(f"csel{c}", 0.3)
@@ -735,10 +711,10 @@ def periphery(d, y0):
     bit_channel = Channel(d, y_b + width_b + 0.1, ["dl", "dlb", per_column("bl"), per_column("blb")])
     y_a2 = bit_channel.top + 0.1
     width_a2 = SIZES["read_mux"][0]
-    gate_channel = Channel(d, y_a2 + width_a2 + 0.59, [per_column("sel_b"), per_column("hold_g"),
-                                                        per_column("read_g"), per_column("release")])
+    gate_channel = Channel(d, y_a2 + width_a2 + 0.59, [per_column("release"), per_column("sel_b"),
+                                                        per_column("hold_g"), per_column("read_g")])
     y_a1 = gate_channel.top + 0.59
-    height_a1 = max(SIZES["precharge"][0], SIZES["equalize"][0], SIZES["header_read"][0])
+    height_a1 = max(SIZES["precharge"][0], SIZES["header_read"][0])
     top_channel = Channel(d, y_a1 + height_a1 + 0.1, [per_column("bl"), per_column("blb"), per_column("vc"), "vddc"])
     y_vdd_top = top_channel.top + 0.35
     rail(d, "n", 0.1, WIDTH - 0.1, y_vdd_top, 0.3, WIDTH - 0.3)
@@ -762,23 +738,29 @@ def periphery(d, y0):
                     bit_channel.li(device.sd[column], device.li_y[column][end], net)
                 target.li(device.gx[0], device.gate_y[0], gate)
 
-        # precharge, equalizer and headers
+        # equalizer between the read muxes
+        width, length = SIZES["equalize"]
+        middle = x0 + (left.x + left.length - x0 + right.x - x0) / 2
+        equalize = Mos(d, "p", middle - (0.6 + length) / 2, y_a2 + width_a2 - width, width, length, 1, "top")
+        assert equalize.x >= left.x + left.length + 0.27, "the equalizer does not fit between the read muxes"
+        bit_channel.li(equalize.sd[0], equalize.li_y[0][0], bl)
+        bit_channel.li(equalize.sd[1], equalize.li_y[1][0], blb)
+        gate_channel.li(equalize.gx[0], equalize.gate_y[0], f"release{c}")
+
+        # precharge and headers
         width, length = SIZES["precharge"]
         pre = Mos(d, "p", x0 + 0.25, y_a1, width, length, 2, "bottom")
-        width, length = SIZES["equalize"]
-        equalize = Mos(d, "p", pre.x + pre.length + 0.27, y_a1, width, length, 1, "bottom")
         width, length = SIZES["header_read"]
-        header = Mos(d, "p", equalize.x + equalize.length + 0.27, y_a1, width, length, 2,
+        header = Mos(d, "p", pre.x + pre.length + 0.27, y_a1, width, length, 2,
                      gates=[([0], "bottom"), ([1], "bottom")], space=0.36)
-        assert header.x + header.length <= x0 + PITCH - 0.2, "column devices overrun the pitch"
-        for device, nets in ((pre, (bl, "vdd", blb)), (equalize, (bl, blb)), (header, ("vdd", vc, "vddc"))):
+        assert header.x + header.length <= x0 + PITCH - 0.18, "the precharge and headers overrun the pitch"
+        for device, nets in ((pre, (bl, "vdd", blb)), (header, ("vdd", vc, "vddc"))):
             for column, net in enumerate(nets):
                 if net == "vdd":
                     li_to(d, device.sd[column], device.li_y[column][1], y_vdd_top)
                 else:
                     top_channel.li(device.sd[column], device.li_y[column][1], net)
         gate_channel.li(pre.gx[1], pre.gate_y[1], f"release{c}")
-        gate_channel.li(equalize.gx[0], equalize.gate_y[0], f"release{c}")
         gate_channel.li(header.gx[0], header.gate_y[0], f"read_g{c}")
         gate_channel.li(header.gx[1], header.gate_y[1], f"hold_g{c}")
 
