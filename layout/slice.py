@@ -151,10 +151,12 @@ class Channel:
         self.d = d
         self.y = {}
         self.xs = {}
+        self.contacts = {}
         for index, entry in enumerate(nets):
             for net in (entry if isinstance(entry, tuple) else (entry,)):
                 self.y[net] = snap(y0 + 0.27 + 0.4 * index)
                 self.xs[net] = []
+                self.contacts[net] = []
         self.bottom = y0
         self.top = snap(y0 + 0.27 + 0.4 * (len(nets) - 1) + 0.27)
 
@@ -166,8 +168,18 @@ class Channel:
         track = self.y[net]
         low, high = sorted((y_from, track))
         self.d.box("li", x - 0.085, low - 0.085, x + 0.085, high + 0.085)
-        mcon(self.d, x, track)
         self.mark(net, x)
+
+        # a neighbour closer than an mcon pitch shares its mcon through an li bridge
+        here = self.d.mx(x)
+        near = [other for other in self.contacts[net] if abs(other - here) < 0.36]
+        if near:
+            axis, self.d.axis = self.d.axis, None
+            self.d.box("li", min(here, near[0]) - 0.085, track - 0.085, max(here, near[0]) + 0.085, track + 0.085)
+            self.d.axis = axis
+        else:
+            mcon(self.d, x, track)
+            self.contacts[net].append(here)
 
     def drop(self, x, y_at, net):
         """met2 from a contact stack on a device li at y_at to the track"""
