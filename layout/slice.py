@@ -197,7 +197,8 @@ class Channel:
         axis, self.d.axis = self.d.axis, None
         for net, xs in self.xs.items():
             if xs:
-                self.d.box("met1", min(xs) - 0.2, self.y[net] - 0.13, max(xs) + 0.2, self.y[net] + 0.13)
+                left, right = max(0.0, min(xs) - 0.2), min(WIDTH, max(xs) + 0.2)
+                self.d.box("met1", left, self.y[net] - 0.13, right, self.y[net] + 0.13)
         self.d.axis = axis
 
 
@@ -329,13 +330,16 @@ def both(d, draw):
     d.axis = None
 
 
-def rail(d, kind, x0, x1, y, tap_x0=None, tap_x1=None):
-    tap(d, kind, tap_x0 if tap_x0 is not None else x0, y - 0.15, tap_x1 if tap_x1 is not None else x1, y + 0.15)
+def rail(d, kind, x0, x1, y, left, right):
+    """met1 rail from x0 to x1 over a tap from left to right"""
+    tap(d, kind, left, y - 0.15, right, y + 0.15)
     d.box("met1", x0, y - 0.25, x1, y + 0.25)
-    left = tap_x0 if tap_x0 is not None else x0
-    right = tap_x1 if tap_x1 is not None else x1
     for k in range(int((right - left - 0.8) / 0.5) + 1):
         mcon(d, left + 0.4 + k * 0.5, y)
+
+    # a full-width tap takes its implant to the cell edges, so that abutted slices merge it
+    if left - x0 < 0.5 and x1 - right < 0.5:
+        d.box("psdm" if kind == "p" else "nsdm", x0, y - 0.275, x1, y + 0.275)
 
 
 def li_to(d, x, y_from, y_to):
@@ -352,7 +356,7 @@ def senseamp(d, y0):
 
     # output stage
     y_vss = y0 + 0.25
-    rail(d, "p", 0.1, WIDTH - 0.1, y_vss, 0.3, WIDTH - 0.3)
+    rail(d, "p", 0.0, WIDTH, y_vss, 0.3, WIDTH - 0.3)
     output = [GATES[key] for key in ("latch_buffer", "sr_nor", "dout_inv")]
     yn_top = y_vss + 0.45 + max(size[0] for size in output)
     o_channel = Channel(d, yn_top + 0.54, [("setb", "resetb"), ("s", "r"), "q", "qb", "dout"])
@@ -412,7 +416,7 @@ def senseamp(d, y0):
     both(d, pfet_half)
     reach = max(edge.values()) + 0.4
     d.box("nwell", c - reach, y_op - 0.3, c + reach, y_p + max(w for w, l in pfets) + 0.3)
-    rail(d, "n", 0.1, WIDTH - 0.1, y_vdd, c - reach + 0.3, c + reach - 0.3)
+    rail(d, "n", 0.0, WIDTH, y_vdd, c - reach + 0.3, c + reach - 0.3)
     pn_channel.via(c + SPINE["sae"], "sae")
     ports["sae"] = ("met1", c + SPINE["sae"] - 0.5, pn_channel.y["sae"])
     pn_channel.mark("sae", c + SPINE["sae"] - 0.5)
@@ -541,8 +545,10 @@ LOGIC_END = LOGIC_SPACE / 2 + 0.15
 # column-local x of the met2 verticals
 VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "release": 1.05, "read_g": 1.5, "hold_g": 1.95,
             "sel_b": 2.4, "sel": 2.85, "rdsel": 3.3, "rdsel_b": 0.6, "csel": 3.8}
-STRAP = {"vss": 4.4, "vdd": 8.8, "pre_b": 17.45}
+STRAP = {"vss": 4.4, "vdd": 8.8, "pre_b": 17.43}
 DATA_X = {"dl": 4.4, "dlb": 13.2}
+# diffusion keeps this far from a column edge, so that implants clear those of the next column or slice
+EDGE = 0.32
 
 
 def per_column(name):
@@ -565,7 +571,7 @@ def logic_block(d, y_rail, flipped, wn_max, wp_max, nets):
         far = n_y + wn_max + 0.45
         rows = {"n_side": "bottom", "n_y": n_y, "p_side": "top", "p_y": p_y, "vss": far, "vdd": y_rail}
         d.box("nwell", 0.0, y_rail - 0.45, WIDTH, p_y + wp_max + 0.3)
-    rail(d, "p" if flipped else "n", 0.1, WIDTH - 0.1, far, 0.3, WIDTH - 0.3)
+    rail(d, "p" if flipped else "n", 0.0, WIDTH, far, 0.3, WIDTH - 0.3)
     return channel, rows, far
 
 
@@ -621,7 +627,7 @@ def periphery(d, y0):
     ports = {}
     columns = range(COLUMNS)
     y_vdd_w = y0
-    rail(d, "n", 0.1, WIDTH - 0.1, y_vdd_w, 0.3, WIDTH - 0.3)
+    rail(d, "n", 0.0, WIDTH, y_vdd_w, 0.3, WIDTH - 0.3)
 
     # write driver
     w_nets = ["pre_b", "wen", "din", "din_b", "zero_b", "one_b", "zero", "one", "dl", "dlb"]
@@ -664,7 +670,8 @@ def periphery(d, y0):
     for net in ("dl", "dlb"):
         stack_m3(d, DATA_X[net], w_channel.y[net])
         w_channel.mark(net, DATA_X[net])
-    w_channel.mark("wen", 0.3)
+    w_channel.mark("wen", 0.2)
+    w_channel.mark("wen", WIDTH - 0.2)
     w_channel.mark("din", 0.3)
     w_channel.via(STRAP["pre_b"], "pre_b")
     ports["wen"] = ("met1", 0.3, w_channel.y["wen"])
@@ -688,7 +695,7 @@ def periphery(d, y0):
         channels[name] = channel
         rails["vss" if flipped else "vdd"].append(y_far)
         for c in columns:
-            x = c * PITCH + 0.3
+            x = c * PITCH + EDGE
             if name == "select":
                 x = inverter(d, channel, rows, x, GATES["sel_b_inv"], f"csel{c}", f"sel_b{c}") + 0.27
                 x = inverter(d, channel, rows, x, GATES["sel_inv"], f"sel_b{c}", f"sel{c}")
@@ -701,18 +708,18 @@ def periphery(d, y0):
             else:
                 x = nand_pair(d, channel, rows, x, GATES["header_nand"], (f"rdsel{c}", f"hold_g{c}", f"read_g{c}"),
                               (f"rdsel_b{c}", f"read_g{c}", f"hold_g{c}"))
-            assert x <= (c + 1) * PITCH - 0.18, f"the {name} gates of column {c} overrun the pitch"
+            assert x <= (c + 1) * PITCH - EDGE, f"the {name} gates of column {c} overrun the pitch"
         y = y_far
     for c in columns:
-        channels["release"].mark(f"csel{c}", 0.3)
-        channels["release"].mark(f"csel{c}", WIDTH - 0.3)
+        channels["release"].mark(f"csel{c}", 0.2)
+        channels["release"].mark(f"csel{c}", WIDTH - 0.2)
         ports[f"csel{c}"] = ("met1", 0.3, channels["release"].y[f"csel{c}"])
-    channels["release"].mark("pre_b", 0.3)
-    channels["release"].mark("pre_b", WIDTH - 0.15)
+    channels["release"].mark("pre_b", 0.2)
+    channels["release"].mark("pre_b", WIDTH - 0.2)
     channels["release"].via(STRAP["pre_b"], "pre_b")
     ports["pre_b"] = ("met1", 0.3, channels["release"].y["pre_b"])
-    channels["read"].mark("rd", 0.3)
-    channels["read"].mark("rd", WIDTH - 0.3)
+    channels["read"].mark("rd", 0.2)
+    channels["read"].mark("rd", WIDTH - 0.2)
     ports["rd"] = ("met1", 0.3, channels["read"].y["rd"])
     y_vss_top = y
 
@@ -729,7 +736,7 @@ def periphery(d, y0):
     height_a1 = max(SIZES["precharge"][0], SIZES["header_read"][0])
     top_channel = Channel(d, y_a1 + height_a1 + 0.1, [per_column("bl"), per_column("blb"), per_column("vc"), "vddc"])
     y_vdd_top = top_channel.top + 0.35
-    rail(d, "n", 0.1, WIDTH - 0.1, y_vdd_top, 0.3, WIDTH - 0.3)
+    rail(d, "n", 0.0, WIDTH, y_vdd_top, 0.3, WIDTH - 0.3)
     d.box("nwell", 0.0, y_a2 - 0.3, WIDTH, y_vdd_top + 0.45)
     rails["vdd"].append(y_vdd_top)
     top = y_vdd_top + 0.7
@@ -742,8 +749,8 @@ def periphery(d, y0):
         for width, length, kind, y, side, gate, target in (
                 (SIZES["write_mux"][0], SIZES["write_mux"][1], "n", y_b, "bottom", f"sel{c}", select_channel),
                 (SIZES["read_mux"][0], SIZES["read_mux"][1], "p", y_a2, "top", f"sel_b{c}", gate_channel)):
-            left = Mos(d, kind, x0 + 0.25, y, width, length, 1, side)
-            right = Mos(d, kind, x0 + PITCH - 0.28 - left.length, y, width, length, 1, side)
+            left = Mos(d, kind, x0 + EDGE, y, width, length, 1, side)
+            right = Mos(d, kind, x0 + PITCH - EDGE - left.length, y, width, length, 1, side)
             end = 1 if kind == "n" else 0
             for device, nets in ((left, ("dl", bl)), (right, (blb, "dlb"))):
                 for column, net in enumerate(nets):
@@ -761,11 +768,11 @@ def periphery(d, y0):
 
         # precharge and headers
         width, length = SIZES["precharge"]
-        pre = Mos(d, "p", x0 + 0.25, y_a1, width, length, 2, "bottom")
+        pre = Mos(d, "p", x0 + EDGE, y_a1, width, length, 2, "bottom")
         width, length = SIZES["header_read"]
         header = Mos(d, "p", pre.x + pre.length + 0.27, y_a1, width, length, 2,
                      gates=[([0], "bottom"), ([1], "bottom")], space=0.36)
-        assert header.x + header.length <= x0 + PITCH - 0.18, "the precharge and headers overrun the pitch"
+        assert header.x + header.length <= x0 + PITCH - EDGE, "the precharge and headers overrun the pitch"
         for device, nets in ((pre, (bl, "vdd", blb)), (header, ("vdd", vc, "vddc"))):
             for column, net in enumerate(nets):
                 if net == "vdd":
@@ -810,8 +817,8 @@ def periphery(d, y0):
         stack_m3(d, DATA_X[net], bit_channel.y[net])
         bit_channel.mark(net, DATA_X[net])
         d.box("met3", DATA_X[net] - 0.15, w_channel.y[net] - 0.185, DATA_X[net] + 0.15, bit_channel.y[net] + 0.185)
-    top_channel.mark("vddc", 0.3)
-    top_channel.mark("vddc", WIDTH - 0.3)
+    top_channel.mark("vddc", 0.2)
+    top_channel.mark("vddc", WIDTH - 0.2)
     ports["vddc"] = ("met1", 0.3, top_channel.y["vddc"])
     for channel in list(channels.values()) + [select_channel, bit_channel, gate_channel, top_channel]:
         channel.draw()
@@ -836,7 +843,7 @@ def stack_m3(d, x, y):
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else Path("build/layout/lovage_slice.gds")
     d = Drawing(out.stem)
-    ports, sa_top = senseamp(d, 0.0)
+    ports, sa_top = senseamp(d, 0.025)
     if out.stem == "lovage_slice":
         for net in ("dl", "dlb", "vdd", "vss"):
             del ports[net]
