@@ -622,6 +622,9 @@ def nand_pair(d, channel, rows, x, size, first, second):
     return strip(d, channel, rows, x, size, [a1, b1, b2, a2], ["vdd", y1, "vdd", y2, "vdd"], [y1, None, "vss", None, y2])
 
 
+FINGERS = {inverter: 1, nand: 2, nand_pair: 4}
+
+
 def periphery(d, y0):
     """write driver, column logic, muxes, precharge and headers, from y0 upward"""
     ports = {}
@@ -695,20 +698,25 @@ def periphery(d, y0):
         channels[name] = channel
         rails["vss" if flipped else "vdd"].append(y_far)
         for c in columns:
-            x = c * PITCH + EDGE
-            if name == "select":
-                x = inverter(d, channel, rows, x, GATES["sel_b_inv"], f"csel{c}", f"sel_b{c}") + 0.27
-                x = inverter(d, channel, rows, x, GATES["sel_inv"], f"sel_b{c}", f"sel{c}")
-            elif name == "release":
-                x = nand(d, channel, rows, x, GATES["release_b_nand"], "pre_b", f"csel{c}", f"release_b{c}") + 0.27
-                x = inverter(d, channel, rows, x, GATES["release_inv"], f"release_b{c}", f"release{c}")
-            elif name == "read":
-                x = nand(d, channel, rows, x, GATES["rdsel_b_nand"], "rd", f"csel{c}", f"rdsel_b{c}") + 0.27
-                x = inverter(d, channel, rows, x, GATES["rdsel_inv"], f"rdsel_b{c}", f"rdsel{c}")
-            else:
-                x = nand_pair(d, channel, rows, x, GATES["header_nand"], (f"rdsel{c}", f"hold_g{c}", f"read_g{c}"),
-                              (f"rdsel_b{c}", f"read_g{c}", f"hold_g{c}"))
-            assert x <= (c + 1) * PITCH - EDGE, f"the {name} gates of column {c} overrun the pitch"
+            gates = {
+                "select": [(inverter, "sel_b_inv", (f"csel{c}", f"sel_b{c}")),
+                           (inverter, "sel_inv", (f"sel_b{c}", f"sel{c}"))],
+                "release": [(nand, "release_b_nand", ("pre_b", f"csel{c}", f"release_b{c}")),
+                            (inverter, "release_inv", (f"release_b{c}", f"release{c}"))],
+                "read": [(nand, "rdsel_b_nand", ("rd", f"csel{c}", f"rdsel_b{c}")),
+                         (inverter, "rdsel_inv", (f"rdsel_b{c}", f"rdsel{c}"))],
+                "header": [(nand_pair, "header_nand", ((f"rdsel{c}", f"hold_g{c}", f"read_g{c}"),
+                                                       (f"rdsel_b{c}", f"read_g{c}", f"hold_g{c}")))],
+            }[name]
+            width = sum(logic_length(FINGERS[function], max(GATES[key][1], GATES[key][3]))
+                        for function, key, args in gates) + 0.27 * (len(gates) - 1)
+
+            # long gates give up some of the edge margin, down to the well's enclosure
+            margin = min(EDGE, (PITCH - width) / 2)
+            assert margin >= 0.18, f"the {name} gates of column {c} overrun the pitch"
+            x = c * PITCH + margin
+            for function, key, args in gates:
+                x = function(d, channel, rows, x, GATES[key], *args) + 0.27
         y = y_far
     for c in columns:
         channels["release"].mark(f"csel{c}", 0.2)
