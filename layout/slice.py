@@ -378,7 +378,7 @@ def senseamp(d, y0):
 
     both(d, output_half)
     size = GATES["dout_inv"]
-    x = c + edge["output"] + 0.4
+    x = c + max(edge["output"] + 0.4, -SPINE["q"] + 0.3)
     x_end = inverter(d, o_channel, rows, x, size, "qb", "dout")
     edge["dout"] = x_end - c
     o_channel.mark("dout", x_end + 0.3)
@@ -388,7 +388,7 @@ def senseamp(d, y0):
     # pfet latch and resets
     y_p = y_vdd + 0.45
     pfets = [SIZES[key] for key in ("latch_p", "reset_s", "reset_d")]
-    pn_channel = Channel(d, y_p + max(w for w, l in pfets) + 0.59, ["sae", "setb", "resetb", ("di", "dib")])
+    pn_channel = Channel(d, y_p + max(w for w, l in pfets) + 0.59, ["sae", "setb", ("di", "dib"), "resetb"])
 
     def pfet_half(own, other, side):
         w, l = SIZES["latch_p"]
@@ -417,15 +417,16 @@ def senseamp(d, y0):
     reach = max(edge.values()) + 0.4
     d.box("nwell", c - reach, y_op - 0.3, c + reach, y_p + max(w for w, l in pfets) + 0.3)
     rail(d, "n", 0.0, WIDTH, y_vdd, c - reach + 0.3, c + reach - 0.3)
-    pn_channel.via(c + SPINE["sae"], "sae")
+    for sign in (1, -1):
+        pn_channel.via(c + sign * SPINE["sae"], "sae")
     ports["sae"] = ("met1", c + SPINE["sae"] - 0.5, pn_channel.y["sae"])
     pn_channel.mark("sae", c + SPINE["sae"] - 0.5)
 
     # latch nfets, common centroid in two rows
     y_n1 = pn_channel.top + 0.54
-    latch_channel = Channel(d, y_n1 + w_latch + 0.1, ["vss", "di", "dib", "setb", "resetb"])
+    latch_channel = Channel(d, y_n1 + w_latch + 0.1, ["setb", "di", "vss", "dib", "resetb"])
     y_n2 = latch_channel.top + 0.1
-    ni_channel = Channel(d, y_n2 + w_latch + 0.54, ["sae", "resetb", "setb", "dl", "dlb"])
+    ni_channel = Channel(d, y_n2 + w_latch + 0.54, ["setb", "dl", "sae", "dlb", "resetb"])
 
     def latch_half(own, other, side):
         lower = Mos(d, "n", c - 2.5, y_n1, w_latch, l_latch, 1, "bottom")
@@ -451,13 +452,15 @@ def senseamp(d, y0):
         latch_channel.drop(tail.sd[column], tail.mid, "vss")
         x_tap = c - 1.2 if column == 0 else c + 1.2
         d.box("li", min(x_tap, tail.sd[column]) - 0.085, tail.mid - 0.085, max(x_tap, tail.sd[column]) + 0.085, tail.mid + 0.085)
-    latch_channel.via(c + SPINE["vss"], "vss")
+    for sign in (1, -1):
+        latch_channel.via(c + sign * SPINE["vss"], "vss")
     ni_channel.li(c, tail.gate_y[0], "sae")
-    ni_channel.via(c + SPINE["sae"], "sae")
+    for sign in (1, -1):
+        ni_channel.via(c + sign * SPINE["sae"], "sae")
 
     # input pair, common centroid in two rows
     y_i1 = ni_channel.top + 0.54
-    input_channel = Channel(d, y_i1 + w_in + 0.1, ["tail", "di", "dib"])
+    input_channel = Channel(d, y_i1 + w_in + 0.1, ["di", "tail", "dib"])
     y_i2 = input_channel.top + 0.1
     it_channel = Channel(d, y_i2 + w_in + 0.54, [("dl", "dlb"), ("di", "dib")])
 
@@ -519,14 +522,17 @@ def senseamp(d, y0):
     # spines
     top = top_channel.top
     for sign in (1, -1):
-        spine(d, c + sign * SPINE["in"], ni_channel.y["dl"], top + 0.5)
+        spine(d, c + sign * SPINE["in"], min(ni_channel.y["dl"], ni_channel.y["dlb"]), top + 0.5)
         spine(d, c + sign * SPINE["d"], pn_channel.y["di"], tt_channel.y["di"])
-        spine(d, c + sign * SPINE["q"], o_channel.y["setb"], ni_channel.y["setb"])
-    spine(d, c + SPINE["sae"], pn_channel.y["sae"], ni_channel.y["sae"])
-    spine(d, c + SPINE["vss"], y_vss, top + 0.5)
-    spine(d, c + SPINE["vdd"], y_vdd, top + 0.5)
-    via1(d, c + SPINE["vss"], y_vss, True)
-    via1(d, c + SPINE["vdd"], y_vdd, True)
+        spine(d, c + sign * SPINE["q"], o_channel.y["setb"], max(ni_channel.y["setb"], ni_channel.y["resetb"]))
+
+    # sae and the supplies have a spine on each side, so that both latch nodes see the same neighbours
+    for sign in (1, -1):
+        spine(d, c + sign * SPINE["sae"], pn_channel.y["sae"], ni_channel.y["sae"])
+        spine(d, c + sign * SPINE["vss"], y_vss, top + 0.5)
+        spine(d, c + sign * SPINE["vdd"], y_vdd, top + 0.5)
+        via1(d, c + sign * SPINE["vss"], y_vss, True)
+        via1(d, c + sign * SPINE["vdd"], y_vdd, True)
     ports["dl"] = ("met2", c + SPINE["in"], top + 0.4)
     ports["dlb"] = ("met2", c - SPINE["in"], top + 0.4)
     ports["vss"] = ("met1", 1.0, y_vss)
@@ -860,7 +866,8 @@ def main(argv):
 
         # sense amplifier spines up into the write driver
         for net, x, y_from in (("dl", CENTRE + SPINE["in"], sa_top), ("dlb", CENTRE - SPINE["in"], sa_top),
-                               ("vdd", CENTRE + SPINE["vdd"], sa_top), ("vss", CENTRE + SPINE["vss"], sa_top)):
+                               ("vdd", CENTRE + SPINE["vdd"], sa_top), ("vss", CENTRE + SPINE["vss"], sa_top),
+                               ("vdd", CENTRE - SPINE["vdd"], sa_top), ("vss", CENTRE - SPINE["vss"], sa_top)):
             spine(d, x, y_from - 0.8, joins[net])
             via1(d, x, joins[net], True)
         ports["vdd"] = ("met1", 0.3, joins["vdd"])
