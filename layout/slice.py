@@ -1,3 +1,5 @@
+import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -854,8 +856,24 @@ def stack_m3(d, x, y):
     via2(d, x, y)
 
 
-def main(argv):
-    out = Path(argv[1]) if len(argv) > 1 else Path("build/layout/lovage_slice.gds")
+def plot(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 220, 1100)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the lovage bit slice.")
+    parser.add_argument("gds", nargs="?", default="build/layout/lovage_slice.gds",
+                        help="output GDS; a name of lovage_senseamp draws the sense amplifier alone")
+    parser.add_argument("--plot", help="also write a PNG plot of the layout here")
+    args = parser.parse_args()
+    out = Path(args.gds)
     d = Drawing(out.stem)
     ports, sa_top = senseamp(d, 0.025)
     if out.stem == "lovage_slice":
@@ -875,8 +893,10 @@ def main(argv):
     for net, (layer, x, y) in ports.items():
         d.label(layer, net, x, y)
     d.write(out)
+    if args.plot:
+        plot(out, args.plot)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())
