@@ -18,8 +18,7 @@ SIZES = {
     "equalize": (0.42, 0.15),
     "read_mux": (1.0, 0.15),
     "write_mux": (1.26, 0.15),
-    "header_read": (1.0, 0.15),
-    "header_hold": (1.0, 0.15),
+    "header": (1.0, 0.15),    # read and hold headers, one diffusion
     "pull_down": (2.52, 0.15),
     "data_precharge": (0.84, 0.15),
     "data_equalize": (0.42, 0.15),
@@ -47,8 +46,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
-    "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met1_pin": (68, 16), "met2_pin": (69, 16),
 }
 
 GRID = 0.005
@@ -115,15 +113,11 @@ def mcon(d, x, y):
     d.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
 
-def stack(d, x, y, top=1):
-    """contacts from li up to met1 (top 1), met2 (2) or met3 (3) at one spot"""
+def stack(d, x, y):
+    """contacts from li up to met2 at one spot"""
     d.box("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     mcon(d, x, y)
-    d.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    if top >= 2:
-        via1(d, x, y)
-    if top >= 3:
-        via2(d, x, y)
+    via1(d, x, y)
 
 
 def via1(d, x, y, across=False):
@@ -159,7 +153,6 @@ class Channel:
                 self.y[net] = snap(y0 + 0.27 + 0.4 * index)
                 self.xs[net] = []
                 self.contacts[net] = []
-        self.bottom = y0
         self.top = snap(y0 + 0.27 + 0.4 * (len(nets) - 1) + 0.27)
 
     def mark(self, net, x):
@@ -186,7 +179,7 @@ class Channel:
     def drop(self, x, y_at, net):
         """met2 from a contact stack on a device li at y_at to the track"""
         track = self.y[net]
-        stack(self.d, x, y_at, 2)
+        stack(self.d, x, y_at)
         spine(self.d, x, y_at, track)
         via1(self.d, x, track, True)
         self.mark(net, x)
@@ -211,7 +204,7 @@ class Mos:
 
     def __init__(self, d, kind, x, y, width, length, fingers=1, gate_side="top", gates=None, space=0.30, narrow=False,
                  end=None):
-        self.kind, self.x, self.y, self.w, self.l = kind, x, y, width, length
+        self.x, self.y = x, y
         end = space if end is None else end
         pitch = length + space
         self.length = 2 * end + fingers * length + (fingers - 1) * space
@@ -293,16 +286,18 @@ def tap(d, kind, x0, y0, x1, y1):
         d.box("li", start - 0.08, yc - 0.085, start + span + 0.08, yc + 0.085)
 
 
-def dummy(d, kind, x, y, width, length, gate_side, tap_side):
-    """a finger with source, drain and gate tied together and to a tap beside it"""
-    device = Mos(d, kind, x, y, width, length, 1, gate_side)
+def dummy(d, x, y, width, length, gate_side):
+    """an nfet finger with source, drain and gate tied together and to a substrate tap at its left"""
+    device = Mos(d, "n", x, y, width, length, 1, gate_side)
     device.tie(d, 0)
     d.box("li", device.sd[0] - 0.085, device.mid - 0.085, device.sd[1] + 0.085, device.mid + 0.085)
-    if tap_side == "left":
-        tx = x - 0.6
-        tap(d, "p" if kind == "n" else "n", tx, y, tx + 0.3, y + width)
-        d.box("li", tx + 0.065, device.mid - 0.085, device.sd[0], device.mid + 0.085)
+    tap(d, "p", x - 0.6, y, x - 0.3, y + width)
+    d.box("li", x - 0.535, device.mid - 0.085, device.sd[0], device.mid + 0.085)
     return device
+
+
+def mos_length(length, fingers=1, space=0.30):
+    return space + fingers * (length + space)
 
 
 # sense amplifier
@@ -394,19 +389,19 @@ def senseamp(d, y0):
 
     def pfet_half(own, other, side):
         w, l = SIZES["latch_p"]
-        x = c - 0.4 - (0.3 + (l + 0.3))
+        x = c - 0.4 - mos_length(l)
         latch = Mos(d, "p", x, y_p, w, l, 1, "top")
         li_to(d, latch.sd[0], latch.li_y[0][0], y_vdd)
         pn_channel.drop(latch.sd[1], latch.mid, own["q"])
         pn_channel.li(latch.gx[0], latch.gate_y[0], other["q"])
         w, l = SIZES["reset_s"]
-        x -= 0.4 + (0.3 + (l + 0.3))
+        x -= 0.4 + mos_length(l)
         reset_q = Mos(d, "p", x, y_p, w, l, 1, "top")
         li_to(d, reset_q.sd[0], reset_q.li_y[0][0], y_vdd)
         pn_channel.drop(reset_q.sd[1], reset_q.mid, own["q"])
         pn_channel.li(reset_q.gx[0], reset_q.gate_y[0], "sae")
         w, l = SIZES["reset_d"]
-        x -= 0.4 + (0.3 + (l + 0.3))
+        x -= 0.4 + mos_length(l)
         reset_d = Mos(d, "p", x, y_p, w, l, 1, "top")
         li_to(d, reset_d.sd[0], reset_d.li_y[0][0], y_vdd)
         pn_channel.drop(reset_d.sd[1], reset_d.mid, own["d"])
@@ -430,29 +425,34 @@ def senseamp(d, y0):
     y_n2 = latch_channel.top + 0.1
     ni_channel = Channel(d, y_n2 + w_latch + 0.54, ["setb", "dl", "sae", "dlb", "resetb"])
 
+    # the tail sits between the upper latch fingers with a substrate tap on each side
+    tail_length = mos_length(l_tail, 2)
+    x_latch = c - tail_length / 2 - 0.9 - mos_length(l_latch)
+    x_dummy = x_latch - 0.27 - mos_length(l_latch)
+
     def latch_half(own, other, side):
-        lower = Mos(d, "n", c - 2.5, y_n1, w_latch, l_latch, 1, "bottom")
+        lower = Mos(d, "n", x_latch, y_n1, w_latch, l_latch, 1, "bottom")
         pn_channel.li(lower.gx[0], lower.gate_y[0], own["q"])
         latch_channel.li(lower.sd[0], lower.li_y[0][1], other["d"])
         latch_channel.li(lower.sd[1], lower.li_y[1][1], other["q"])
-        dummy(d, "n", c - 3.62, y_n1, w_latch, l_latch, "bottom", "left")
-        upper = Mos(d, "n", c - 2.5, y_n2, w_latch, l_latch, 1, "top")
+        dummy(d, x_dummy, y_n1, w_latch, l_latch, "bottom")
+        upper = Mos(d, "n", x_latch, y_n2, w_latch, l_latch, 1, "top")
         latch_channel.drop(upper.sd[0], upper.mid, own["d"])
         latch_channel.drop(upper.sd[1], upper.mid, own["q"])
         ni_channel.li(upper.gx[0], upper.gate_y[0], other["q"])
-        dummy(d, "n", c - 3.62, y_n2, w_latch, l_latch, "top", "left")
+        dummy(d, x_dummy, y_n2, w_latch, l_latch, "top")
         for channel in (latch_channel, ni_channel):
             channel.via(c + SPINE["q"], own["q"])
         latch_channel.via(c + SPINE["d"], own["d"])
-        tap(d, "p", c - 1.35, y_n2, c - 1.05, y_n2 + w_tail / 2)
+        tap(d, "p", c - tail_length / 2 - 0.6, y_n2, c - tail_length / 2 - 0.3, y_n2 + w_tail / 2)
 
     both(d, latch_half)
 
     # tail, two fingers about the centre
-    tail = Mos(d, "n", c - 0.75, y_n2, w_tail / 2, l_tail, 2, "top")
+    tail = Mos(d, "n", c - tail_length / 2, y_n2, w_tail / 2, l_tail, 2, "top")
     for column in (0, 2):
         latch_channel.drop(tail.sd[column], tail.mid, "vss")
-        x_tap = c - 1.2 if column == 0 else c + 1.2
+        x_tap = c - tail_length / 2 - 0.45 if column == 0 else c + tail_length / 2 + 0.45
         d.box("li", min(x_tap, tail.sd[column]) - 0.085, tail.mid - 0.085, max(x_tap, tail.sd[column]) + 0.085, tail.mid + 0.085)
     for sign in (1, -1):
         latch_channel.via(c + sign * SPINE["vss"], "vss")
@@ -466,16 +466,23 @@ def senseamp(d, y0):
     y_i2 = input_channel.top + 0.1
     it_channel = Channel(d, y_i2 + w_in + 0.54, [("dl", "dlb"), ("di", "dib")])
 
+    # the two halves of a row share the tail column on the centre line
+    x_input = c + 0.15 - mos_length(l_in)
+    x_dummy = x_input - 0.27 - mos_length(l_in)
+
     def input_half(own, other, side):
-        lower = Mos(d, "n", c - 0.75, y_i1, w_in, l_in, 1, "bottom")
-        d.box("li", c - 0.635, lower.gate_y[0] - 0.085, c - 0.3, lower.gate_y[0] + 0.085)
-        ni_channel.li(c - 0.55, lower.gate_y[0], other["in"])
+        lower = Mos(d, "n", x_input, y_i1, w_in, l_in, 1, "bottom")
+
+        # the lower gate leaves 0.25 um out from its centre, clear of the sae li on the centre line
+        x_gate = lower.gx[0] - 0.25
+        d.box("li", x_gate - 0.085, lower.gate_y[0] - 0.085, lower.gx[0], lower.gate_y[0] + 0.085)
+        ni_channel.li(x_gate, lower.gate_y[0], other["in"])
         input_channel.li(lower.sd[0], lower.li_y[0][1], other["d"])
-        dummy(d, "n", c - 1.92, y_i1, w_in, l_in, "bottom", "left")
-        upper = Mos(d, "n", c - 0.75, y_i2, w_in, l_in, 1, "top")
+        dummy(d, x_dummy, y_i1, w_in, l_in, "bottom")
+        upper = Mos(d, "n", x_input, y_i2, w_in, l_in, 1, "top")
         input_channel.drop(upper.sd[0], upper.mid, own["d"])
         it_channel.li(upper.gx[0], upper.gate_y[0], own["in"])
-        dummy(d, "n", c - 1.92, y_i2, w_in, l_in, "top", "left")
+        dummy(d, x_dummy, y_i2, w_in, l_in, "top")
         ni_channel.via(c + SPINE["in"], own["in"])
         it_channel.via(c + SPINE["in"], own["in"])
         input_channel.via(c + SPINE["d"], own["d"])
@@ -483,8 +490,8 @@ def senseamp(d, y0):
     both(d, input_half)
     input_channel.li(c, y_i1 + w_in - 0.2, "tail")
     input_channel.drop(c, y_i2 + 0.3, "tail")
-    stack(d, c, tail.mid, 2)
-    stack(d, c, y_i1 + 0.3, 2)
+    stack(d, c, tail.mid)
+    stack(d, c, y_i1 + 0.3)
     spine(d, c, tail.mid, y_i1 + 0.3)
 
     # trim banks, mirrored: the fixed bank on di at left, the switched bank on dib at right
@@ -494,12 +501,11 @@ def senseamp(d, y0):
     top_channel = Channel(d, y_tb + w_trim + 0.1, [("cal", "trim3"), ("vdd", "trim0"), ("vss", "trim1"), "trim2"])
 
     def trim_half(own, other, side):
-        edge = {"a": c - 0.2, "b": c - 0.2}
+        free = {"a": c - 0.2, "b": c - 0.2}
         for row, fingers, fixed, switched, riser in TRIM_ISLANDS:
             net = fixed if side == "left" else switched
-            length = 0.30 + fingers * (l_trim + 0.30)
-            x = edge[row] - length
-            edge[row] = x - 0.27
+            x = free[row] - mos_length(l_trim, fingers)
+            free[row] = x - 0.27
             y = y_ta if row == "a" else y_tb
             island = Mos(d, "n", x, y, w_trim, l_trim, fingers, "bottom")
             for xc in island.sd:
@@ -749,7 +755,7 @@ def periphery(d, y0):
     gate_channel = Channel(d, y_a2 + width_a2 + 0.59, [per_column("release"), per_column("sel_b"),
                                                         per_column("hold_g"), per_column("read_g")])
     y_a1 = gate_channel.top + 0.59
-    height_a1 = max(SIZES["precharge"][0], SIZES["header_read"][0])
+    height_a1 = max(SIZES["precharge"][0], SIZES["header"][0])
     top_channel = Channel(d, y_a1 + height_a1 + 0.1, [per_column("bl"), per_column("blb"), per_column("vc"), "vddc"])
     y_vdd_top = top_channel.top + 0.35
     rail(d, "n", 0.0, WIDTH, y_vdd_top, 0.3, WIDTH - 0.3)
@@ -785,7 +791,7 @@ def periphery(d, y0):
         # precharge and headers
         width, length = SIZES["precharge"]
         pre = Mos(d, "p", x0 + EDGE, y_a1, width, length, 2, "bottom")
-        width, length = SIZES["header_read"]
+        width, length = SIZES["header"]
         header = Mos(d, "p", pre.x + pre.length + 0.27, y_a1, width, length, 2,
                      gates=[([0], "bottom"), ([1], "bottom")], space=0.36)
         assert header.x + header.length <= x0 + PITCH - EDGE, "the precharge and headers overrun the pitch"
