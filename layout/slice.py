@@ -416,8 +416,9 @@ def senseamp(d, y0):
     rail(d, "n", 0.0, WIDTH, y_vdd, c - reach + 0.3, c + reach - 0.3)
     for sign in (1, -1):
         pn_channel.via(c + sign * SPINE["sae"], "sae")
-    ports["sae"] = ("met1", c + SPINE["sae"] - 0.5, pn_channel.y["sae"])
-    pn_channel.mark("sae", c + SPINE["sae"] - 0.5)
+    pn_channel.mark("sae", 0.2)
+    pn_channel.mark("sae", WIDTH - 0.2)
+    ports["sae"] = ("met1", 0.3, pn_channel.y["sae"])
 
     # latch nfets, common centroid in two rows
     y_n1 = pn_channel.top + 0.54
