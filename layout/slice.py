@@ -649,7 +649,10 @@ def periphery(d, y0):
 
     # write driver
     w_nets = ["pre_b", "wen", "din", "din_b", "zero_b", "one_b", "zero", "one", "dl", "dlb"]
-    w_channel, w_rows, y = logic_block(d, y_vdd_w, True, SIZES["pull_down"][0], GATES["data_inv"][2], w_nets)
+    w_gates = [GATES[key] for key in ("din_inv", "data_nand", "data_inv")]
+    wn = max([size[0] for size in w_gates] + [SIZES["pull_down"][0]])
+    wp = max([size[2] for size in w_gates] + [SIZES["data_precharge"][0], SIZES["data_equalize"][0]])
+    w_channel, w_rows, y = logic_block(d, y_vdd_w, True, wn, wp, w_nets)
     x = 0.5
     x = inverter(d, w_channel, w_rows, x, GATES["din_inv"], "din", "din_b") + 0.27
     x = nand(d, w_channel, w_rows, x, GATES["data_nand"], "din_b", "wen", "zero_b") + 0.27
@@ -661,7 +664,7 @@ def periphery(d, y0):
     x_right -= 0.27 + logic_length(1, max(size[1], size[3]))
     inverter(d, w_channel, w_rows, x_right, size, "one_b", "one")
 
-    # data line pull-downs and precharge, mirrored about the centre
+    # data line pull-downs, mirrored about the centre just past the left gates
     def data_half(own, other, side):
         width, length = SIZES["pull_down"]
         net = "dl" if side == "left" else "dlb"
@@ -672,6 +675,8 @@ def periphery(d, y0):
         w_channel.li(pull.gx[0], pull.gate_y[0], gate)
 
     both(d, data_half)
+
+    # data line precharge about the centre, equalizer beside it
     width, length = SIZES["data_precharge"]
     pre = Mos(d, "p", CENTRE - logic_length(2, length) / 2, w_rows["p_y"], width, length, 2, "top",
               space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
