@@ -855,10 +855,9 @@ def periphery(d, y0):
     for y in rails["vdd"]:
         via1(d, STRAP["vdd"], y, True)
     spine(d, STRAP["vdd"], min(rails["vdd"]), max(rails["vdd"]))
-    vss_rails = [y for y in rails["vss"]]
-    for y in vss_rails:
+    for y in rails["vss"]:
         via1(d, STRAP["vss"], y, True)
-    spine(d, STRAP["vss"], min(vss_rails), max(vss_rails))
+    spine(d, STRAP["vss"], min(rails["vss"]), max(rails["vss"]))
     spine(d, STRAP["pre_b"], w_channel.y["pre_b"], channels["release"].y["pre_b"])
     return ports, {"vdd": y_vdd_w, "vss": y_vss_w, "dl": w_channel.y["dl"], "dlb": w_channel.y["dlb"]}, top
 
@@ -895,10 +894,10 @@ def main():
         ports.update(more)
 
         # sense amplifier spines up into the write driver
-        for net, x, y_from in (("dl", CENTRE + SPINE["in"], sa_top), ("dlb", CENTRE - SPINE["in"], sa_top),
-                               ("vdd", CENTRE + SPINE["vdd"], sa_top), ("vss", CENTRE + SPINE["vss"], sa_top),
-                               ("vdd", CENTRE - SPINE["vdd"], sa_top), ("vss", CENTRE - SPINE["vss"], sa_top)):
-            spine(d, x, y_from - 0.8, joins[net])
+        for net, key, sign in (("dl", "in", 1), ("dlb", "in", -1), ("vdd", "vdd", 1), ("vdd", "vdd", -1),
+                               ("vss", "vss", 1), ("vss", "vss", -1)):
+            x = CENTRE + sign * SPINE[key]
+            spine(d, x, sa_top - 0.8, joins[net])
             via1(d, x, joins[net], True)
         ports["vdd"] = ("met1", 0.3, joins["vdd"])
         ports["vss"] = ("met1", 0.3, joins["vss"])
