@@ -9,11 +9,15 @@ JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * o
 CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_rc_low ff_rc_high
 CROSSING_BENCHES := snm_half snm_read wtp access
 
-.PHONY: all build tables benches check-generated checkerboard bench crossings pytest signoff test
+.PHONY: all build layout tables benches check-generated checkerboard bench crossings pytest signoff test
 
 all: build
 
-build: check-generated
+build: check-generated layout
+
+# the drawn slice; GDS stays under build/ and is never committed
+layout:
+	$(PYTHON) layout/slice.py build/layout/lovage_slice.gds
 
 # generated files are committed; the build remakes them and fails if the committed copies are stale
 tables:
@@ -26,7 +30,7 @@ check-generated:
 	rm -rf build/generated && mkdir -p build/generated/benches build/generated/tables
 	$(PYTHON) -m lovage.benchgen build/generated/benches
 	$(PYTHON) -m lovage.tables build/generated/tables
-	for file in build/generated/benches/*.sp; do cmp $$file benches/$$(basename $$file) || exit 1; done
+	for file in build/generated/benches/*.sp build/generated/benches/*.inc; do cmp $$file benches/$$(basename $$file) || exit 1; done
 	for file in build/generated/tables/*.csv; do cmp $$file tables/$$(basename $$file) || exit 1; done
 
 # the main job: every word of the checkerboard at typical, then the access time
@@ -45,7 +49,7 @@ crossings:
 	  for bench in $(CROSSING_BENCHES); do \
 	    signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$corner.$$bench.txt 2>&1 || status=1; \
 	  done; \
-	  signoff sim sweeps/crossings.toml trim --corner $$corner --samples 1 > build/crossings/$$corner.trim.txt 2>&1 || status=1; \
+	  signoff sim sweeps/crossings.toml trim --corner $$corner --samples 2 > build/crossings/$$corner.trim.txt 2>&1 || status=1; \
 	done; \
 	tail -n 4 build/crossings/*.txt; exit $$status
 
