@@ -88,7 +88,72 @@ ngspice traps met in the benches
 Simulation setup time of the whole macro
 ----------------------------------------
 
-Every instance of the kit's ``nfet_01v8`` and ``pfet_01v8`` expands about sixty binned models, and the
-expansion time grows faster than the device count: 2 s for 250 devices, 22 s for 1,000 and 275 s for the
-macro's 3,300, with 3.5 GB of memory per run (ngspice's own timing report, tt). The cost is paid once per
-run. Parallel macro runs are therefore limited by memory in the Makefile, not by cores.
+Every instance of the kit's ``nfet_01v8`` and ``pfet_01v8`` whose ``w`` or ``l`` was an expression kept all of
+the kit's binned models, and the expansion time grew faster than the device count: 2 s for 250 devices, 22 s
+for 1,000 and 275 s for the macro's 3,300, with 3.5 GB of memory per run (ngspice's own timing report, tt).
+The parameterised gates were replaced by fixed-size gates, one subcircuit a size, so every kit device line
+now carries literal ``w``, ``l``, ``ad``, ``as``, ``pd`` and ``ps``.
+
+Step ceiling and tolerance of the macro benches
+-----------------------------------------------
+
+The ceiling was chosen on a block deck (control, row decoder, slice 0 and eight cells, 11 cycles at tt, five
+``dout`` edges) against a reference with a 20 ps ceiling and ``reltol`` 1e-4. CPU seconds are ngspice's
+analysis time, after about 23 s of setup.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU s
+     - Worst ``dout`` edge shift
+   * - reference, 20 ps, ``reltol`` 1e-4
+     - 133.3
+     - 0
+   * - 0.05 ns
+     - 64.2
+     - 48.0 ps
+   * - 0.1 ns (first macro)
+     - 45.7
+     - 120.3 ps
+   * - 0.5 ns
+     - 38.4
+     - 101.8 ps
+   * - 1.0 ns
+     - 39.5
+     - 103.3 ps
+   * - 0.5 ns, ``bypass=1``
+     - 32.4
+     - 93.7 ps
+   * - 0.1 ns, ``reltol`` 1e-4
+     - 111.5
+     - 2.2 ps
+   * - 0.5 ns, ``reltol`` 1e-4
+     - 106.6
+     - 3.3 ps
+
+Every word was the same in every run. At the default ``reltol`` no ceiling keeps the edges within 5 ps of
+the reference, because the tolerance, not the ceiling, sets the error. The access bench, which measures
+edges, runs at ``reltol`` 1e-4 with a 0.5 ns ceiling (3.3 ps). The pattern benches only count the words at
+the strobe, 9.5 ns after each edge, so they run at the default ``reltol`` with a 0.5 ns ceiling and
+``bypass=1``: their edges may move by up to about 100 ps, and ``reltol`` 1e-4 would cost about 2.4 times as
+much on the runs that take most of the sign-off.
+
+Trim bench rebuilt the models on every decision
+-----------------------------------------------
+
+Each ``alterparam`` followed by ``reset`` rebuilt the kit's models, about 1.7 s, against 0.3 s for the
+transient itself. Every level of the trim bench is now changed with ``alter``, so no decision resets the
+circuit. A strobe of ``dout`` 1.3 ns after the start was too early (``dout`` had not settled and the search
+picked the wrong code), and the bench now fails any decision whose ``dout`` lies between the rails.
+
+Moving ``.option reltol`` changed the mismatch draw of the same seed (sample 1 at tt went from 9.2 to
+2.2 mV at mid-code), so figures of runs whose decks differ in their options are not compared sample by
+sample.
+
+Ideal data-line capacitors in the drawn slice
+---------------------------------------------
+
+The slice schematic carried ``cdl`` and ``cdlb``, 6 fF each, as estimated wire loads. LVS of the drawn slice
+refuses ideal elements that the layout cannot hold, so they were taken out once the slice was drawn, and the
+extracted netlist carries the wiring instead (17.7 and 17.5 fF on ``dl`` and ``dlb``, ``signoff extract``).
