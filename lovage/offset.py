@@ -30,6 +30,12 @@ def _decision(value):
 
 def threshold_from_decisions(pairs):
     """Threshold between the highest input that gave 0 and the lowest that gave 1."""
+    highest_zero, lowest_one = bracket_from_decisions(pairs)
+    return (highest_zero + lowest_one) / 2
+
+
+def bracket_from_decisions(pairs):
+    """Highest input that gave 0 and lowest input that gave 1, which must lie above it."""
     zeros, ones = [], []
     for pair in pairs:
         try:
@@ -47,7 +53,7 @@ def threshold_from_decisions(pairs):
                           "so the threshold lies outside the searched inputs")
     highest_zero, lowest_one = max(zeros), min(ones)
     if highest_zero < lowest_one:
-        return (highest_zero + lowest_one) / 2
+        return highest_zero, lowest_one
     if max(ones) < min(zeros):
         raise OffsetError("dout is 1 below and 0 above the threshold, so its polarity is inverted")
     raise OffsetError(f"decisions are not monotonic: 0 at {highest_zero:g} but 1 at {lowest_one:g}")

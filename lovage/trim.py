@@ -1,52 +1,49 @@
-"""Trim search and offset of one slice's sense amplifier, in one ngspice run (one mismatch sample).
-
-Run by signoff as the trim bench's command. The search fires calibration cycles (precharge on, bitlines
-equalized, cal high) and keeps a trial bit when dout is 1. The offset with the chosen code is then found
-as a read presents it: the precharge is released, one bitline is left at VDD and the other is pulled down
-by a read current at a read's slope until sae fires, and the split at sae is bisected. The same is done at
-mid-code and at both ends of the code, and the calibration state's offset at the chosen code is found by
-pulling a small current from one precharged bitline.
-
-Every level is changed with alter, never alterparam, because a reset rebuilds the kit's binned models and
-costs about 1.7 s where a transient costs a fraction of that.
-"""
-
 import os
 import subprocess
 import sys
 from dataclasses import dataclass
 
 from lovage.benchgen import BENCH_DRIVE
-from lovage.offset import OffsetError, threshold_from_decisions
+from lovage.offset import OffsetError, bracket_from_decisions
 
 BITS = 4
 MID_CODE = 8
 TOP_CODE = 2 ** BITS - 1
 
-# read waveform: the slope that the first macro's read shows at tt
-READ_SLOPE = 2.5e9
-PROBE_CURRENT = 50e-6
-PROBE_TIME = 0.1e-9
-
-RELEASE = 0.4e-9
-SAE_RISE = 0.6e-9
-SAE_WIDTH = 1.0e-9
-STROBE = 2.0e-9
-STOP = 2.05e-9
+# cycle timing (s): a calibration cycle fires sae at once; a read releases the precharge and starts its pull
+# at the start, and sae reaches half swing at the slice about 0.41 ns later, the word line's time at tt
+SAE_CALIBRATION = 0.02e-9
+SAE_READ = 0.31e-9
+EDGE = 50e-12
+SAE_EDGE = 80e-12
+STROBE = 1.9e-9
+STOP = 2.5e-9
 MAX_STEP = 50e-12
-EDGE = 1e-12
-SHORTEST = 4e-12
+BITLINE_CAPACITANCE = 43e-15
+OPTIONS = [".option reltol=1e-4 bypass=1 klu"]
 
-# bisection windows (V) and the number of decisions in each; the trimmed offset ends on a 0.1 mV bracket
-WINDOWS = {
-    "read_chosen": ((-0.0128, 0.0128), 8),
-    "read_mid": ((-0.0256, 0.0256), 7),
-    "read_low": ((-0.08, 0.0), 6),
-    "read_high": ((0.0, 0.08), 6),
-}
-# calibration state: current pulled from one precharged bitline (A), about 18 mV at dl and dlb at tt
-CAL_WINDOW = ((-30e-6, 30e-6), 8)
+# bisection plans: every offset is dl - dlb at the rising edge of sae (V); a plan stops on a bracket of
+# its resolution, so the tests that it makes depend on the sample
+RESOLUTION = {"read_chosen": 0.25e-3, "read_far": 1.0e-3, "read_near": 1.0e-3, "read_mid": 0.5e-3,
+              "cal_chosen": 0.5e-3}
+CHOSEN_HALF_WIDTH = 2e-3
+STEP_BOUNDS = (1.5e-3, 6e-3)
+# the step shrinks toward code 0, where more units load dib (3.1 mV below code 6 and 3.7 mV above it at tt,
+# 3.9 and 4.6 mV at ff), so a prediction scales the measured step by this ratio and allows a share of the
+# codes that it spans
+STEP_RATIO = 0.84
+PREDICTION_HALF_WIDTH = 0.5e-3
+CURVATURE = 0.08
+MOST_TESTS = 12
+
+# dl - dlb at sae per unit of the commanded bitline split and of the calibration pull (V/A), at tt; they
+# only place the windows, because every bracket is judged on what was measured
+READ_GAIN = 0.5
+CAL_TRANSFER = 650.0
+
 UNDECIDED = 0.25
+RESOLVED = 0.2
+LABELS = ("read_chosen", "read_low", "read_high", "read_mid", "cal_chosen")
 
 
 class TrimError(Exception):
@@ -88,10 +85,20 @@ def replay_search(trials, bits=BITS):
 # records of the deck
 
 @dataclass
+class Point:
+    commanded: float
+    difference: float
+    split: float
+    high: bool
+
+
+@dataclass
 class Record:
     chosen: int
     trials: list
+    search_differences: dict
     points: dict
+    far: str
 
 
 def level(text, vdd):
@@ -102,34 +109,46 @@ def level(text, vdd):
     return volts > vdd / 2
 
 
+def latch_level(text, vdd):
+    """resetb - setb where the run stopped as a decision; setb low sets dout."""
+    volts = float(text)
+    if abs(volts) < UNDECIDED * vdd:
+        raise ValueError
+    return volts > 0
+
+
 def parse(path, vdd):
-    """Decisions file of one trim run: search trials, the chosen code and the bisections, with dout in volts."""
+    """Decisions file of one trim run: search trials, the chosen code and the bisections."""
     try:
         with open(path) as handle:
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise TrimError(f"cannot read {path}: {error.strerror}") from None
-    chosen, trials, points = None, [], {}
-    labels = set(WINDOWS) | {"cal_chosen"}
+    chosen, trials, differences, points = None, [], {}, {}
     for row in rows:
         try:
             if row[0] == "chosen" and len(row) == 2:
                 chosen = _code(row[1])
-            elif row[0] == "search" and len(row) == 3:
-                trials.append((_code(row[1]), level(row[2], vdd)))
-            elif row[0] in labels and len(row) == 4:
-                points.setdefault(row[0], []).append((float(row[1]), float(row[2]), level(row[3], vdd)))
+            elif row[0] == "search" and len(row) == 5:
+                trial, high = _code(row[1]), level(row[3], vdd)
+                if latch_level(row[4], vdd) != high:
+                    raise TrimError(f"{path}: dout disagrees with the latch at search code {trial}")
+                trials.append((trial, high))
+                differences[trial] = float(row[2])
+            elif row[0] in LABELS and len(row) == 5:
+                point = Point(float(row[1]), float(row[2]), float(row[3]), latch_level(row[4], vdd))
+                points.setdefault(row[0], []).append(point)
             else:
                 raise ValueError
         except (ValueError, IndexError):
             raise TrimError(f"unreadable or undecided line in {path}: {' '.join(row)}") from None
     if chosen is None:
         raise TrimError(f"{path}: the search did not finish ({len(trials)} of {BITS} decisions)")
-    expected = {label: count for label, (_, count) in WINDOWS.items()} | {"cal_chosen": CAL_WINDOW[1]}
-    for label, count in expected.items():
-        if len(points.get(label, [])) != count:
-            raise TrimError(f"{path}: {len(points.get(label, []))} of {count} decisions at {label}")
-    return Record(chosen, trials, points)
+    far = "read_low" if chosen >= MID_CODE else "read_high"
+    for label, tests in points.items():
+        if len(tests) > MOST_TESTS:
+            raise TrimError(f"{path}: {len(tests)} tests at {label}, more than the {MOST_TESTS} allowed")
+    return Record(chosen, trials, differences, points, far)
 
 
 def _code(text):
@@ -145,6 +164,7 @@ def _code(text):
 class Figures:
     code: int
     offset_trimmed: float
+    split_trimmed: float
     offset_pretrim: float
     offset_calibration: float
     step: float
@@ -154,54 +174,89 @@ class Figures:
     shift_steps: float
 
 
-def threshold(points, label):
+@dataclass
+class Threshold:
+    offset: float
+    split: float
+    width: float
+
+
+def threshold(points, label, resolution):
     """Offset from one bisection, on the measured difference, which must rise with the commanded one."""
-    ordered = sorted(points)
-    measured = [value for _, value, _ in ordered]
+    ordered = sorted(points, key=lambda point: point.commanded)
+    measured = [point.difference for point in ordered]
     if any(later < earlier for earlier, later in zip(measured, measured[1:])):
         raise TrimError(f"{label}: the measured difference does not rise with the commanded one")
     try:
-        return threshold_from_decisions([(value, high) for _, value, high in points])
+        below, above = bracket_from_decisions([(point.difference, point.high) for point in points])
     except OffsetError as error:
         raise TrimError(f"{label}: {error}") from None
+    width = above - below
+    if width > resolution * (1 + 1e-6):
+        raise TrimError(f"{label}: the bisection ended on a {width * 1e3:.3f} mV bracket, "
+                        f"wider than its {resolution * 1e3:.3f} mV")
+    splits = {point.difference: point.split for point in points}
+    return Threshold((below + above) / 2, (splits[below] + splits[above]) / 2, width)
 
 
-def read_slope(points, target=READ_SLOPE):
-    """Slope that the pull gave, from the splits measured against those commanded at the far codes."""
-    ratios = [measured / commanded for commanded, measured, _ in points if abs(commanded) > 0.01]
-    if not ratios:
-        raise TrimError("no read split large enough to give the slope")
-    return target * sum(ratios) / len(ratios)
+def offsets_by_code(record):
+    """Offset of the read state at each measured code, and of the calibration state at the chosen code."""
+    code = record.chosen
+    plan = {"read_chosen": code, "read_low": 0, "read_high": TOP_CODE, "read_mid": MID_CODE}
+    resolution = {"read_chosen": RESOLUTION["read_chosen"], "read_mid": RESOLUTION["read_mid"],
+                  record.far: RESOLUTION["read_far"]}
+    near = "read_high" if record.far == "read_low" else "read_low"
+    resolution[near] = RESOLUTION["read_near"]
+    read = {}
+    for label, target in plan.items():
+        if label != "read_chosen" and target == code:
+            if label in record.points:
+                raise TrimError(f"{label} was measured although the chosen code is {code}")
+            continue
+        if label not in record.points:
+            raise TrimError(f"no decisions at {label}")
+        read[target] = threshold(record.points[label], label, resolution[label])
+    read.setdefault(0, read[code])
+    read.setdefault(TOP_CODE, read[code])
+    read.setdefault(MID_CODE, read[code])
+
+    # the search's own cycle at the chosen code is a calibration point with no pull
+    calibration_points = list(record.points.get("cal_chosen", []))
+    if not calibration_points:
+        raise TrimError("no decisions at cal_chosen")
+    if code > 0:
+        calibration_points.append(Point(0.0, record.search_differences[code], 0.0, True))
+    calibration = threshold(calibration_points, "cal_chosen", RESOLUTION["cal_chosen"])
+    return read, calibration
 
 
 def figures(record):
     code = replay_search(record.trials)
     if code != record.chosen:
         raise TrimError(f"the deck chose code {record.chosen}, but its own decisions lead to code {code}")
-    offsets = {label: threshold(points, label) for label, points in record.points.items()}
-    step = (offsets["read_high"] - offsets["read_low"]) / TOP_CODE
+    read, calibration = offsets_by_code(record)
+    step = (read[TOP_CODE].offset - read[0].offset) / TOP_CODE
     if step <= 0:
         raise TrimError("the offset falls as the code rises, so the trim polarity is inverted")
-    trimmed = offsets["read_chosen"]
-    calibration = offsets["cal_chosen"]
-    return Figures(code=code, offset_trimmed=trimmed, offset_pretrim=offsets["read_mid"],
-                   offset_calibration=calibration, step=step, range_low=offsets["read_low"],
-                   range_high=offsets["read_high"], residue_steps=trimmed / step,
-                   shift_steps=(trimmed - calibration) / step)
+    trimmed = read[code].offset
+    return Figures(code=code, offset_trimmed=trimmed, split_trimmed=read[code].split,
+                   offset_pretrim=read[MID_CODE].offset, offset_calibration=calibration.offset, step=step,
+                   range_low=read[0].offset, range_high=read[TOP_CODE].offset, residue_steps=trimmed / step,
+                   shift_steps=(trimmed - calibration.offset) / step)
 
 
-def report(result, slope):
+def report(result):
     return [f"code = {result.code}",
             f"offset_trimmed_mv = {abs(result.offset_trimmed) * 1e3:.3f}",
             f"offset_read_mv = {result.offset_trimmed * 1e3:.3f}",
+            f"split_trimmed_mv = {result.split_trimmed * 1e3:.3f}",
             f"offset_pretrim_mv = {result.offset_pretrim * 1e3:.3f}",
             f"offset_calibration_mv = {result.offset_calibration * 1e3:.3f}",
             f"step_mv = {result.step * 1e3:.3f}",
             f"range_low_mv = {result.range_low * 1e3:.3f}",
             f"range_high_mv = {result.range_high * 1e3:.3f}",
             f"residue_steps = {result.residue_steps:.3f}",
-            f"shift_steps = {result.shift_steps:.3f}",
-            f"read_slope_v_per_ns = {slope * 1e-9:.3f}"]
+            f"shift_steps = {result.shift_steps:.3f}"]
 
 
 # deck
@@ -233,55 +288,107 @@ def set_code(vector, vdd):
 
 
 def fire(half):
-    return [f"tran {seconds(MAX_STEP)} {seconds(STOP)} 0 {seconds(MAX_STEP)}",
+    return [f"tran {seconds(MAX_STEP)} {seconds(STROBE + 50e-12)} 0 {seconds(MAX_STEP)}",
             f"meas tran decision find v(dout) at={seconds(STROBE)}",
+            f"meas tran setb_at find v(xslice.xsa.setb) at={seconds(STROBE)}",
+            f"meas tran resetb_at find v(xslice.xsa.resetb) at={seconds(STROBE)}",
+            "let latch = resetb_at - setb_at",
             f"let high = decision gt {half}"]
 
 
+def fire_until_resolved():
+    # the run stops where a latch output has fallen (see resolve), so the latch is read at its last point
+    return [f"tran {seconds(MAX_STEP)} {seconds(STOP)} 0 {seconds(MAX_STEP)}",
+            "let last = length(time) - 1",
+            "let latch = v(xslice.xsa.resetb)[last] - v(xslice.xsa.setb)[last]",
+            "let high = latch gt 0"]
+
+
+def resolve(vdd):
+    return [f"stop when v(xslice.xsa.setb) < {RESOLVED * vdd:g}",
+            f"stop when v(xslice.xsa.resetb) < {RESOLVED * vdd:g}"]
+
+
+MEASURE = ["meas tran dl_at find v(xslice.dl) at=$&tsae", "meas tran dlb_at find v(xslice.dlb) at=$&tsae",
+           "meas tran bl_at find v(bl0) at=$&tsae", "meas tran blb_at find v(blb0) at=$&tsae",
+           "let difference = dl_at - dlb_at", "let split = bl_at - blb_at"]
+
+
+# a level held by a pwl source has its one breakpoint a second away, after every run
+
 def no_pull():
-    return ["alter @ibl[pwl] = [ 0 0 1e-9 0 ]", "alter @iblb[pwl] = [ 0 0 1e-9 0 ]"]
+    return ["alter @ibl[pwl] = [ 0 0 1 0 ]", "alter @iblb[pwl] = [ 0 0 1 0 ]"]
 
 
 def read_state(vdd):
-    return ["alter vcal dc = 0",
-            f"alter @vpre_b[pwl] = [ 0 0 {seconds(RELEASE)} 0 {seconds(RELEASE + 50e-12)} {vdd} ]"]
+    return ["alter vcal dc = 0", f"alter @vpre_b[pwl] = [ 0 0 {seconds(EDGE)} {vdd} ]",
+            f"alter @vsae[pulse] = [ 0 {vdd} {seconds(SAE_READ)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n ]",
+            f"let tsae = tcal + {seconds(SAE_READ - SAE_CALIBRATION)}"]
 
 
 def calibration_state(vdd):
-    return [f"alter vcal dc = {vdd}", "alter @vpre_b[pwl] = [ 0 0 1e-9 0 ]"]
+    return [f"alter vcal dc = {vdd}", "alter @vpre_b[pwl] = [ 0 0 1 0 ]",
+            f"alter @vsae[pulse] = [ 0 {vdd} {seconds(SAE_CALIBRATION)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n ]",
+            "let tsae = tcal"]
 
 
 def read_pull(vector):
-    """Pull one bitline at the read slope so that the split at sae is vector (V); positive pulls blb."""
-    pulse = "[ 0 0 $&start 0 $&rampstart $&amplitude $&finish $&amplitude $&tsae 0 ]"
-    # the pull ends at sae, as the word line closes with it; a split too small for a pulse of the shortest
-    # length is made with a weaker pull instead, because shorter time steps are lost in the printed times
-    return ["let duration = abs(" + vector + ") / slope",
-            f"let amplitude = current * (duration / {seconds(SHORTEST)} + (1 - duration / {seconds(SHORTEST)}) * "
-            f"(duration gt {seconds(SHORTEST)}))",
-            f"let duration = duration + ({seconds(SHORTEST)} - duration) * (duration lt {seconds(SHORTEST)})",
-            f"let finish = tsae - {seconds(EDGE)}", "let start = finish - duration",
-            "let rampstart = start + " + seconds(EDGE),
-            f"if {vector} gt 0", f"alter @iblb[pwl] = {pulse}", "alter @ibl[pwl] = [ 0 0 1e-9 0 ]",
-            "else", f"alter @ibl[pwl] = {pulse}", "alter @iblb[pwl] = [ 0 0 1e-9 0 ]", "end"]
+    """A weak cell's read: one bitline falls at a steady slope from the release, ending as sae rises.
+
+    The commanded vector is the split that the pull would make on the bitline's capacitance; a positive one
+    pulls blb, which raises dl - dlb. The pull's edges fall on those of pre_b and sae to add no breakpoint.
+    """
+    rise, fall = seconds(EDGE), seconds(SAE_READ)
+    end = seconds(SAE_READ + SAE_EDGE)
+    duration = seconds(SAE_READ + SAE_EDGE / 2 - EDGE / 2)
+    pulse = f"[ 0 0 {rise} $&amplitude {fall} $&amplitude {end} 0 ]"
+    return [f"let amplitude = abs({vector}) * {BITLINE_CAPACITANCE:g} / {duration}",
+            f"if {vector} gt 0", f"alter @iblb[pwl] = {pulse}", "alter @ibl[pwl] = [ 0 0 1 0 ]",
+            "else", f"alter @ibl[pwl] = {pulse}", "alter @iblb[pwl] = [ 0 0 1 0 ]", "end"]
 
 
 def dc_pull(vector):
     """Pull a steady current from one precharged bitline; positive pulls blb, which raises dl - dlb."""
     return ["let size = abs(" + vector + ")",
-            f"if {vector} gt 0", "alter @iblb[pwl] = [ 0 $&size 1e-9 $&size ]", "alter @ibl[pwl] = [ 0 0 1e-9 0 ]",
-            "else", "alter @ibl[pwl] = [ 0 $&size 1e-9 $&size ]", "alter @iblb[pwl] = [ 0 0 1e-9 0 ]", "end"]
+            f"if {vector} gt 0", "alter @iblb[pwl] = [ 0 $&size 1 $&size ]", "alter @ibl[pwl] = [ 0 0 1 0 ]",
+            "else", "alter @ibl[pwl] = [ 0 $&size 1 $&size ]", "alter @iblb[pwl] = [ 0 0 1 0 ]", "end"]
 
 
-def bisect(label, window, count, pull, measure, half):
-    (low, high) = window
-    lines = [f"let lower = {low}", f"let upper = {high}", f"repeat {count}",
-             "let middle = (lower + upper) / 2"]
+def bisect(label, pull, gain, resolution):
+    """Bisection on the commanded vector from the window lower..upper that the caller sets.
+
+    zero and one say whether a test has confirmed the lower and the upper end. When the window closes on an
+    end that no test confirmed, that end is tested, and a threshold beyond it moves the window out by twice
+    its first width, so an offset outside the window widens it. The loop ends once the measured bracket is
+    within the resolution, or after MOST_TESTS tests, which the parser then refuses.
+    """
+    lines = ["let span = upper - lower", "let tests = 0", "let busy = 1", "while busy",
+             "let edge = 0",
+             f"let narrow = (upper - lower) * {gain:g} le {resolution:g}",
+             "if zero * one + (1 - narrow) gt 0",
+             "let middle = (lower + upper) / 2",
+             "else", "if one", "let middle = lower", "let edge = -1", "else", "let middle = upper",
+             "let edge = 1", "end", "end"]
     lines += pull("middle")
-    lines += fire(half)
-    lines += measure
-    lines += [f"echo {label} $&middle $&difference $&decision >> decisions.txt",
-              "if high", "let upper = middle", "else", "let lower = middle", "end", "end"]
+    lines += fire_until_resolved()
+    lines += MEASURE
+    lines += [f"echo {label} $&middle $&difference $&split $&latch >> decisions.txt",
+              "let tests = tests + 1",
+              "if high", "let upper = middle", "let one = 1", "let above = difference",
+              "if edge lt 0", "let lower = middle - span", "let span = 2 * span", "end",
+              "else", "let lower = middle", "let zero = 1", "let below = difference",
+              "if edge gt 0", "let upper = middle + span", "let span = 2 * span", "end",
+              "end",
+              f"let done = zero * one * ((above - below) le {resolution:g})",
+              f"let busy = (1 - done) * (tests lt {MOST_TESTS})",
+              "end"]
+    return lines
+
+
+def window(lower, upper, confirmed_upper=None):
+    lines = [f"let lower = {lower}", f"let upper = {upper}", "let zero = 0", "let one = 0"]
+    if confirmed_upper:
+        lines += ["let one = 1", f"let above = {confirmed_upper}"]
     return lines
 
 
@@ -292,19 +399,15 @@ def deck(env):
     lines = ["trim search and offset of one slice",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
-             "", *BENCH_DRIVE, "",
-             "* at the default reltol the thresholds moved 0.1 to 0.3 mV with the step ceiling; at 1e-4 and 50 ps",
-             "* every figure stayed within 0.1 mV of a 10 ps reference",
-             ".option reltol=1e-4",
-             "",
+             "", *BENCH_DRIVE, "", *OPTIONS, "",
              f"vdd vdd 0 {vdd}",
              f"vddc vddc 0 {vddc}",
              "",
              "* selected pair: bitline load, and the read current of the cell as a pull-down",
              "cbl bl0 0 40f",
              "cblb blb0 0 40f",
-             "ibl bl0 0 pwl(0 0 1n 0)",
-             "iblb blb0 0 pwl(0 0 1n 0)"]
+             "ibl bl0 0 pwl(0 0 1 0)",
+             "iblb blb0 0 pwl(0 0 1 0)"]
     for column in (1, 2, 3):
         lines += [f"rbl{column} bl{column} vdd 1k", f"rblb{column} blb{column} vdd 1k"]
     for column in range(4):
@@ -314,8 +417,8 @@ def deck(env):
     for column in (1, 2, 3):
         lines += drive(f"csel{column}", 0)
     lines += drive("rd", 0) + drive("wen", 0) + drive("din", 0) + drive("cal", vdd)
-    lines += ["vpre_b pre_b_src 0 pwl(0 0 1n 0)", "xdpre_b pre_b_src pre_b vdd 0 bench_drive"]
-    lines += [f"vsae sae_src 0 pulse(0 {vdd} {seconds(SAE_RISE)} 80p 80p {seconds(SAE_WIDTH)} 10n)",
+    lines += ["vpre_b pre_b_src 0 pwl(0 0 1 0)", "xdpre_b pre_b_src pre_b vdd 0 bench_drive"]
+    lines += [f"vsae sae_src 0 pulse(0 {vdd} {seconds(SAE_CALIBRATION)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n)",
               "xdsae sae_src sae vdd 0 bench_drive"]
     for bit in range(BITS):
         lines += drive(f"trim{bit}", 0)
@@ -323,14 +426,16 @@ def deck(env):
               "xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3 csel0 csel1 csel2 csel3",
               "+ rd pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice",
               "cdout dout 0 20f",
-              ".save v(dout) v(sae) v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb)",
+              ".save v(dout) v(sae) v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(xslice.xsa.setb) v(xslice.xsa.resetb)",
               ""]
 
     # every vector is made before the first run, in the const plot, because a vector made in a transient's
     # plot is lost when the next transient starts
     control = [".control", "set noaskquit"]
-    names = ("code", "weight", "trial", "measured", "lower", "upper", "middle", "high", "level", "tsae", "slope",
-             "current", "amplitude", "duration", "start", "finish", "rampstart", "difference", "drop")
+    names = ("code", "weight", "trial", "measured", "lower", "upper", "middle", "high", "level", "tsae",
+             "amplitude", "difference", "split", "size", "span", "tests", "busy",
+             "edge", "narrow", "zero", "one", "above", "below", "done", "unpulled", "chosen", "far", "near",
+             "reach", "step", "estimate", "latch", "last", "tcal", "bent", "farvalue", "nearvalue", "predicted")
     control += [f"let {name} = 0" for name in names]
 
     # search, two cycles a bit: the code settles in a cycle of its own before the calibration cycle fires
@@ -338,37 +443,66 @@ def deck(env):
     control += ["let code = 0", "let weight = 8", "repeat 4", "let trial = code + weight"]
     control += set_code("trial", vdd)
     control += fire(half)
-    control += [f"meas tran sae_at when v(sae)={half} rise=1", "let tsae = sae_at",
-                "echo search $&trial $&decision >> decisions.txt",
-                "if high", "let code = trial", "end", "let weight = weight / 2", "end",
+    control += [f"meas tran sae_at when v(sae)={half} rise=1", "let tcal = sae_at", "let tsae = tcal"]
+    control += MEASURE
+    control += ["echo search $&trial $&difference $&decision $&latch >> decisions.txt",
+                "if high", "let code = trial", "let unpulled = difference", "end",
+                "let weight = weight / 2", "end",
                 "echo chosen $&code >> decisions.txt"]
+    control += resolve(vdd)
 
-    # read slope: a known current for a known time gives the bitline's capacitance
+    # read state at the chosen code
     control += read_state(vdd)
-    control += [f"let start = tsae - {seconds(PROBE_TIME)}",
-                f"alter @ibl[pwl] = [ 0 0 $&start 0 $&tsae {PROBE_CURRENT} ]",
-                "alter @iblb[pwl] = [ 0 0 1e-9 0 ]"]
-    control += fire(half)
-    control += ["meas tran bl_start find v(bl0) at=$&start", "meas tran bl_end find v(bl0) at=$&tsae",
-                "let drop = bl_start - bl_end",
-                f"let current = {READ_SLOPE} * {PROBE_CURRENT} * {seconds(PROBE_TIME / 2)} / drop",
-                f"let slope = {READ_SLOPE}"]
+    control += ["let measured = code"] + set_code("measured", vdd)
+    control += window(f"{-CHOSEN_HALF_WIDTH / READ_GAIN:g}", f"{CHOSEN_HALF_WIDTH / READ_GAIN:g}")
+    control += bisect("read_chosen", read_pull, READ_GAIN, RESOLUTION["read_chosen"])
+    control += ["let chosen = (lower + upper) / 2", "let estimate = (above + below) / 2"]
 
-    measure_read = ["meas tran bl_at find v(bl0) at=$&tsae", "meas tran blb_at find v(blb0) at=$&tsae",
-                    "let difference = bl_at - blb_at"]
-    measure_cal = ["meas tran dl_at find v(xslice.dl) at=$&tsae", "meas tran dlb_at find v(xslice.dlb) at=$&tsae",
-                   "let difference = dl_at - dlb_at"]
+    # the far end of the code from the widest step that is plausible, then the step
+    low, high = STEP_BOUNDS
+    control += ["let far = 15 * (code lt 8)", "let near = 15 - far", "let reach = far - code",
+                "let measured = far"] + set_code("measured", vdd)
+    control += window(f"chosen + (reach * {low:g} * (reach gt 0) + reach * {high:g} * (reach lt 0)) / {READ_GAIN:g}",
+                      f"chosen + (reach * {high:g} * (reach gt 0) + reach * {low:g} * (reach lt 0)) / {READ_GAIN:g}")
+    control += ["if far eq 0"]
+    control += bisect("read_low", read_pull, READ_GAIN, RESOLUTION["read_far"])
+    control += ["else"]
+    control += bisect("read_high", read_pull, READ_GAIN, RESOLUTION["read_far"])
+    control += ["end", "let step = ((above + below) / 2 - estimate) / reach"]
 
-    # read state at the chosen code, at mid-code and at both ends
-    for label, code in (("read_chosen", "code"), ("read_mid", str(MID_CODE)), ("read_low", "0"),
-                        ("read_high", str(TOP_CODE))):
-        control += [f"let measured = {code}"] + set_code("measured", vdd)
-        window, count = WINDOWS[label]
-        control += bisect(label, window, count, read_pull, measure_read, half)
+    # the near end from the step, then mid-code on the parabola through the three measured codes
+    control += ["let farvalue = (above + below) / 2", "let nearvalue = estimate + (near - code) * step"]
+    control += ["if near ne code", "let measured = near"] + set_code("measured", vdd)
+    control += [f"let bent = step * ({STEP_RATIO:g} * (near lt code) + (near gt code) / {STEP_RATIO:g})",
+                f"let reach = abs(near - code) * bent * {CURVATURE:g} + {PREDICTION_HALF_WIDTH:g}"]
+    control += window(f"chosen + ((near - code) * bent - reach) / {READ_GAIN:g}",
+                      f"chosen + ((near - code) * bent + reach) / {READ_GAIN:g}")
+    control += ["if near eq 0"]
+    control += bisect("read_low", read_pull, READ_GAIN, RESOLUTION["read_near"])
+    control += ["else"]
+    control += bisect("read_high", read_pull, READ_GAIN, RESOLUTION["read_near"])
+    control += ["end", "let nearvalue = (above + below) / 2", "end"]
+    middle = MID_CODE
+    control += [f"if code ne {middle}", f"let measured = {middle}"] + set_code("measured", vdd)
+    control += ["if near ne code",
+                f"let predicted = estimate * ({middle} - far) * ({middle} - near) / ((code - far) * (code - near))"
+                f" + farvalue * ({middle} - code) * ({middle} - near) / ((far - code) * (far - near))"
+                f" + nearvalue * ({middle} - code) * ({middle} - far) / ((near - code) * (near - far))",
+                "else", f"let predicted = estimate + ({middle} - code) * step", "end",
+                f"let reach = abs({middle} - code) * step * {CURVATURE:g} + {PREDICTION_HALF_WIDTH:g}"]
+    control += window(f"chosen + (predicted - estimate - reach) / {READ_GAIN:g}",
+                      f"chosen + (predicted - estimate + reach) / {READ_GAIN:g}")
+    control += bisect("read_mid", read_pull, READ_GAIN, RESOLUTION["read_mid"])
+    control += ["end"]
 
-    # calibration state at the chosen code
-    control += calibration_state(vdd) + set_code("code", vdd)
-    control += bisect("cal_chosen", CAL_WINDOW[0], CAL_WINDOW[1], dc_pull, measure_cal, half)
+    # calibration state at the chosen code: the search left it negative and the next code positive
+    control += calibration_state(vdd) + no_pull() + set_code("code", vdd)
+    control += ["if code gt 0"]
+    control += window(f"-step / {CAL_TRANSFER:g}", "0", confirmed_upper="unpulled")
+    control += ["else"]
+    control += window(f"-step / {CAL_TRANSFER:g}", f"step / {CAL_TRANSFER:g}")
+    control += ["end"]
+    control += bisect("cal_chosen", dc_pull, CAL_TRANSFER, RESOLUTION["cal_chosen"])
 
     control += ["quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -387,8 +521,7 @@ def main():
         if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):
             raise TrimError(f"ngspice failed (exit {result.returncode}); see trim.log")
         record = parse(os.path.join(folder, "decisions.txt"), float(env["SIGNOFF_VDD"]))
-        slope = read_slope(record.points["read_low"] + record.points["read_high"])
-        print("\n".join(report(figures(record), slope)))
+        print("\n".join(report(figures(record))))
     except (TrimError, OffsetError) as error:
         print(f"lovage.trim: {error}", file=sys.stderr)
         return 1

@@ -1,24 +1,30 @@
 import pytest
 
 from lovage import trim
+from lovage.offset import OffsetError, bracket_from_decisions
 from lovage.trim import TrimError
 
 VDD = 1.8
 STEP = 0.0032
+TRANSFER = 640.0
 
 
 class Comparator:
-    """Sense amplifier of known offsets: calibration offset and read offset by code, in volts."""
+    """Sense amplifier of known offsets at dl - dlb (V): the calibration state by code, and the read state
+    a shift above it, with a step that grows along the code like the slice's."""
 
-    def __init__(self, calibration_at_zero, shift=0.0015, step=STEP, gain=1.07, transfer=650.0):
+    def __init__(self, calibration_at_zero, shift=0.0015, step=STEP, bow=0.04, gain=0.55, split_ratio=1.3,
+                 pedestal=-0.0002):
         self.calibration_at_zero = calibration_at_zero
         self.shift = shift
         self.step = step
+        self.bow = bow
         self.gain = gain
-        self.transfer = transfer
+        self.split_ratio = split_ratio
+        self.pedestal = pedestal
 
     def calibration(self, code):
-        return self.calibration_at_zero + code * self.step
+        return self.calibration_at_zero + code * self.step * (1 + self.bow * (code - 7.5) / 7.5)
 
     def read(self, code):
         return self.calibration(code) + self.shift
@@ -28,36 +34,70 @@ class Comparator:
         return max(negative) if negative else 0
 
 
+def latch(high):
+    return f"{0.9 if high else -0.9:.4g}"
+
+
 def dout(high):
     return f"{VDD if high else 0.0:.4g}"
 
 
-def bisection_lines(label, window, count, threshold, scale):
-    low, high = window
+def bisection(label, offset, lower, upper, gain, resolution, pedestal=0.0, split_ratio=1.0, known=None):
+    """Tests that the deck's bisection makes, on a comparator whose measured difference is gain times the
+    commanded one plus a pedestal."""
     lines = []
-    for _ in range(count):
-        middle = (low + high) / 2
-        measured = middle * scale
-        decision = measured > threshold
-        lines.append(f"{label} {middle:.6g} {measured:.6g} {dout(decision)}")
-        if decision:
-            high = middle
+    zero, one = False, known is not None
+    above = known if known is not None else 0.0
+    below = 0.0
+    span = upper - lower
+    for _ in range(trim.MOST_TESTS):
+        edge = 0
+        if (zero and one) or (upper - lower) * gain > resolution:
+            middle = (lower + upper) / 2
+        elif one:
+            middle, edge = lower, -1
         else:
-            low = middle
+            middle, edge = upper, 1
+        difference = gain * middle + pedestal
+        high = difference > offset
+        lines.append(f"{label} {middle:.6g} {difference:.6g} {difference * split_ratio:.6g} {latch(high)}")
+        if high:
+            upper, one, above = middle, True, difference
+            if edge < 0:
+                lower, span = middle - span, 2 * span
+        else:
+            lower, zero, below = middle, True, difference
+            if edge > 0:
+                upper, span = middle + span, 2 * span
+        if zero and one and above - below <= resolution:
+            break
     return lines
 
 
-def decisions(comparator, keep_on=True):
-    lines = []
-    code, trials = trim.successive_approximation(lambda trial: comparator.calibration(trial) < 0)
-    for trial, kept in trials:
-        lines.append(f"search {trial} {dout(kept)}")
-    lines.append(f"chosen {code}")
-    for label, read_code in (("read_chosen", code), ("read_mid", 8), ("read_low", 0), ("read_high", 15)):
-        window, count = trim.WINDOWS[label]
-        lines += bisection_lines(label, window, count, comparator.read(read_code), comparator.gain)
-    window, count = trim.CAL_WINDOW
-    lines += bisection_lines("cal_chosen", window, count, comparator.calibration(code), comparator.transfer)
+def decisions(comparator, code_shift=0):
+    """Decisions file that the deck writes for the comparator."""
+    chosen, trials = trim.successive_approximation(lambda trial: comparator.calibration(trial) < 0)
+    lines = [f"search {trial} {-4e-5 if kept else 7e-5:g} {dout(kept)} {latch(kept)}" for trial, kept in trials]
+    lines.append(f"chosen {chosen + code_shift}")
+    gain = comparator.gain
+    plan = {"read_chosen": chosen, "read_low": 0, "read_high": 15, "read_mid": 8}
+    far = "read_low" if chosen >= 8 else "read_high"
+    for label, code in plan.items():
+        if label != "read_chosen" and code == chosen:
+            continue
+        offset = comparator.read(code)
+        resolution = trim.RESOLUTION["read_chosen" if label == "read_chosen" else
+                                     "read_mid" if label == "read_mid" else
+                                     "read_far" if label == far else "read_near"]
+        # a window a little off the offset, as the deck's predictions are
+        center = (offset + 0.0007 - comparator.pedestal) / gain
+        lines += bisection(label, offset, center - 0.003 / gain, center + 0.003 / gain, gain, resolution,
+                           comparator.pedestal, comparator.split_ratio)
+    step = comparator.step
+    known = -4e-5 if chosen > 0 else None
+    upper = 0.0 if chosen > 0 else step / TRANSFER
+    lines += bisection("cal_chosen", comparator.calibration(chosen), -step / TRANSFER, upper, TRANSFER,
+                       trim.RESOLUTION["cal_chosen"], known=known)
     return lines
 
 
@@ -67,12 +107,16 @@ def write(tmp_path, lines):
     return str(path)
 
 
+def result_of(tmp_path, lines):
+    return trim.figures(trim.parse(write(tmp_path, lines), VDD))
+
+
 # search
 
 @pytest.mark.parametrize("code", range(16))
 @pytest.mark.parametrize("fraction", [0.2, 0.8])
 def test_search_finds_the_last_negative_code(code, fraction):
-    comparator = Comparator(-(code + fraction) * STEP)
+    comparator = Comparator(-(code + fraction) * STEP, bow=0.0)
     chosen, trials = trim.successive_approximation(lambda trial: comparator.calibration(trial) < 0)
     assert chosen == comparator.expected_code() == code
     assert [trial for trial, _ in trials][0] == 8
@@ -100,68 +144,146 @@ def test_replay_refuses_trials_that_no_search_makes(trials):
         trim.replay_search(trials)
 
 
+# brackets
+
+@pytest.mark.parametrize("pairs", [
+    [(0.002, True), (-0.001, False), (0.0005, True), (0.0001, False)],
+    [(0.0001, False), (0.0005, True), (-0.001, False), (0.002, True)],
+])
+def test_bracket_in_either_order(pairs):
+    assert bracket_from_decisions(pairs) == (0.0001, 0.0005)
+
+
+@pytest.mark.parametrize("pairs", [[], [(0.001, True), (0.002, True)], [(0.001, True), (0.002, False)],
+                                   [("x", True)], [(0.001, 2)]])
+def test_bracket_refuses_what_brackets_nothing(pairs):
+    with pytest.raises(OffsetError):
+        bracket_from_decisions(pairs)
+
+
 # figures from a decisions file
 
 @pytest.mark.parametrize("calibration_at_zero, shift", [
-    (-0.0237, 0.0015), (-0.0213, -0.0012), (-0.0013, -0.0021), (-0.0493, 0.004), (-0.0139, 0.0024)])
+    (-0.0237, 0.0015), (-0.0213, -0.0012), (-0.0013, -0.0021), (-0.0493, 0.004), (-0.0139, 0.0024),
+    (0.0021, 0.001), (-0.0262, 0.0006)])
 def test_figures_of_a_known_comparator(tmp_path, calibration_at_zero, shift):
     comparator = Comparator(calibration_at_zero, shift)
     code = comparator.expected_code()
-    record = trim.parse(write(tmp_path, decisions(comparator)), VDD)
-    result = trim.figures(record)
-    resolution = 0.1e-3
+    result = result_of(tmp_path, decisions(comparator))
+    step = (comparator.read(15) - comparator.read(0)) / 15
     assert result.code == code
-    assert result.offset_trimmed == pytest.approx(comparator.read(code), abs=resolution)
-    assert result.offset_pretrim == pytest.approx(comparator.read(8), abs=0.5e-3)
-    assert result.offset_calibration == pytest.approx(comparator.calibration(code), abs=resolution)
-    assert result.step == pytest.approx(STEP, rel=0.05)
-    assert result.residue_steps == pytest.approx(comparator.read(code) / STEP, abs=0.05)
-    assert result.shift_steps == pytest.approx(shift / STEP, abs=0.05)
+    assert result.offset_trimmed == pytest.approx(comparator.read(code), abs=trim.RESOLUTION["read_chosen"] / 2)
+    assert result.split_trimmed == pytest.approx(comparator.read(code) * 1.3, abs=0.0002)
+    assert result.offset_pretrim == pytest.approx(comparator.read(8), abs=trim.RESOLUTION["read_mid"] / 2)
+    assert result.offset_calibration == pytest.approx(comparator.calibration(code),
+                                                      abs=trim.RESOLUTION["cal_chosen"] / 2)
+    assert result.range_low == pytest.approx(comparator.read(0), abs=0.0005)
+    assert result.range_high == pytest.approx(comparator.read(15), abs=0.0005)
+    assert result.step == pytest.approx(step, rel=0.03)
+    assert result.residue_steps == pytest.approx(comparator.read(code) / step, abs=0.05)
+    assert result.shift_steps == pytest.approx(shift / step, abs=0.1)
 
 
 def test_trimmed_offset_is_the_chosen_codes_not_mid_codes(tmp_path):
     comparator = Comparator(-0.0139, 0.0008)
-    result = trim.figures(trim.parse(write(tmp_path, decisions(comparator)), VDD))
+    result = result_of(tmp_path, decisions(comparator))
     assert comparator.expected_code() == 4
     assert abs(result.offset_trimmed - result.offset_pretrim) > 10 * STEP / 4
     assert abs(result.offset_trimmed) < STEP
 
 
+def test_mid_code_chosen_measures_mid_code_once(tmp_path):
+    comparator = Comparator(-0.0262, 0.0006)
+    assert comparator.expected_code() == 8
+    lines = decisions(comparator)
+    assert not any(line.startswith("read_mid") for line in lines)
+    result = result_of(tmp_path, lines)
+    assert result.offset_pretrim == result.offset_trimmed
+    duplicate = [line.replace("read_chosen", "read_mid") for line in lines if line.startswith("read_chosen")]
+    with pytest.raises(TrimError, match="chosen code is 8"):
+        result_of(tmp_path, lines + duplicate)
+
+
+def test_code_zero_has_no_search_point_for_calibration(tmp_path):
+    comparator = Comparator(0.0021, 0.001)
+    assert comparator.expected_code() == 0
+    result = result_of(tmp_path, decisions(comparator))
+    assert result.range_low == result.offset_trimmed
+    assert result.offset_calibration == pytest.approx(0.0021, abs=trim.RESOLUTION["cal_chosen"] / 2)
+
+
+def test_search_cycle_at_the_chosen_code_closes_the_calibration_bracket(tmp_path):
+    comparator = Comparator(-0.02254, 0.0015)
+    lines = decisions(comparator)
+    assert comparator.expected_code() == 7
+    calibration = [line for line in lines if line.startswith("cal_chosen")]
+    assert all(float(line.split()[4]) < 0 for line in calibration)
+    result = result_of(tmp_path, lines)
+    assert -trim.RESOLUTION["cal_chosen"] < result.offset_calibration < 0
+    assert result.offset_calibration == pytest.approx(comparator.calibration(7), abs=trim.RESOLUTION["cal_chosen"])
+
+
 def test_report_prints_the_trimmed_magnitude_and_signed_figures(tmp_path):
     comparator = Comparator(-0.0213, -0.0012)
-    record = trim.parse(write(tmp_path, decisions(comparator)), VDD)
-    lines = dict(line.split(" = ") for line in trim.report(trim.figures(record), 2.5e9))
+    lines = dict(line.split(" = ") for line in trim.report(result_of(tmp_path, decisions(comparator))))
     assert float(lines["offset_trimmed_mv"]) == pytest.approx(abs(float(lines["offset_read_mv"])))
     assert float(lines["offset_read_mv"]) < 0
+    assert float(lines["split_trimmed_mv"]) < float(lines["offset_read_mv"])
     assert float(lines["residue_steps"]) < 0
-    assert float(lines["read_slope_v_per_ns"]) == pytest.approx(2.5)
-
-
-def test_read_slope_from_splits():
-    points = [(0.04, 0.0428, True), (-0.02, -0.0214, False), (0.002, 0.009, True)]
-    assert trim.read_slope(points) == pytest.approx(2.5e9 * 1.07)
+    assert float(lines["step_mv"]) == pytest.approx(3.2, rel=0.05)
 
 
 def test_chosen_code_that_the_decisions_do_not_lead_to_fails(tmp_path):
     lines = decisions(Comparator(-0.0237))
     lines = [f"chosen {int(line.split()[1]) + 1}" if line.startswith("chosen") else line for line in lines]
     with pytest.raises(TrimError, match="lead to code"):
-        trim.figures(trim.parse(write(tmp_path, lines), VDD))
+        result_of(tmp_path, lines)
 
 
 def test_offset_outside_its_window_fails(tmp_path):
-    comparator = Comparator(-0.0237, shift=0.02)
+    lines = decisions(Comparator(-0.0237))
+    lines = [line for line in lines if not (line.startswith("read_chosen") and float(line.split()[4]) < 0)]
     with pytest.raises(TrimError, match="outside"):
-        trim.figures(trim.parse(write(tmp_path, decisions(comparator)), VDD))
+        result_of(tmp_path, lines)
+
+
+@pytest.mark.parametrize("label", ["read_chosen", "read_mid", "cal_chosen"])
+def test_bracket_wider_than_its_resolution_fails(tmp_path, label):
+    lines = decisions(Comparator(-0.0237))
+    tests = [number for number, line in enumerate(lines) if line.startswith(label)]
+    del lines[tests[-1]]
+    with pytest.raises(TrimError, match="wider than"):
+        result_of(tmp_path, lines)
+
+
+def test_far_end_keeps_a_coarser_resolution_than_the_chosen_code(tmp_path):
+    comparator = Comparator(-0.0237)
+    lines = decisions(comparator)
+    far = [line for line in lines if line.startswith("read_high")]
+    bracket = bracket_from_decisions([(float(line.split()[2]), float(line.split()[4]) > 0) for line in far])
+    assert trim.RESOLUTION["read_chosen"] < bracket[1] - bracket[0] <= trim.RESOLUTION["read_far"]
+    result_of(tmp_path, lines)
+    swapped = [line.replace("read_high", "read_chosen") if line.startswith("read_high") else
+               line.replace("read_chosen", "read_high") if line.startswith("read_chosen") else line
+               for line in lines]
+    with pytest.raises(TrimError, match="wider than"):
+        result_of(tmp_path, swapped)
 
 
 def test_inverted_trim_polarity_fails(tmp_path):
-    comparator = Comparator(-0.0237)
-    lines = decisions(comparator)
+    lines = decisions(Comparator(-0.0237))
     swapped = {"read_low": "read_high", "read_high": "read_low"}
     lines = [" ".join([swapped.get(line.split()[0], line.split()[0])] + line.split()[1:]) for line in lines]
     with pytest.raises(TrimError):
-        trim.figures(trim.parse(write(tmp_path, lines), VDD))
+        result_of(tmp_path, lines)
+
+
+def test_too_many_tests_fail(tmp_path):
+    lines = decisions(Comparator(-0.0237))
+    first = next(line for line in lines if line.startswith("read_chosen"))
+    lines += [first] * trim.MOST_TESTS
+    with pytest.raises(TrimError, match="more than"):
+        trim.parse(write(tmp_path, lines), VDD)
 
 
 # broken input
@@ -171,23 +293,32 @@ def test_missing_file_fails(tmp_path):
         trim.parse(str(tmp_path / "absent.txt"), VDD)
 
 
-@pytest.mark.parametrize("damage", ["garble", "undecided", "short", "no_chosen", "empty", "code_range"])
+@pytest.mark.parametrize("damage", ["garble", "undecided", "unresolved", "disagree", "short_search", "no_chosen",
+                                    "empty", "code_range", "fields"])
 def test_damaged_decisions_fail(tmp_path, damage):
     lines = decisions(Comparator(-0.0237))
+    reads = [number for number, line in enumerate(lines) if line.startswith("read_")]
     if damage == "garble":
-        lines[7] = lines[7].replace(lines[7].split()[2], "x1")
+        lines[reads[1]] = lines[reads[1]].replace(lines[reads[1]].split()[2], "x1")
     elif damage == "undecided":
-        lines[6] = " ".join(lines[6].split()[:3] + ["0.9"])
-    elif damage == "short":
-        lines = lines[:-3]
+        lines[1] = " ".join(lines[1].split()[:3] + ["0.9", lines[1].split()[4]])
+    elif damage == "unresolved":
+        lines[reads[0]] = " ".join(lines[reads[0]].split()[:4] + ["0.12"])
+    elif damage == "disagree":
+        fields = lines[1].split()
+        lines[1] = " ".join(fields[:4] + [f"{-float(fields[4]):g}"])
+    elif damage == "short_search":
+        lines = lines[1:]
     elif damage == "no_chosen":
         lines = [line for line in lines if not line.startswith("chosen")]
     elif damage == "empty":
         lines = []
-    else:
+    elif damage == "code_range":
         lines = [line.replace("chosen 7", "chosen 17") for line in lines]
+    else:
+        lines[reads[0]] = " ".join(lines[reads[0]].split()[:4])
     with pytest.raises(TrimError):
-        trim.parse(write(tmp_path, lines), VDD)
+        result_of(tmp_path, lines)
 
 
 def test_measured_difference_against_the_commanded_one_fails(tmp_path):
@@ -197,4 +328,21 @@ def test_measured_difference_against_the_commanded_one_fails(tmp_path):
     fields[0][2], fields[1][2] = fields[1][2], fields[0][2]
     lines[first], lines[second] = " ".join(fields[0]), " ".join(fields[1])
     with pytest.raises(TrimError, match="does not rise"):
-        trim.figures(trim.parse(write(tmp_path, lines), VDD))
+        result_of(tmp_path, lines)
+
+
+# deck
+
+def test_every_offset_is_taken_at_the_amplifier_inputs():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
+    lines = trim.deck(env).splitlines()
+    assert "meas tran dl_at find v(xslice.dl) at=$&tsae" in lines
+    assert "meas tran dlb_at find v(xslice.dlb) at=$&tsae" in lines
+    assert "let difference = dl_at - dlb_at" in lines
+    echoes = [line for line in lines if line.startswith("echo") and "decisions.txt" in line]
+    labels = {line.split()[1] for line in echoes}
+    assert labels == {"search", "chosen", *trim.LABELS}
+    assert all("$&difference" in line for line in echoes if not line.startswith("echo chosen"))
+    measures = {line for line in lines if line.startswith("let difference")} - {"let difference = 0"}
+    assert measures == {"let difference = dl_at - dlb_at"}
