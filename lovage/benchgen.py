@@ -151,16 +151,16 @@ def common_include():
 
 
 def state_ic(dout_start):
-    """Flip-flops, the clock gate's latch and the sense amplifiers' output latches at a known idle state."""
-    lines = []
-    for flop in FLOPS:
-        # one node a line: ngspice misreads a substituted value followed by another node
-        lines += [f".ic v({node('xcontrol', flop, 'm')})=0", f".ic v({node('xcontrol', flop, 'mb')})={{vdd}}",
-                  f".ic v({node('xcontrol', flop, 's')})={{vdd}}"]
-    lines += [f".ic v({node('xcontrol', 'xicg', 'l')})=0", f".ic v({node('xcontrol', 'xicg', 'lb')})={{vdd}}"]
+    """Flip-flops and the sense amplifiers' output latches at a known idle state.
+
+    One node sets each latch, because every node held by .ic costs the operating point a search of the
+    whole node list on each iteration (564 held nodes took the macro's operating point from 2.5 s to
+    127 s at tt). The masters and the clock gates' latches are transparent while the clock is low, so
+    their inputs set them.
+    """
+    lines = [f".ic v({node('xcontrol', flop, 's')})={{vdd}}" for flop in FLOPS]
     for bit in range(4):
-        q, qb = ("{vdd}", "0") if (dout_start >> bit) & 1 else ("0", "{vdd}")
-        lines += [f".ic v({latch_node(bit, 'q')})={q}", f".ic v({latch_node(bit, 'qb')})={qb}"]
+        lines.append(f".ic v({latch_node(bit, 'q')})={'{vdd}' if (dout_start >> bit) & 1 else '0'}")
     return lines
 
 
@@ -170,11 +170,9 @@ def state_include():
 
 
 def cell_ic(contents):
-    lines = []
-    for (row, column), bit in sorted(contents.items()):
-        high, low = ("{vddc}", "0") if bit else ("0", "{vddc}")
-        lines += [f".ic v({cell_node(row, column, 'q')})={high}", f".ic v({cell_node(row, column, 'qb')})={low}"]
-    return lines
+    # q alone sets the cell: its own inverter drives qb
+    return [f".ic v({cell_node(row, column, 'q')})={'{vddc}' if bit else '0'}"
+            for (row, column), bit in sorted(contents.items())]
 
 
 def complement(words):
