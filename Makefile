@@ -3,8 +3,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= checkerboard
 CORNER ?= tt
 # parallel runs: the cores this process may use (its affinity, not the machine's count), and at most one
-# whole-macro run for each 2.5 GB of free memory
-JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_AVPHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // 2.5))))")
+# whole-macro run for each 3.5 GB of free memory, since one holds about 3 GB
+JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_AVPHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // 3.5))))")
 
 CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_rc_low ff_rc_high
 CROSSING_BENCHES := snm_half snm_read wtp access

@@ -31,12 +31,13 @@ STATE = "macro_state.inc"
 
 # step ceilings and tolerances, chosen against a 20 ps, reltol 1e-4 reference on a block of the macro
 # (control, row decoder, one slice and eight cells, 11 cycles at tt). At the default reltol every ceiling from
-# 0.05 to 1 ns read the same words but moved dout edges by 48 to 122 ps, so the access bench runs at reltol
-# 1e-4, where a 0.5 ns ceiling stayed within 3.3 ps. The patterns count words only and keep the default.
+# 0.05 to 1 ns read the same words but moved dout edges by 48 to 122 ps; reltol 1e-4 kept a 0.5 ns ceiling
+# within 3.3 ps but cost 30 s of one core a macro cycle against 12 s, which the access bench's five runs
+# cannot afford, so every macro bench runs at the default reltol with bypass
 PATTERN_STEP = 0.5
 PATTERN_OPTIONS = [".option bypass=1"]
 ACCESS_STEP = 0.5
-ACCESS_OPTIONS = [".option reltol=1e-4"]
+ACCESS_OPTIONS = [".option bypass=1"]
 ENERGY_STEP = 0.05
 LEAKAGE_STEP = 1.0
 
@@ -151,16 +152,16 @@ def common_include():
 
 
 def state_ic(dout_start):
-    """Flip-flops and the sense amplifiers' output latches at a known idle state.
-
-    One node sets each latch, because every node held by .ic costs the operating point a search of the
-    whole node list on each iteration (564 held nodes took the macro's operating point from 2.5 s to
-    127 s at tt). The masters and the clock gates' latches are transparent while the clock is low, so
-    their inputs set them.
-    """
-    lines = [f".ic v({node('xcontrol', flop, 's')})={{vdd}}" for flop in FLOPS]
+    """Flip-flops, the clock gate's latch and the sense amplifiers' output latches at a known idle state."""
+    lines = []
+    for flop in FLOPS:
+        # one node a line: ngspice misreads a substituted value followed by another node
+        lines += [f".ic v({node('xcontrol', flop, 'm')})=0", f".ic v({node('xcontrol', flop, 'mb')})={{vdd}}",
+                  f".ic v({node('xcontrol', flop, 's')})={{vdd}}"]
+    lines += [f".ic v({node('xcontrol', 'xicg', 'l')})=0", f".ic v({node('xcontrol', 'xicg', 'lb')})={{vdd}}"]
     for bit in range(4):
-        lines.append(f".ic v({latch_node(bit, 'q')})={'{vdd}' if (dout_start >> bit) & 1 else '0'}")
+        q, qb = ("{vdd}", "0") if (dout_start >> bit) & 1 else ("0", "{vdd}")
+        lines += [f".ic v({latch_node(bit, 'q')})={q}", f".ic v({latch_node(bit, 'qb')})={qb}"]
     return lines
 
 
@@ -170,9 +171,11 @@ def state_include():
 
 
 def cell_ic(contents):
-    # q alone sets the cell: its own inverter drives qb
-    return [f".ic v({cell_node(row, column, 'q')})={'{vddc}' if bit else '0'}"
-            for (row, column), bit in sorted(contents.items())]
+    lines = []
+    for (row, column), bit in sorted(contents.items()):
+        high, low = ("{vddc}", "0") if bit else ("0", "{vddc}")
+        lines += [f".ic v({cell_node(row, column, 'q')})={high}", f".ic v({cell_node(row, column, 'qb')})={low}"]
+    return lines
 
 
 def complement(words):

@@ -61,7 +61,7 @@ def test_latch_nodes_follow_the_flat_slice(monkeypatch):
     monkeypatch.setattr(benchgen, "SLICE_FLAT", True)
     assert benchgen.latch_node(2, "q") == "xm.xs2.xsa_q"
     assert benchgen.cell_node(3, 14, "qb") == "xm.xarray.xr3c14.qb"
-    assert "v(xm.xs0.xsa_q)=0" in benchgen.state_include()
+    assert "v(xm.xs0.xsa_qb)" in benchgen.state_include()
 
 
 def test_supply_decks_measure_every_cell_and_output_latch():
