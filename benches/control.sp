@@ -73,10 +73,10 @@ xl12 wlb12 vdd 0 rowload
 xl13 wlb13 vdd 0 rowload
 xl14 wlb14 vdd 0 rowload
 xl15 wlb15 vdd 0 rowload
-ccs0 cs0 0 150f
-ccs1 cs1 0 150f
-ccs2 cs2 0 150f
-ccs3 cs3 0 150f
+ccs0 cs0 0 89f
+ccs1 cs1 0 89f
+ccs2 cs2 0 89f
+ccs3 cs3 0 89f
 ccsel0 csel0 0 40f
 ccsel1 csel1 0 40f
 ccsel2 csel2 0 40f

@@ -8,10 +8,11 @@
 * the access current (330 against 218 uA/um at 1.6 V, gmid tables)
 xpulldown_q q qb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpulldown_qb qb q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum pull-up, half the access current (109 uA/um at 1.6 V, gmid table),
-* which keeps the write trip above 0.6 V at every corner
-xpullup_q q qb vcell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpullup_qb qb q vcell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-up 0.42/0.25: the off pull-up of every cell holds vddc across it, and at 0.15 um
+* the 256 of them leaked 0.27 uA at ff, 85 C; the longer device is weaker, which
+* raises the write trip, and has a lower threshold sigma
+xpullup_q q qb vcell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpullup_qb qb q vcell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * access pair
 * 0.42/0.30 has about the threshold sigma of 0.84/0.15 (25 mV) but half its read
