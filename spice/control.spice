@@ -87,11 +87,6 @@ xdend td te teb vdd vss lovage_delay_50
 xdwrite te tf tfb vdd vss lovage_delay_30
 xdrelease tf tg tgb vdd vss lovage_delay_50
 
-* read word-line pulse
-* the cell moves a bitline about 3 V/ns at tt, so a read holds wlen for one short segment;
-* the row decoder stretches it to about 0.26 ns at wlb, and a shorter wlen pulse never reaches wlb
-xdword tb wp wpb vdd vss lovage_delay_50
-
 * read: rd and cs rise at ta, precharge is released and the word line pulsed at tb, sae
 * rises at tc, 0.1 ns after the word line opens, cs falls at td, then rd, sae and
 * precharge at te
@@ -125,8 +120,10 @@ xwen wrm tb tgb wenb vdd vss lovage_nand3_2
 xwed wenb wen vdd vss lovage_inv_2
 
 * word-line enable
-* tb also waits for the registered row address and the predecoders
-xwlr rdm tb wpb wlrb vdd vss lovage_nand3_2
+* tb also waits for the registered row address and the predecoders; a read holds wlen only
+* from tb to tc, because a bitline moves about 3 V/ns at tt, and a pulse much shorter than
+* that segment does not reach wlb through the row decoder
+xwlr rdm tb tcb wlrb vdd vss lovage_nand3_2
 xwlw wrm tb teb wlwb vdd vss lovage_nand3_2
 xwl wlrb wlwb wlen vdd vss lovage_nand2_3
 
