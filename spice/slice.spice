@@ -47,8 +47,6 @@ xc3 bl3 blb3 dl dlb release3 sel3 sel_b3 vdd vss lovage_column
 
 * data lines
 * wire estimate: 40 um of metal 2 across four pitches and down to the amplifier
-cdl dl vss 6f
-cdlb dlb vss 6f
 
 xw dl dlb din wen pre_b vdd vss lovage_writedrv
 xsa dl dlb sae cal trim0 trim1 trim2 trim3 dout vdd vss lovage_senseamp
