@@ -18,7 +18,8 @@ SIZES = {
     "equalize": (0.42, 0.15),
     "read_mux": (1.0, 0.15),
     "write_mux": (1.26, 0.15),
-    "header": (1.0, 0.15),    # read and hold headers, one diffusion
+    "read_header": (1.0, 0.25),
+    "hold_header": (1.0, 0.15),
     "pull_down": (2.52, 0.15),
     "data_precharge": (0.84, 0.15),
     "data_equalize": (0.42, 0.15),
@@ -26,19 +27,20 @@ SIZES = {
 
 # logic gates: nfet width and length, pfet width and length (um)
 GATES = {
-    "latch_buffer": (0.42, 0.15, 0.42, 0.15),
-    "sr_nor": (0.42, 0.15, 0.84, 0.15),
-    "dout_inv": (1.0, 0.15, 2.0, 0.15),
-    "header_nand": (0.42, 0.15, 0.42, 0.15),
-    "sel_b_inv": (0.42, 0.15, 0.84, 0.15),
-    "sel_inv": (0.84, 0.15, 1.68, 0.15),
-    "rdsel_b_nand": (0.42, 0.15, 0.42, 0.15),
-    "rdsel_inv": (0.42, 0.15, 0.84, 0.15),
-    "release_b_nand": (0.42, 0.15, 0.42, 0.15),
-    "release_inv": (0.84, 0.15, 1.68, 0.15),
-    "data_nand": (0.42, 0.15, 0.42, 0.15),
-    "data_inv": (0.84, 0.15, 1.26, 0.15),
-    "din_inv": (0.42, 0.15, 0.84, 0.15),
+    "latch_buffer": (0.42, 0.15, 0.42, 0.18),
+    "sr_nor": (0.42, 0.15, 0.84, 0.18),
+    "dout_inv": (1.0, 0.15, 2.0, 0.2),
+    "header_nand": (0.42, 0.15, 0.42, 0.18),
+    "sel_b_nand": (0.42, 0.15, 0.42, 0.18),
+    "sel_inv": (0.42, 0.15, 0.84, 0.18),
+    "rdsel_b_nand": (0.42, 0.15, 0.42, 0.18),
+    "rdsel_inv": (0.42, 0.15, 0.84, 0.18),
+    "release_b_nand": (0.42, 0.15, 0.42, 0.18),
+    "release_inv": (0.42, 0.15, 0.84, 0.18),
+    "data_nand": (0.42, 0.15, 0.42, 0.18),
+    "data_inv": (0.84, 0.15, 1.26, 0.18),
+    "din_inv": (0.42, 0.15, 0.84, 0.18),
+    "sae_b_inv": (0.42, 0.15, 0.84, 0.18),
 }
 
 LAYERS = {
@@ -206,10 +208,14 @@ class Mos:
                  end=None):
         self.x, self.y = x, y
         end = space if end is None else end
-        pitch = length + space
-        self.length = 2 * end + fingers * length + (fingers - 1) * space
-        self.sd = [snap(x + end - space / 2 + j * pitch) for j in range(fingers + 1)]
-        self.gx = [snap(x + end + i * pitch + length / 2) for i in range(fingers)]
+
+        # a tuple of lengths gives each finger its own
+        lengths = tuple(length) if isinstance(length, tuple) else (length,) * fingers
+        starts = [x + end + sum(lengths[:i]) + i * space for i in range(fingers)]
+        self.length = 2 * end + sum(lengths) + (fingers - 1) * space
+        self.sd = [snap(x + end - space / 2)] + [snap(starts[i] + lengths[i] + space / 2) for i in range(fingers)]
+        self.gx = [snap(starts[i] + lengths[i] / 2) for i in range(fingers)]
+        half = dict(zip(self.gx, [value / 2 for value in lengths]))
         d.box("diff", x, y, x + self.length, y + width)
         implant = "nsdm" if kind == "n" else "psdm"
         d.box(implant, x - 0.125, y - 0.125, x + self.length + 0.125, y + width + 0.125)
@@ -228,7 +234,7 @@ class Mos:
         self.gate_y = {}
         npc = {}
         for xg in self.gx:
-            d.box("poly", xg - length / 2, y - 0.13, xg + length / 2, y + width + 0.13)
+            d.box("poly", xg - half[xg], y - 0.13, xg + half[xg], y + width + 0.13)
         for group, side in gates:
             xs = [self.gx[i] for i in group]
             # a poly contact keeps 0.235 from p diffusion but only 0.19 from n diffusion
@@ -239,10 +245,10 @@ class Mos:
             else:
                 bar0 = y - offset - 0.33
                 stem0, stem1 = bar0 + 0.33, y
-            extension = max(0.0, 0.135 - length / 2)
-            d.box("poly", min(xs) - length / 2 - extension, bar0, max(xs) + length / 2 + extension, bar0 + 0.33)
+            left, right = min(xs), max(xs)
+            d.box("poly", left - max(half[left], 0.135), bar0, right + max(half[right], 0.135), bar0 + 0.33)
             for xg in xs:
-                d.box("poly", xg - length / 2, stem0, xg + length / 2, stem1)
+                d.box("poly", xg - half[xg], stem0, xg + half[xg], stem1)
             cy = bar0 + 0.08
             for xg in xs:
                 d.box("licon", xg - 0.085, cy, xg + 0.085, cy + 0.17)
@@ -562,6 +568,7 @@ VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "release": 1.05, "read_g": 1.5, "h
             "sel_b": 2.4, "sel": 2.85, "rdsel": 3.3, "rdsel_b": 0.6, "csel": 3.8}
 STRAP = {"vss": 4.4, "vdd": 8.8, "pre_b": 17.43}
 DATA_X = {"dl": 4.4, "dlb": 13.2}
+SENSE_X = {"sae": 0.45, "sae_b": 1.5}
 # diffusion keeps this far from a column edge, so that implants clear those of the next column or slice
 EDGE = 0.32
 
@@ -648,8 +655,8 @@ def periphery(d, y0):
     rail(d, "n", 0.0, WIDTH, y_vdd_w, 0.3, WIDTH - 0.3)
 
     # write driver
-    w_nets = ["pre_b", "wen", "din", "din_b", "zero_b", "one_b", "zero", "one", "dl", "dlb"]
-    w_gates = [GATES[key] for key in ("din_inv", "data_nand", "data_inv")]
+    w_nets = ["pre_b", "wen", "din", "din_b", "zero_b", "one_b", "zero", "one", "dl", "dlb", "sae", "sae_b"]
+    w_gates = [GATES[key] for key in ("din_inv", "data_nand", "data_inv", "sae_b_inv")]
     wn = max([size[0] for size in w_gates] + [SIZES["pull_down"][0]])
     wp = max([size[2] for size in w_gates] + [SIZES["data_precharge"][0], SIZES["data_equalize"][0]])
     w_channel, w_rows, y = logic_block(d, y_vdd_w, True, wn, wp, w_nets)
@@ -675,6 +682,12 @@ def periphery(d, y0):
         w_channel.li(pull.gx[0], pull.gate_y[0], gate)
 
     both(d, data_half)
+
+    # read-mux gate, beside the left pull-down
+    x_sense = x + logic_length(1, SIZES["pull_down"][1]) + 0.27
+    inverter(d, w_channel, w_rows, x_sense, GATES["sae_b_inv"], "sae", "sae_b")
+    w_channel.via(SENSE_X["sae"], "sae")
+    w_channel.via(SENSE_X["sae_b"], "sae_b")
 
     # data line precharge about the centre, equalizer beside it
     width, length = SIZES["data_precharge"]
@@ -703,7 +716,7 @@ def periphery(d, y0):
 
     # column logic, four blocks
     blocks = [
-        ("select", False, [per_column("csel"), per_column("sel_b"), per_column("sel")]),
+        ("select", False, [per_column("csel"), "sae_b", per_column("sel_b"), per_column("sel")]),
         ("release", True, ["pre_b"] + [f"csel{c}" for c in columns] + [per_column("release_b"), per_column("release")]),
         ("read", False, ["rd", per_column("csel"), per_column("rdsel_b"), per_column("rdsel")]),
         ("header", True, [per_column("read_g"), per_column("hold_g"), per_column("rdsel"), per_column("rdsel_b")]),
@@ -719,7 +732,7 @@ def periphery(d, y0):
         rails["vss" if flipped else "vdd"].append(y_far)
         for c in columns:
             gates = {
-                "select": [(inverter, "sel_b_inv", (f"csel{c}", f"sel_b{c}")),
+                "select": [(nand, "sel_b_nand", (f"csel{c}", "sae_b", f"sel_b{c}")),
                            (inverter, "sel_inv", (f"sel_b{c}", f"sel{c}"))],
                 "release": [(nand, "release_b_nand", ("pre_b", f"csel{c}", f"release_b{c}")),
                             (inverter, "release_inv", (f"release_b{c}", f"release{c}"))],
@@ -746,6 +759,8 @@ def periphery(d, y0):
     channels["release"].mark("pre_b", WIDTH - 0.2)
     channels["release"].via(STRAP["pre_b"], "pre_b")
     ports["pre_b"] = ("met1", 0.3, channels["release"].y["pre_b"])
+    channels["select"].via(SENSE_X["sae_b"], "sae_b")
+    spine(d, SENSE_X["sae_b"], w_channel.y["sae_b"], channels["select"].y["sae_b"])
     channels["read"].mark("rd", 0.2)
     channels["read"].mark("rd", WIDTH - 0.2)
     ports["rd"] = ("met1", 0.3, channels["read"].y["rd"])
@@ -761,7 +776,7 @@ def periphery(d, y0):
     gate_channel = Channel(d, y_a2 + width_a2 + 0.59, [per_column("release"), per_column("sel_b"),
                                                         per_column("hold_g"), per_column("read_g")])
     y_a1 = gate_channel.top + 0.59
-    height_a1 = max(SIZES["precharge"][0], SIZES["header"][0])
+    height_a1 = max(SIZES["precharge"][0], SIZES["read_header"][0], SIZES["hold_header"][0])
     top_channel = Channel(d, y_a1 + height_a1 + 0.1, [per_column("bl"), per_column("blb"), per_column("vc"), "vddc"])
     y_vdd_top = top_channel.top + 0.35
     rail(d, "n", 0.0, WIDTH, y_vdd_top, 0.3, WIDTH - 0.3)
@@ -797,7 +812,8 @@ def periphery(d, y0):
         # precharge and headers
         width, length = SIZES["precharge"]
         pre = Mos(d, "p", x0 + EDGE, y_a1, width, length, 2, "bottom")
-        width, length = SIZES["header"]
+        width = SIZES["read_header"][0]
+        length = (SIZES["read_header"][1], SIZES["hold_header"][1])
         header = Mos(d, "p", pre.x + pre.length + 0.27, y_a1, width, length, 2,
                      gates=[([0], "bottom"), ([1], "bottom")], space=0.36)
         assert header.x + header.length <= x0 + PITCH - EDGE, "the precharge and headers overrun the pitch"
@@ -859,7 +875,8 @@ def periphery(d, y0):
         via1(d, STRAP["vss"], y, True)
     spine(d, STRAP["vss"], min(rails["vss"]), max(rails["vss"]))
     spine(d, STRAP["pre_b"], w_channel.y["pre_b"], channels["release"].y["pre_b"])
-    return ports, {"vdd": y_vdd_w, "vss": y_vss_w, "dl": w_channel.y["dl"], "dlb": w_channel.y["dlb"]}, top
+    joins = {"vdd": y_vdd_w, "vss": y_vss_w, "dl": w_channel.y["dl"], "dlb": w_channel.y["dlb"], "sae": w_channel.y["sae"]}
+    return ports, joins, top
 
 
 def stack_m3(d, x, y):
@@ -899,6 +916,8 @@ def main():
             x = CENTRE + sign * SPINE[key]
             spine(d, x, sa_top - 0.8, joins[net])
             via1(d, x, joins[net], True)
+        spine(d, SENSE_X["sae"], ports["sae"][2], joins["sae"])
+        via1(d, SENSE_X["sae"], ports["sae"][2], True)
         ports["vdd"] = ("met1", 0.3, joins["vdd"])
         ports["vss"] = ("met1", 0.3, joins["vss"])
     for net, (layer, x, y) in ports.items():
