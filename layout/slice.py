@@ -723,7 +723,8 @@ def periphery(d, y0):
     ]
     channels = {"write": w_channel}
     rails = {"vdd": [y_vdd_w], "vss": [y_vss_w]}
-    column_gates = [size for key, size in GATES.items() if not key.startswith(("data", "din"))]
+    column_gates = [GATES[key] for key in ("sel_b_nand", "sel_inv", "release_b_nand", "release_inv", "rdsel_b_nand",
+                                           "rdsel_inv", "header_nand")]
     wn = max(size[0] for size in column_gates)
     wp = max(size[2] for size in column_gates)
     for name, flipped, nets in blocks:
