@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -392,7 +393,14 @@ def window(lower, upper, confirmed_upper=None):
     return lines
 
 
-def deck(env):
+def netlist_is_flat(text):
+    """An extracted slice holds no lovage_senseamp subcircuit: its inner nodes are joined with underscores."""
+    if not re.search(r"^\s*\.subckt\s+lovage_slice\b", text, re.IGNORECASE | re.MULTILINE):
+        raise TrimError("the netlist holds no lovage_slice")
+    return not re.search(r"^\s*\.subckt\s+lovage_senseamp\b", text, re.IGNORECASE | re.MULTILINE)
+
+
+def deck(env, flat=False):
     vdd = float(env["SIGNOFF_VDD"])
     vddc = float(env["SIGNOFF_VDDC"])
     half = vdd / 2
@@ -505,7 +513,9 @@ def deck(env):
     control += bisect("cal_chosen", dc_pull, CAL_TRANSFER, RESOLUTION["cal_chosen"])
 
     control += ["quit", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+    text = "\n".join(lines + control) + "\n"
+    # the extracted slice is flat, so the latch outputs are xslice.xsa_setb and xslice.xsa_resetb
+    return text.replace("xslice.xsa.", "xslice.xsa_") if flat else text
 
 
 def main():
@@ -513,8 +523,13 @@ def main():
         env = environment()
         folder = env["SIGNOFF_DIR"]
         path = os.path.join(folder, "trim.sp")
+        try:
+            with open(env["SIGNOFF_NETLIST"]) as handle:
+                flat = netlist_is_flat(handle.read())
+        except OSError as error:
+            raise TrimError(f"cannot read the netlist: {error.strerror}") from None
         with open(path, "w") as handle:
-            handle.write(deck(env))
+            handle.write(deck(env, flat))
         result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
         with open(os.path.join(folder, "trim.log"), "w") as handle:
             handle.write(result.stdout + result.stderr)

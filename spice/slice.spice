@@ -45,9 +45,7 @@ xp3 release_b3 release3 vdd vss lovage_inv_1
 xh3 rdsel3 rdsel_b3 vc3 vdd vddc vss lovage_header
 xc3 bl3 blb3 dl dlb release3 sel3 sel_b3 vdd vss lovage_column
 
-* data lines
-* wire estimate: 40 um of metal 2 across four pitches and down to the amplifier
-
+* data lines and amplifier
 xw dl dlb din wen pre_b vdd vss lovage_writedrv
 xsa dl dlb sae cal trim0 trim1 trim2 trim3 dout vdd vss lovage_senseamp
 .ends

@@ -56,6 +56,7 @@ def test_energy_sequence_ends_with_idle_cycles_after_the_reads():
 
 def test_latch_nodes_follow_the_flat_slice(monkeypatch):
     from lovage import benchgen
+    monkeypatch.setattr(benchgen, "SLICE_FLAT", False)
     assert benchgen.latch_node(2, "q") == "xm.xs2.xsa.q"
     assert benchgen.cell_node(3, 14, "qb") == "xm.xarray.xr3c14.qb"
     monkeypatch.setattr(benchgen, "SLICE_FLAT", True)

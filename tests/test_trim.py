@@ -346,3 +346,22 @@ def test_every_offset_is_taken_at_the_amplifier_inputs():
     assert all("$&difference" in line for line in echoes if not line.startswith("echo chosen"))
     measures = {line for line in lines if line.startswith("let difference")} - {"let difference = 0"}
     assert measures == {"let difference = dl_at - dlb_at"}
+
+
+def test_an_extracted_slice_is_probed_by_its_flat_names():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
+    hierarchical = trim.deck(env)
+    flat = trim.deck(env, flat=True)
+    assert "v(xslice.xsa.setb)" in hierarchical and "v(xslice.xsa_setb)" not in hierarchical
+    assert "v(xslice.xsa_setb)" in flat and "xslice.xsa." not in flat
+    assert "v(xslice.dl)" in flat
+
+
+def test_flatness_comes_from_the_netlist():
+    schematic = ".subckt lovage_slice a b\nxsa a b lovage_senseamp\n.ends\n.subckt lovage_senseamp a b\n.ends\n"
+    extracted = "* extracted\n.subckt lovage_slice a b\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+    assert not trim.netlist_is_flat(schematic)
+    assert trim.netlist_is_flat(extracted)
+    with pytest.raises(TrimError, match="no lovage_slice"):
+        trim.netlist_is_flat(".subckt something a b\n.ends\n")
