@@ -56,7 +56,7 @@ xbdin3 din3_s din3 drive 0 source
 xctl clk ce we cal a0 a1 a2 a3 a4 a5 din0 din1 din2 din3 ra2 ra3 ra4 ra5 ra2b ra3b ra4b ra5b rdin0 rdin1 rdin2 rdin3 calq csel0 csel1 csel2 csel3 cs0 cs1 cs2 cs3 pre_b wlen rd wen sae vdd 0 lovage_control
 xrow ra2 ra3 ra4 ra5 ra2b ra3b ra4b ra5b wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd 0 lovage_rowdec
 
-* loads, 30 fF of slice gates plus wire on each control line
+* loads: a cs line is about 89 fF, and every other control line carries about 40 fF of slice gates and wire
 xl0 wlb0 vdd 0 rowload
 xl1 wlb1 vdd 0 rowload
 xl2 wlb2 vdd 0 rowload

@@ -1,7 +1,7 @@
 * lovage shared gates
 
-* Every pfet is 0.18 um long. At 0.15 um an off pfet leaks about 50 nA per um at ff and 85 C,
-* and most gates hold one off pfet with vdd across it in standby; at 0.18 um it is about 1 nA a device.
+* every pfet is 0.18 um long because most gates hold an off pfet with vdd across it in standby.
+* at ff and 85 C such a pfet leaks about 50 nA per um at 0.15 um and about 1 nA at 0.18 um
 
 * unit inverter, pfet twice the nfet for about equal edges
 .subckt lovage_inv_1 a y vdd vss
