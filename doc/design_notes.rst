@@ -40,39 +40,168 @@ modes are now registered (``xfrd`` holds a read, ``xfwe`` a write), so they swit
 Bitline split far above its budget
 ----------------------------------
 
-The cell reads with about 120 uA at tt, and the control holds the word line 0.41 ns before ``sae``, so the
-split at ``sae`` is about 1.05 V (``access`` bench, tt) against a budget of at most 0.4 V. Reads are correct,
-but the bitlines swing further than they need, which costs read energy and takes the split out of the range
-where the model is close to linear. The split window is set by ``lsplit`` in the control's delay chain and
-can shrink by about 0.25 ns before ss runs short of the 80 mV floor. Not changed yet.
+The first macro held the word line 0.41 ns before ``sae``, so the split at ``sae`` was about 1.05 V at tt
+against a budget of at most 0.4 V, which cost read energy and took the split out of the model's near-linear
+range. A read now pulses the word line for one delay segment and fires ``sae`` about 0.1 ns after the word
+line opens, and the read mux closes as ``sae`` rises, so the latch's kickback stays off the bitlines. The
+split is 205 mV at tt, 242 mV at ss and 232 mV at ff (``access`` bench, ``signoff sim``, schematic).
+
+Three failures were met on the way. A word-line pulse of about 60 ps never reached ``wlb``, and a 0.2 ns
+pulse gave a 70 ps runt at tt but 0.36 ns at ss, so ``wlen`` is now held from one tap of the chain to the
+next and ``sae`` fires on the later tap. With too short a sense segment ``sae`` came at 1.50 ns and ``wlb``
+fell at 1.59 ns at tt, and the second read of address 63 returned 0, so the segment was lengthened. The read
+mux first closed 0.2 to 0.25 ns after ``sae``, which let the latch drag ``dl`` and the bitlines. A stronger
+NAND in every column cost 0.25 pJ a read, so ``sae`` now has a strong driver and the gating gates stay small.
 
 Column select falls on a floating bitline
 -----------------------------------------
 
-``cs`` couples about 4.9 fF into ``bl`` of each column. In a write, ``wen`` releases the written bitline
-before ``cs`` falls, so the bitline, held at 0 V, is pushed about 0.3 V below ground until precharge returns
-0.14 ns later (array check at tt). The pattern benches run through this, and any disturbed cell would read
-back wrong. Moving the fall of ``wen`` after that of ``cs`` is the fix if a pattern shows a disturb.
-
-Read energy of the periphery
-----------------------------
-
-The control block alone draws about 2.9 pJ a read at tt with its own bench loads (``control`` bench), of
-which the ``cs`` line and its drivers take 0.7 pJ, the delay chain 0.45 pJ, the flip-flops 0.34 pJ and the
-row decoder 0.34 pJ. The four sense amplifiers add about 1.3 pJ, because their internal nodes and trim banks
-swing rail to rail. This is over the 2.3 pJ budget before the array and slices are counted. The
-whole macro takes 4.15 pJ a read (``energy`` bench, tt, ``signoff sim``) against the 3 pJ limit, so the row
-stands in ``signoff/pending``. A lighter ``cs`` line, a shorter delay chain, a smaller split and a trim bank
-with less swing are the candidates. No attempt at the limit has been made yet.
+``cs`` couples about 4.9 fF into ``bl`` of each column. In a write of the first macro ``wen`` released the
+written bitline before ``cs`` fell, which pushed it about 0.3 V below ground until precharge returned. The
+``cs`` path is about 0.3 ns slower than ``wen``'s, so ``rd``, ``wen`` and precharge now each fall one delay
+segment after ``cs`` (``control`` bench, tt: ``cs`` falls at 2.88 ns and ``wen`` at 3.05 ns in a write).
+In a write ``wen`` still rises 80 ps before precharge releases, so the driver briefly fights the
+precharge. That is not changed yet.
 
 Standby leakage
 ---------------
 
-With the clock stopped the macro draws 7.7 uA from VDD and 0.25 uA from VDDC at ff, 1.98 V and 85 C, which
-is 31.0 nA a bit against the 5 nA limit (``leakage`` bench, ``signoff sim``). The cells on VDDC are not the
-problem. The bitlines stay precharged to VDD in standby, so every cell leaks through the access device on
-its low side, and the 1,300 periphery devices are never gated. Letting the bitlines float or sit at VDDC in
-standby, and gating the periphery's supply, are the candidates. No attempt at the limit has been made yet.
+The first macro drew 7.7 uA from VDD and 0.25 uA from VDDC at ff, 1.98 V and 85 C, 31.0 nA a bit. The
+cause is pfets of 0.15 um length that hold VDD across them in standby, in every block: at ff and 85 C such a
+device leaks about 57 nA per um, a 0.18 um device 1 to 2 nA, and a 0.25 um device a few pA. The bitlines,
+which the first version of this note blamed, leak about 5 nA in all. Every logic pfet is now 0.18 um long,
+the cell pull-ups and the read header (0.3 V across it in standby) 0.25 um, and the dout driver's pfet
+0.2 um. The macro now draws 296 nA from VDD and 10.9 nA from VDDC, 1.20 nA a bit (``leakage`` bench, ff,
+``signoff sim``, schematic). The standby pfet currents were printed device by device from one run of the
+leakage deck; gate capacitance is estimated at 8.5 fF per um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Off pfets
+     - Off width (um)
+     - Off gate C (fF)
+     - Leakage now (nA)
+     - Leakage before (nA)
+   * - control logic
+     - 44
+     - 49.1
+     - 75
+     - 40.6
+     - 1386
+   * - registers and clock gates
+     - 95
+     - 82.3
+     - 126
+     - 58.6
+     - 999
+   * - delay chain
+     - 21
+     - 14.7
+     - 28
+     - 20.4
+     - 268
+   * - cs drivers
+     - 11
+     - 19.3
+     - 30
+     - 5.5
+     - 658
+   * - row decoder
+     - 58
+     - 117.6
+     - 180
+     - 24.1
+     - 463
+   * - cells
+     - 256
+     - 107.5
+     - 229
+     - 11.2
+     - 277
+   * - slice gating
+     - 88
+     - 58.8
+     - 90
+     - 100.6
+     - 3026
+   * - headers
+     - 48
+     - 29.4
+     - 41
+     - 30.9
+     - 394
+   * - columns
+     - 32
+     - 26.9
+     - 34
+     - 5.0
+     - 5.0
+   * - write drivers
+     - 26
+     - 22.7
+     - 33
+     - 17.8
+     - 513
+   * - sense amplifiers
+     - 36
+     - 28.2
+     - 44
+     - 22.8
+     - 705
+
+Read energy
+-----------
+
+A read costs 4.32 pJ at tt against the 3 pJ limit (``energy`` bench, ``signoff sim``, schematic, with no
+credit for charge returned into VDDC, which adds 0.17 pJ). The first macro took 4.15 pJ. The breakdown
+comes from a copy of the macro deck with one supply a function (``benches/energy_breakdown.sp``, run with
+``ngspice -b`` on the tt model header):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - First macro (pJ)
+     - Now (pJ)
+   * - control
+     - 2.03
+     - 2.00
+   * - row decoder
+     - 0.24
+     - 0.25
+   * - slice column gating
+     - 1.08 (slice without amplifiers)
+     - 0.46
+   * - column headers
+     - in the line above
+     - 0.29
+   * - bitline precharge
+     - in the line above
+     - 0.12
+   * - write driver and data-line precharge
+     - in the line above
+     - 0.15
+   * - four sense amplifiers
+     - 0.96
+     - 1.23
+   * - returned into VDDC
+     - -0.17
+     - -0.17
+
+An idle cycle with ``ce`` low fell from 1.26 to 0.21 pJ, because a clock gate now stops the registers and
+the delay chain. The control's 2.0 pJ splits into about 0.47 for the delay chain, 0.51 for the registers and
+clock gates, 0.46 for ``cs``, 0.26 for ``sae``, 0.22 for the column decode, 0.17 for ``pre_b``, 0.14 for
+``rd`` and 0.10 for ``wlen`` (a control deck with split supplies, earlier netlist). The smaller split made the
+sense amplifiers dearer: with 0.2 V both internal nodes discharge fully on every read, where the old 1 V
+split left one side charged. The fixed loads of ``cs`` (89 fF), ``sae`` (63 fF), ``pre_b`` and ``rd`` cost
+about 0.8 pJ. The clock gate also added register delay (clock to ``csel`` went from 0.47 to 0.71 ns at tt).
+
+This is the first recorded attempt at the limit, and it did not reach it. The next attempt is a change of
+the sense-amplifier core: a tail that turns off once ``s`` or ``r`` has risen, or a smaller amplifier with
+its trim bank rescaled. A write at ss now ends at 4.75 ns, close to the falling clock edge, which leaves
+little room for a longer chain.
 
 ngspice traps met in the benches
 --------------------------------
@@ -93,6 +222,21 @@ the kit's binned models, and the expansion time grew faster than the device coun
 for 1,000 and 275 s for the macro's 3,300, with 3.5 GB of memory per run (ngspice's own timing report, tt).
 The parameterised gates were replaced by fixed-size gates, one subcircuit a size, so every kit device line
 now carries literal ``w``, ``l``, ``ad``, ``as``, ``pd`` and ``ps``.
+
+Literal sizes alone did not cut the expansion. The kit's ``nfet_01v8`` and ``pfet_01v8`` are subcircuits
+whose model cards hold expressions of the instance's own sizes, so every instance expands its own cards, and
+the expansion still grew with the square of the device count: 7 s for 512 devices, 29 s for 1,024 and 92 s
+for 2,048, and 363 s for the whole macro with literal sizes (``ngspice -b`` with ``rusage``, tt model
+header). The kit's own ngspice start-up settings (``set ngbehavior=hsa`` and ``set ng_nomodcheck``) took
+1,024 devices from 29 s to 3 s and the macro to 22 s, and they are now set for every run through the
+configuration's ``init``. They changed the current of the sense amplifier's two-finger input device by 2%
+and no single-finger device.
+
+The operating point of a macro bench costs most of the rest. Every node held by ``.ic`` makes ngspice search
+the whole node list on each operating-point iteration: the macro's operating point took 2.5 s with no
+``.ic``, 12.5 s with the 52 held nodes of the registers and latches, and 127 s with those and both nodes of
+every cell (564 in all). Holding only one node of each latch (274 in all) tripled the iterations to 176 and
+took 200 s, so both nodes are held again.
 
 Step ceiling and tolerance of the macro benches
 -----------------------------------------------
