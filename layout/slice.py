@@ -391,7 +391,7 @@ def senseamp(d, y0):
     # pfet latch and resets
     y_p = y_vdd + 0.45
     pfets = [SIZES[key] for key in ("latch_p", "reset_s", "reset_d")]
-    pn_channel = Channel(d, y_p + max(w for w, l in pfets) + 0.59, ["sae", "setb", ("di", "dib"), "resetb"])
+    pn_channel = Channel(d, y_p + max(w for w, l in pfets) + 0.59, ["sae", ("di", "dib"), "setb", "resetb"])
 
     def pfet_half(own, other, side):
         w, l = SIZES["latch_p"]
