@@ -655,7 +655,7 @@ def periphery(d, y0):
     rail(d, "n", 0.0, WIDTH, y_vdd_w, 0.3, WIDTH - 0.3)
 
     # write driver
-    w_nets = ["pre_b", "wen", "din", "din_b", "zero_b", "one_b", "zero", "one", "dl", "dlb", "sae", "sae_b"]
+    w_nets = ["pre_b", ("dl", "dlb"), "wen", "din", "din_b", ("zero_b", "one_b"), ("zero", "one"), "sae", "sae_b"]
     w_gates = [GATES[key] for key in ("din_inv", "data_nand", "data_inv", "sae_b_inv")]
     wn = max([size[0] for size in w_gates] + [SIZES["pull_down"][0]])
     wp = max([size[2] for size in w_gates] + [SIZES["data_precharge"][0], SIZES["data_equalize"][0]])
@@ -671,44 +671,52 @@ def periphery(d, y0):
     x_right -= 0.27 + logic_length(1, max(size[1], size[3]))
     inverter(d, w_channel, w_rows, x_right, size, "one_b", "one")
 
+    # the sae_b inverter sits on the right, in the gap the din inverter leaves on the left, so that it keeps
+    # out of the centre where dl and dlb must see the same wiring
+    size = GATES["sae_b_inv"]
+    x_right -= 0.27 + logic_length(1, max(size[1], size[3]))
+    inverter(d, w_channel, w_rows, x_right, size, "sae", "sae_b")
+
     # data line pull-downs, mirrored about the centre just past the left gates
     def data_half(own, other, side):
         width, length = SIZES["pull_down"]
         net = "dl" if side == "left" else "dlb"
         gate = "zero" if side == "left" else "one"
         pull = Mos(d, "n", x, w_rows["n_y"], width, length, 1, "bottom", space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
+        assert WIDTH - pull.x + 0.27 <= x_right + 1e-6, "the right pull-down meets the sae_b inverter"
         li_to(d, pull.sd[0], pull.li_y[0][1], w_rows["vss"])
         w_channel.li(pull.sd[1], pull.li_y[1][0], net)
         w_channel.li(pull.gx[0], pull.gate_y[0], gate)
 
     both(d, data_half)
 
-    # read-mux gate, beside the left pull-down
-    x_sense = x + logic_length(1, SIZES["pull_down"][1]) + 0.27
-    inverter(d, w_channel, w_rows, x_sense, GATES["sae_b_inv"], "sae", "sae_b")
-    w_channel.via(SENSE_X["sae"], "sae")
-    w_channel.via(SENSE_X["sae_b"], "sae_b")
-
-    # data line precharge about the centre, equalizer beside it
-    width, length = SIZES["data_precharge"]
-    pre = Mos(d, "p", CENTRE - logic_length(2, length) / 2, w_rows["p_y"], width, length, 2, "top",
-              space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
-    li_to(d, pre.sd[1], pre.li_y[1][0], w_rows["vdd"])
-    w_channel.li(pre.sd[0], pre.li_y[0][1], "dl")
-    w_channel.li(pre.sd[2], pre.li_y[2][1], "dlb")
-    w_channel.li(pre.gx[0], pre.gate_y[0], "pre_b")
+    # data line equalizer on the centre line, a precharge on each side
     width, length = SIZES["data_equalize"]
-    equalize = Mos(d, "p", pre.x + pre.length + 0.27, w_rows["p_y"], width, length, 1, "top",
+    equalize = Mos(d, "p", CENTRE - logic_length(1, length) / 2, w_rows["p_y"], width, length, 1, "top",
                    space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
     w_channel.li(equalize.sd[0], equalize.li_y[0][1], "dl")
     w_channel.li(equalize.sd[1], equalize.li_y[1][1], "dlb")
     w_channel.li(equalize.gx[0], equalize.gate_y[0], "pre_b")
+
+    def precharge_half(own, other, side):
+        width, length = SIZES["data_precharge"]
+        pre = Mos(d, "p", equalize.x - 0.27 - logic_length(1, length), w_rows["p_y"], width, length, 1, "top",
+                  space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
+        li_to(d, pre.sd[0], pre.li_y[0][0], w_rows["vdd"])
+        w_channel.li(pre.sd[1], pre.li_y[1][1], "dl" if side == "left" else "dlb")
+        w_channel.li(pre.gx[0], pre.gate_y[0], "pre_b")
+
+    both(d, precharge_half)
+    w_channel.via(SENSE_X["sae"], "sae")
+    w_channel.via(SENSE_X["sae_b"], "sae_b")
     for net in ("dl", "dlb"):
         stack_m3(d, DATA_X[net], w_channel.y[net])
         w_channel.mark(net, DATA_X[net])
-    w_channel.mark("wen", 0.2)
-    w_channel.mark("wen", WIDTH - 0.2)
-    w_channel.mark("din", 0.3)
+
+    # every full-width net runs edge to edge, so that the two halves see the same tracks
+    for net in ("wen", "din", "sae", "sae_b", "pre_b"):
+        w_channel.mark(net, 0.2)
+        w_channel.mark(net, WIDTH - 0.2)
     w_channel.via(STRAP["pre_b"], "pre_b")
     ports["wen"] = ("met1", 0.3, w_channel.y["wen"])
     ports["din"] = ("met1", 0.3, w_channel.y["din"])
