@@ -566,7 +566,7 @@ LOGIC_END = LOGIC_SPACE / 2 + 0.15
 # column-local x of the met2 verticals
 VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "release": 1.05, "read_g": 1.5, "hold_g": 1.95,
             "sel_b": 2.4, "sel": 2.85, "rdsel": 3.3, "rdsel_b": 0.6, "csel": 3.8}
-STRAP = {"vss": 4.4, "vdd": 8.8, "pre_b": 17.43}
+STRAP = {"vdd": 8.8, "pre_b": 17.43}
 DATA_X = {"dl": 4.4, "dlb": 13.2}
 SENSE_X = {"sae": 0.45, "sae_b": 1.5}
 # diffusion keeps this far from a column edge, so that implants clear those of the next column or slice
@@ -779,7 +779,7 @@ def periphery(d, y0):
     select_channel = Channel(d, y_vss_top + 0.3, [per_column("sel")])
     y_b = select_channel.top + 0.54
     width_b = SIZES["write_mux"][0]
-    bit_channel = Channel(d, y_b + width_b + 0.1, ["dl", "dlb", per_column("bl"), per_column("blb")])
+    bit_channel = Channel(d, y_b + width_b + 0.1, [per_column("bl"), "dl", "dlb", per_column("blb")])
     y_a2 = bit_channel.top + 0.1
     width_a2 = SIZES["read_mux"][0]
     gate_channel = Channel(d, y_a2 + width_a2 + 0.59, [per_column("release"), per_column("sel_b"),
@@ -869,6 +869,8 @@ def periphery(d, y0):
     for net in ("dl", "dlb"):
         stack_m3(d, DATA_X[net], bit_channel.y[net])
         bit_channel.mark(net, DATA_X[net])
+        bit_channel.mark(net, 0.2)
+        bit_channel.mark(net, WIDTH - 0.2)
         d.box("met3", DATA_X[net] - 0.15, w_channel.y[net] - 0.185, DATA_X[net] + 0.15, bit_channel.y[net] + 0.185)
     top_channel.mark("vddc", 0.2)
     top_channel.mark("vddc", WIDTH - 0.2)
@@ -880,9 +882,12 @@ def periphery(d, y0):
     for y in rails["vdd"]:
         via1(d, STRAP["vdd"], y, True)
     spine(d, STRAP["vdd"], min(rails["vdd"]), max(rails["vdd"]))
-    for y in rails["vss"]:
-        via1(d, STRAP["vss"], y, True)
-    spine(d, STRAP["vss"], min(rails["vss"]), max(rails["vss"]))
+
+    # a vss strap under each data line riser, so that both risers see the same shield over the column logic
+    for x in (DATA_X["dl"], DATA_X["dlb"]):
+        for y in rails["vss"]:
+            via1(d, x, y, True)
+        spine(d, x, min(rails["vss"]), max(rails["vss"]))
     spine(d, STRAP["pre_b"], w_channel.y["pre_b"], channels["release"].y["pre_b"])
     joins = {"vdd": y_vdd_w, "vss": y_vss_w, "dl": w_channel.y["dl"], "dlb": w_channel.y["dlb"], "sae": w_channel.y["sae"]}
     return ports, joins, top
