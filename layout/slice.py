@@ -564,8 +564,9 @@ COLUMNS = 4
 LOGIC_SPACE = 0.53
 LOGIC_END = LOGIC_SPACE / 2 + 0.15
 # column-local x of the met2 verticals
-VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "release": 1.05, "read_g": 1.5, "hold_g": 1.95,
-            "sel_b": 2.4, "sel": 2.85, "rdsel": 3.3, "rdsel_b": 0.6, "csel": 3.8}
+# the nets beside bl and blb stop below the mux rows, so that the bitlines run up clear of switching lines
+VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "rdsel": 1.05, "read_g": 1.5, "release": 1.95,
+            "sel_b": 2.4, "hold_g": 2.85, "sel": 3.3, "rdsel_b": 0.6, "csel": 3.8}
 STRAP = {"vdd": 8.8, "pre_b": 17.43}
 DATA_X = {"dl": 4.4, "dlb": 13.2}
 SENSE_X = {"sae": 0.45, "sae_b": 1.5}
