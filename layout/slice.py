@@ -391,7 +391,7 @@ def senseamp(d, y0):
     # pfet latch and resets
     y_p = y_vdd + 0.45
     pfets = [SIZES[key] for key in ("latch_p", "reset_s", "reset_d")]
-    pn_channel = Channel(d, y_p + max(w for w, l in pfets) + 0.59, ["sae", "setb", ("di", "dib"), "resetb"])
+    pn_channel = Channel(d, y_p + max(w for w, l in pfets) + 0.59, ["sae", ("di", "dib"), "setb", "resetb"])
 
     def pfet_half(own, other, side):
         w, l = SIZES["latch_p"]
@@ -564,9 +564,10 @@ COLUMNS = 4
 LOGIC_SPACE = 0.53
 LOGIC_END = LOGIC_SPACE / 2 + 0.15
 # column-local x of the met2 verticals
-VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "release": 1.05, "read_g": 1.5, "hold_g": 1.95,
-            "sel_b": 2.4, "sel": 2.85, "rdsel": 3.3, "rdsel_b": 0.6, "csel": 3.8}
-STRAP = {"vss": 4.4, "vdd": 8.8, "pre_b": 17.43}
+# the nets beside bl and blb stop below the mux rows, so that the bitlines run up clear of switching lines
+VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "rdsel": 1.05, "read_g": 1.5, "release": 1.95,
+            "sel_b": 2.4, "hold_g": 2.85, "sel": 3.3, "rdsel_b": 0.6, "csel": 3.8}
+STRAP = {"vdd": 8.8, "pre_b": 17.43}
 DATA_X = {"dl": 4.4, "dlb": 13.2}
 SENSE_X = {"sae": 0.45, "sae_b": 1.5}
 # diffusion keeps this far from a column edge, so that implants clear those of the next column or slice
@@ -655,7 +656,7 @@ def periphery(d, y0):
     rail(d, "n", 0.0, WIDTH, y_vdd_w, 0.3, WIDTH - 0.3)
 
     # write driver
-    w_nets = ["pre_b", "wen", "din", "din_b", "zero_b", "one_b", "zero", "one", "dl", "dlb", "sae", "sae_b"]
+    w_nets = ["pre_b", ("dl", "dlb"), "wen", "din", "din_b", ("zero_b", "one_b"), ("zero", "one"), "sae", "sae_b"]
     w_gates = [GATES[key] for key in ("din_inv", "data_nand", "data_inv", "sae_b_inv")]
     wn = max([size[0] for size in w_gates] + [SIZES["pull_down"][0]])
     wp = max([size[2] for size in w_gates] + [SIZES["data_precharge"][0], SIZES["data_equalize"][0]])
@@ -671,44 +672,52 @@ def periphery(d, y0):
     x_right -= 0.27 + logic_length(1, max(size[1], size[3]))
     inverter(d, w_channel, w_rows, x_right, size, "one_b", "one")
 
+    # the sae_b inverter sits on the right, in the gap the din inverter leaves on the left, so that it keeps
+    # out of the centre where dl and dlb must see the same wiring
+    size = GATES["sae_b_inv"]
+    x_right -= 0.27 + logic_length(1, max(size[1], size[3]))
+    inverter(d, w_channel, w_rows, x_right, size, "sae", "sae_b")
+
     # data line pull-downs, mirrored about the centre just past the left gates
     def data_half(own, other, side):
         width, length = SIZES["pull_down"]
         net = "dl" if side == "left" else "dlb"
         gate = "zero" if side == "left" else "one"
         pull = Mos(d, "n", x, w_rows["n_y"], width, length, 1, "bottom", space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
+        assert WIDTH - pull.x + 0.27 <= x_right + 1e-6, "the right pull-down meets the sae_b inverter"
         li_to(d, pull.sd[0], pull.li_y[0][1], w_rows["vss"])
         w_channel.li(pull.sd[1], pull.li_y[1][0], net)
         w_channel.li(pull.gx[0], pull.gate_y[0], gate)
 
     both(d, data_half)
 
-    # read-mux gate, beside the left pull-down
-    x_sense = x + logic_length(1, SIZES["pull_down"][1]) + 0.27
-    inverter(d, w_channel, w_rows, x_sense, GATES["sae_b_inv"], "sae", "sae_b")
-    w_channel.via(SENSE_X["sae"], "sae")
-    w_channel.via(SENSE_X["sae_b"], "sae_b")
-
-    # data line precharge about the centre, equalizer beside it
-    width, length = SIZES["data_precharge"]
-    pre = Mos(d, "p", CENTRE - logic_length(2, length) / 2, w_rows["p_y"], width, length, 2, "top",
-              space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
-    li_to(d, pre.sd[1], pre.li_y[1][0], w_rows["vdd"])
-    w_channel.li(pre.sd[0], pre.li_y[0][1], "dl")
-    w_channel.li(pre.sd[2], pre.li_y[2][1], "dlb")
-    w_channel.li(pre.gx[0], pre.gate_y[0], "pre_b")
+    # data line equalizer on the centre line, a precharge on each side
     width, length = SIZES["data_equalize"]
-    equalize = Mos(d, "p", pre.x + pre.length + 0.27, w_rows["p_y"], width, length, 1, "top",
+    equalize = Mos(d, "p", CENTRE - logic_length(1, length) / 2, w_rows["p_y"], width, length, 1, "top",
                    space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
     w_channel.li(equalize.sd[0], equalize.li_y[0][1], "dl")
     w_channel.li(equalize.sd[1], equalize.li_y[1][1], "dlb")
     w_channel.li(equalize.gx[0], equalize.gate_y[0], "pre_b")
+
+    def precharge_half(own, other, side):
+        width, length = SIZES["data_precharge"]
+        pre = Mos(d, "p", equalize.x - 0.27 - logic_length(1, length), w_rows["p_y"], width, length, 1, "top",
+                  space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
+        li_to(d, pre.sd[0], pre.li_y[0][0], w_rows["vdd"])
+        w_channel.li(pre.sd[1], pre.li_y[1][1], "dl" if side == "left" else "dlb")
+        w_channel.li(pre.gx[0], pre.gate_y[0], "pre_b")
+
+    both(d, precharge_half)
+    w_channel.via(SENSE_X["sae"], "sae")
+    w_channel.via(SENSE_X["sae_b"], "sae_b")
     for net in ("dl", "dlb"):
         stack_m3(d, DATA_X[net], w_channel.y[net])
         w_channel.mark(net, DATA_X[net])
-    w_channel.mark("wen", 0.2)
-    w_channel.mark("wen", WIDTH - 0.2)
-    w_channel.mark("din", 0.3)
+
+    # every full-width net runs edge to edge, so that the two halves see the same tracks
+    for net in ("wen", "din", "sae", "sae_b", "pre_b"):
+        w_channel.mark(net, 0.2)
+        w_channel.mark(net, WIDTH - 0.2)
     w_channel.via(STRAP["pre_b"], "pre_b")
     ports["wen"] = ("met1", 0.3, w_channel.y["wen"])
     ports["din"] = ("met1", 0.3, w_channel.y["din"])
@@ -771,7 +780,7 @@ def periphery(d, y0):
     select_channel = Channel(d, y_vss_top + 0.3, [per_column("sel")])
     y_b = select_channel.top + 0.54
     width_b = SIZES["write_mux"][0]
-    bit_channel = Channel(d, y_b + width_b + 0.1, ["dl", "dlb", per_column("bl"), per_column("blb")])
+    bit_channel = Channel(d, y_b + width_b + 0.1, [per_column("bl"), "dl", "dlb", per_column("blb")])
     y_a2 = bit_channel.top + 0.1
     width_a2 = SIZES["read_mux"][0]
     gate_channel = Channel(d, y_a2 + width_a2 + 0.59, [per_column("release"), per_column("sel_b"),
@@ -861,6 +870,8 @@ def periphery(d, y0):
     for net in ("dl", "dlb"):
         stack_m3(d, DATA_X[net], bit_channel.y[net])
         bit_channel.mark(net, DATA_X[net])
+        bit_channel.mark(net, 0.2)
+        bit_channel.mark(net, WIDTH - 0.2)
         d.box("met3", DATA_X[net] - 0.15, w_channel.y[net] - 0.185, DATA_X[net] + 0.15, bit_channel.y[net] + 0.185)
     top_channel.mark("vddc", 0.2)
     top_channel.mark("vddc", WIDTH - 0.2)
@@ -872,9 +883,12 @@ def periphery(d, y0):
     for y in rails["vdd"]:
         via1(d, STRAP["vdd"], y, True)
     spine(d, STRAP["vdd"], min(rails["vdd"]), max(rails["vdd"]))
-    for y in rails["vss"]:
-        via1(d, STRAP["vss"], y, True)
-    spine(d, STRAP["vss"], min(rails["vss"]), max(rails["vss"]))
+
+    # a vss strap under each data line riser, so that both risers see the same shield over the column logic
+    for x in (DATA_X["dl"], DATA_X["dlb"]):
+        for y in rails["vss"]:
+            via1(d, x, y, True)
+        spine(d, x, min(rails["vss"]), max(rails["vss"]))
     spine(d, STRAP["pre_b"], w_channel.y["pre_b"], channels["release"].y["pre_b"])
     joins = {"vdd": y_vdd_w, "vss": y_vss_w, "dl": w_channel.y["dl"], "dlb": w_channel.y["dlb"], "sae": w_channel.y["sae"]}
     return ports, joins, top
