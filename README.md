@@ -32,7 +32,9 @@ stays at VDDC for hold and write. Each of the four sense amplifiers is an NMOS-i
 ```
 
 Bit `b` of the word at row `r` and column address `c` sits in physical column `4b + c`. The circuits are
-hand-written SPICE subcircuits under `spice/`, one block a file; `doc/design_review.rst` holds the review
+hand-written SPICE subcircuits under `spice/`, one block a file. The bit slice is drawn by `layout/slice.py`
+(17.6 um wide, four cell pitches, so that it abuts the array), and its extracted netlist replaces the
+schematic slice in every macro bench; `doc/design_review.rst` holds the review
 of the plan and `doc/design_notes.rst` the failures met while designing.
 
 ## Ports
@@ -68,6 +70,13 @@ balances at code 7.5 and the calibration state sits half a step lower.
 | `dout` in a calibration cycle | 1 means that Vos is negative with the present code |
 | search | from the MSB, set the trial bit, fire a calibration cycle, keep the bit when `dout` = 1 |
 | residue | the search ends on the largest code whose calibration offset is negative, so the read offset is within half a step of zero |
+
+The trim bench measures the read offset as a read presents it. One bitline stays at its precharged level and
+the other falls at a steady slope from the release of precharge until `sae` rises, through the column's
+read mux, as a cell at the threshold would pull it. The offset is taken at the amplifier's own inputs, as
+`dl` - `dlb` at the rising edge of `sae`, in both the read and the calibration state. For every sample the
+bench prints the residue (the read offset at the chosen code in steps) and the shift between the
+calibration and read states in steps.
 
 ## Results
 
@@ -107,8 +116,8 @@ gate, and VDDC is a supply of the user's).
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice
-and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
+the KLayout Python module and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
 The main job, the checkerboard over all 64 words at typical followed by the read access, prints the words
@@ -116,14 +125,18 @@ read back right and the access time:
 
     make checkerboard
 
-The tests, as CI runs them (generated files checked, the Python tests, then `signoff run` on every
-configuration under `signoff/`, and the pending list):
+The tests, as CI runs them (generated files checked, the slice's GDS drawn under `build/layout/`, the
+Python tests, then `signoff run` on every configuration under `signoff/`, and the pending list):
 
     make test
 
 `make bench BENCH=trim CORNER=ss` runs one bench at one corner. `make tables` regenerates the gm/ID and
 inverter delay tables under `tables/`, and `make benches` the generated macro testbenches under `benches/`.
 Both are committed with their generators (`lovage/tables.py`, `lovage/benchgen.py`).
+
+`make layout` draws the slice, and `signoff run signoff/slice.toml` checks it alone (DRC, LVS, extraction,
+the slice read bench and the planted layout fault). `make crossings` runs each block's shortest bench at the
+crossing corners of `sweeps/crossings.toml`, outside CI; `doc/crossings.rst` records the figures.
 
 ## Run time
 
