@@ -129,7 +129,8 @@ row names the part and the finding stands in ``signoff/pending``.
      - serious
      - The trimmed offset is measured as a read presents it, with one input at VDD and the other falling at a
        read's slope, and the split is held in a narrow window.
-     - ``offset_trimmed`` row, and the ``trim`` bench's residue and shift in steps for every sample.
+     - ``offset_trimmed`` row, and the ``trim`` bench's residue and shift in steps for every sample. On the
+       extracted slice the bench does not finish yet, and the row is listed as pending.
    * - F5
      - The trim search and the supply figures had no test that a wrong branch, a wrong window or a factor of
        two could fail, and the access test used ideal edges.
@@ -150,13 +151,15 @@ row names the part and the finding stands in ``signoff/pending``.
      - serious
      - The benches take the latch node paths from one function that follows the extracted names, and the
        metastable check of the energy and leakage benches counts the sense-amplifier latches.
-     - ``energy`` and ``leakage`` print ``metastable_latches``. The extracted slice is not in the macro yet.
+     - ``energy`` and ``leakage`` print ``metastable_latches``, and every macro bench runs on the extracted
+       slice.
    * - G2
      - A layout fault without a rebuild, or a schematic fault in a drawn block, changes nothing simulated.
      - serious
      - The layout fault rebuilds the GDS (``build = "make layout"``), and the model fault patches what the
        extracted benches simulate.
-     - Neither fault is planted yet: both wait for the drawn slice and the model, and are listed as pending.
+     - The layout fault is planted in ``signoff/slice.toml`` with its rebuild and fails ``lvs``. The model
+       fault waits for the model and is listed as pending.
    * - G3
      - Longer pfets on every gate would cost about 3.5 pJ a read and slow access at ss.
      - serious
