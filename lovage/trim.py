@@ -17,8 +17,10 @@ SAE_CALIBRATION = 0.02e-9
 SAE_READ = 0.31e-9
 EDGE = 50e-12
 SAE_EDGE = 80e-12
-STROBE = 1.9e-9
-STOP = 2.5e-9
+# a decision near the threshold starts close to the latch's metastable point, and dout at ss trails the latch,
+# so the search strobes late and a bisection's test may run on to STOP before it is called undecided
+STROBE = 3.5e-9
+STOP = 4.5e-9
 MAX_STEP = 50e-12
 BITLINE_CAPACITANCE = 43e-15
 OPTIONS = [".option reltol=1e-4 bypass=1 klu"]
@@ -28,18 +30,19 @@ OPTIONS = [".option reltol=1e-4 bypass=1 klu"]
 RESOLUTION = {"read_chosen": 0.25e-3, "read_far": 1.0e-3, "read_near": 1.0e-3, "read_mid": 0.5e-3,
               "cal_chosen": 0.5e-3}
 CHOSEN_HALF_WIDTH = 2e-3
-STEP_BOUNDS = (1.5e-3, 6e-3)
-# the step shrinks toward code 0, where more units load dib (3.1 mV below code 6 and 3.7 mV above it at tt,
-# 3.9 and 4.6 mV at ff), so a prediction scales the measured step by this ratio and allows a share of the
-# codes that it spans
-STEP_RATIO = 0.84
+# the far end's first window only; a threshold beyond it widens the window
+STEP_BOUNDS = (0.7e-3, 4e-3)
+# the step shrinks toward code 0, where more units load dib: on the extracted slice the mean step below the
+# chosen code is 0.93 of the one above it at tt and about 0.55 at ss, so the near end's window spans every
+# ratio from STEP_RATIO to 1 (or 1 to its inverse) of the step measured on the far side
+STEP_RATIO = 0.45
 PREDICTION_HALF_WIDTH = 0.5e-3
 CURVATURE = 0.08
 MOST_TESTS = 12
 
-# dl - dlb at sae per unit of the commanded bitline split and of the calibration pull (V/A), at tt; they
-# only place the windows, because every bracket is judged on what was measured
-READ_GAIN = 0.5
+# dl - dlb at sae per unit of the commanded bitline split and of the calibration pull (V/A) on the extracted
+# slice at tt; READ_GAIN places only the chosen code's window, and the gain measured there places the rest
+READ_GAIN = 0.25
 CAL_TRANSFER = 650.0
 
 UNDECIDED = 0.25
@@ -90,7 +93,7 @@ class Point:
     commanded: float
     difference: float
     split: float
-    high: bool
+    high: object
 
 
 @dataclass
@@ -100,6 +103,7 @@ class Record:
     search_differences: dict
     points: dict
     far: str
+    at_threshold: set = None
 
 
 def level(text, vdd):
@@ -118,6 +122,14 @@ def latch_level(text, vdd):
     return volts > 0
 
 
+def latch_or_threshold(text, vdd):
+    """Decision of a latch, or None where it had not resolved, so that its input sat on the threshold."""
+    volts = float(text)
+    if abs(volts) < UNDECIDED * vdd:
+        return None
+    return volts > 0
+
+
 def parse(path, vdd):
     """Decisions file of one trim run: search trials, the chosen code and the bisections."""
     try:
@@ -125,19 +137,26 @@ def parse(path, vdd):
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise TrimError(f"cannot read {path}: {error.strerror}") from None
-    chosen, trials, differences, points = None, [], {}, {}
+    chosen, trials, differences, points, at_threshold = None, [], {}, {}, set()
     for row in rows:
         try:
             if row[0] == "chosen" and len(row) == 2:
                 chosen = _code(row[1])
             elif row[0] == "search" and len(row) == 5:
-                trial, high = _code(row[1]), level(row[3], vdd)
-                if latch_level(row[4], vdd) != high:
-                    raise TrimError(f"{path}: dout disagrees with the latch at search code {trial}")
+                trial, latch = _code(row[1]), latch_or_threshold(row[4], vdd)
+                # a latch still open at the strobe leaves dout anywhere, and the deck kept the bit on dout read
+                # at half supply, as the search does
+                if latch is None:
+                    high = float(row[3]) > vdd / 2
+                    at_threshold.add(trial)
+                else:
+                    high = level(row[3], vdd)
+                    if latch != high:
+                        raise TrimError(f"{path}: dout disagrees with the latch at search code {trial}")
                 trials.append((trial, high))
                 differences[trial] = float(row[2])
             elif row[0] in LABELS and len(row) == 5:
-                point = Point(float(row[1]), float(row[2]), float(row[3]), latch_level(row[4], vdd))
+                point = Point(float(row[1]), float(row[2]), float(row[3]), latch_or_threshold(row[4], vdd))
                 points.setdefault(row[0], []).append(point)
             else:
                 raise ValueError
@@ -149,7 +168,7 @@ def parse(path, vdd):
     for label, tests in points.items():
         if len(tests) > MOST_TESTS:
             raise TrimError(f"{path}: {len(tests)} tests at {label}, more than the {MOST_TESTS} allowed")
-    return Record(chosen, trials, differences, points, far)
+    return Record(chosen, trials, differences, points, far, at_threshold)
 
 
 def _code(text):
@@ -188,6 +207,9 @@ def threshold(points, label, resolution):
     measured = [point.difference for point in ordered]
     if any(later < earlier for earlier, later in zip(measured, measured[1:])):
         raise TrimError(f"{label}: the measured difference does not rise with the commanded one")
+    open_points = [point for point in points if point.high is None]
+    if open_points:
+        return threshold_at(points, open_points, label, resolution)
     try:
         below, above = bracket_from_decisions([(point.difference, point.high) for point in points])
     except OffsetError as error:
@@ -198,6 +220,22 @@ def threshold(points, label, resolution):
                         f"wider than its {resolution * 1e3:.3f} mV")
     splits = {point.difference: point.split for point in points}
     return Threshold((below + above) / 2, (splits[below] + splits[above]) / 2, width)
+
+
+def threshold_at(points, open_points, label, resolution):
+    """Offset where the latch did not resolve, which must lie inside the bracket of the decided tests."""
+    levels = [point.difference for point in open_points]
+    zeros = [point.difference for point in points if point.high is False]
+    ones = [point.difference for point in points if point.high is True]
+    if (zeros and max(zeros) >= min(levels)) or (ones and min(ones) <= max(levels)):
+        raise TrimError(f"{label}: the latch did not resolve at {min(levels) * 1e3:.3f} mV, "
+                        "outside the bracket of the decided tests")
+    width = max(levels) - min(levels)
+    if width > resolution * (1 + 1e-6):
+        raise TrimError(f"{label}: the latch did not resolve over {width * 1e3:.3f} mV, "
+                        f"wider than its {resolution * 1e3:.3f} mV")
+    return Threshold(sum(levels) / len(levels), sum(point.split for point in open_points) / len(open_points),
+                     width)
 
 
 def offsets_by_code(record):
@@ -226,7 +264,8 @@ def offsets_by_code(record):
     if not calibration_points:
         raise TrimError("no decisions at cal_chosen")
     if code > 0:
-        calibration_points.append(Point(0.0, record.search_differences[code], 0.0, True))
+        high = None if code in (record.at_threshold or ()) else True
+        calibration_points.append(Point(0.0, record.search_differences[code], 0.0, high))
     calibration = threshold(calibration_points, "cal_chosen", RESOLUTION["cal_chosen"])
     return read, calibration
 
@@ -355,17 +394,19 @@ def dc_pull(vector):
             "else", "alter @ibl[pwl] = [ 0 $&size 1 $&size ]", "alter @iblb[pwl] = [ 0 0 1 0 ]", "end"]
 
 
-def bisect(label, pull, gain, resolution):
+def bisect(label, pull, gain, resolution, vdd):
     """Bisection on the commanded vector from the window lower..upper that the caller sets.
 
     zero and one say whether a test has confirmed the lower and the upper end. When the window closes on an
     end that no test confirmed, that end is tested, and a threshold beyond it moves the window out by twice
-    its first width, so an offset outside the window widens it. The loop ends once the measured bracket is
-    within the resolution, or after MOST_TESTS tests, which the parser then refuses.
+    its first width, so an offset outside the window widens it. A test whose latch is still open at STOP sat
+    on the threshold, so it closes the bracket on itself. The loop ends once the measured bracket is within
+    the resolution, or after MOST_TESTS tests, which the parser then refuses. gain is an expression in V of
+    dl - dlb per unit of the commanded vector.
     """
     lines = ["let span = upper - lower", "let tests = 0", "let busy = 1", "while busy",
              "let edge = 0",
-             f"let narrow = (upper - lower) * {gain:g} le {resolution:g}",
+             f"let narrow = (upper - lower) * {gain} le {resolution:g}",
              "if zero * one + (1 - narrow) gt 0",
              "let middle = (lower + upper) / 2",
              "else", "if one", "let middle = lower", "let edge = -1", "else", "let middle = upper",
@@ -375,11 +416,17 @@ def bisect(label, pull, gain, resolution):
     lines += MEASURE
     lines += [f"echo {label} $&middle $&difference $&split $&latch >> decisions.txt",
               "let tests = tests + 1",
+              "if lowest gt middle", "let lowest = middle", "let lowdifference = difference", "end",
+              "if highest lt middle", "let highest = middle", "let highdifference = difference", "end",
+              f"if abs(latch) lt {UNDECIDED * vdd:g}",
+              "let lower = middle", "let upper = middle", "let zero = 1", "let one = 1",
+              "let below = difference", "let above = difference",
+              "else",
               "if high", "let upper = middle", "let one = 1", "let above = difference",
               "if edge lt 0", "let lower = middle - span", "let span = 2 * span", "end",
               "else", "let lower = middle", "let zero = 1", "let below = difference",
               "if edge gt 0", "let upper = middle + span", "let span = 2 * span", "end",
-              "end",
+              "end", "end",
               f"let done = zero * one * ((above - below) le {resolution:g})",
               f"let busy = (1 - done) * (tests lt {MOST_TESTS})",
               "end"]
@@ -443,7 +490,8 @@ def deck(env, flat=False):
     names = ("code", "weight", "trial", "measured", "lower", "upper", "middle", "high", "level", "tsae",
              "amplitude", "difference", "split", "size", "span", "tests", "busy",
              "edge", "narrow", "zero", "one", "above", "below", "done", "unpulled", "chosen", "far", "near",
-             "reach", "step", "estimate", "latch", "last", "tcal", "bent", "farvalue", "nearvalue", "predicted")
+             "reach", "step", "estimate", "latch", "last", "tcal", "bent", "wide", "farvalue", "nearvalue", "predicted",
+             "gain", "lowest", "highest", "lowdifference", "highdifference", "first", "second")
     control += [f"let {name} = 0" for name in names]
 
     # search, two cycles a bit: the code settles in a cycle of its own before the calibration cycle fires
@@ -463,32 +511,36 @@ def deck(env, flat=False):
     control += read_state(vdd)
     control += ["let measured = code"] + set_code("measured", vdd)
     control += window(f"{-CHOSEN_HALF_WIDTH / READ_GAIN:g}", f"{CHOSEN_HALF_WIDTH / READ_GAIN:g}")
-    control += bisect("read_chosen", read_pull, READ_GAIN, RESOLUTION["read_chosen"])
-    control += ["let chosen = (lower + upper) / 2", "let estimate = (above + below) / 2"]
+    control += ["let lowest = 1e3", "let highest = -1e3"]
+    control += bisect("read_chosen", read_pull, f"{READ_GAIN:g}", RESOLUTION["read_chosen"], vdd)
+    control += ["let chosen = (lower + upper) / 2", "let estimate = (above + below) / 2",
+                "let gain = (highdifference - lowdifference) / (highest - lowest)"]
 
     # the far end of the code from the widest step that is plausible, then the step
     low, high = STEP_BOUNDS
     control += ["let far = 15 * (code lt 8)", "let near = 15 - far", "let reach = far - code",
                 "let measured = far"] + set_code("measured", vdd)
-    control += window(f"chosen + (reach * {low:g} * (reach gt 0) + reach * {high:g} * (reach lt 0)) / {READ_GAIN:g}",
-                      f"chosen + (reach * {high:g} * (reach gt 0) + reach * {low:g} * (reach lt 0)) / {READ_GAIN:g}")
+    control += window(f"chosen + (reach * {low:g} * (reach gt 0) + reach * {high:g} * (reach lt 0)) / gain",
+                      f"chosen + (reach * {high:g} * (reach gt 0) + reach * {low:g} * (reach lt 0)) / gain")
     control += ["if far eq 0"]
-    control += bisect("read_low", read_pull, READ_GAIN, RESOLUTION["read_far"])
+    control += bisect("read_low", read_pull, "gain", RESOLUTION["read_far"], vdd)
     control += ["else"]
-    control += bisect("read_high", read_pull, READ_GAIN, RESOLUTION["read_far"])
+    control += bisect("read_high", read_pull, "gain", RESOLUTION["read_far"], vdd)
     control += ["end", "let step = ((above + below) / 2 - estimate) / reach"]
 
     # the near end from the step, then mid-code on the parabola through the three measured codes
     control += ["let farvalue = (above + below) / 2", "let nearvalue = estimate + (near - code) * step"]
     control += ["if near ne code", "let measured = near"] + set_code("measured", vdd)
-    control += [f"let bent = step * ({STEP_RATIO:g} * (near lt code) + (near gt code) / {STEP_RATIO:g})",
-                f"let reach = abs(near - code) * bent * {CURVATURE:g} + {PREDICTION_HALF_WIDTH:g}"]
-    control += window(f"chosen + ((near - code) * bent - reach) / {READ_GAIN:g}",
-                      f"chosen + ((near - code) * bent + reach) / {READ_GAIN:g}")
+    control += [f"let bent = step * ({STEP_RATIO:g} * (near lt code) + (near gt code))",
+                f"let wide = step * ((near lt code) + (near gt code) / {STEP_RATIO:g})",
+                "let first = (near - code) * bent", "let second = (near - code) * wide",
+                f"let reach = abs(near - code) * step * {CURVATURE:g} + {PREDICTION_HALF_WIDTH:g}"]
+    control += window("chosen + ((first + second - abs(first - second)) / 2 - reach) / gain",
+                      "chosen + ((first + second + abs(first - second)) / 2 + reach) / gain")
     control += ["if near eq 0"]
-    control += bisect("read_low", read_pull, READ_GAIN, RESOLUTION["read_near"])
+    control += bisect("read_low", read_pull, "gain", RESOLUTION["read_near"], vdd)
     control += ["else"]
-    control += bisect("read_high", read_pull, READ_GAIN, RESOLUTION["read_near"])
+    control += bisect("read_high", read_pull, "gain", RESOLUTION["read_near"], vdd)
     control += ["end", "let nearvalue = (above + below) / 2", "end"]
     middle = MID_CODE
     control += [f"if code ne {middle}", f"let measured = {middle}"] + set_code("measured", vdd)
@@ -498,9 +550,9 @@ def deck(env, flat=False):
                 f" + nearvalue * ({middle} - code) * ({middle} - far) / ((near - code) * (near - far))",
                 "else", f"let predicted = estimate + ({middle} - code) * step", "end",
                 f"let reach = abs({middle} - code) * step * {CURVATURE:g} + {PREDICTION_HALF_WIDTH:g}"]
-    control += window(f"chosen + (predicted - estimate - reach) / {READ_GAIN:g}",
-                      f"chosen + (predicted - estimate + reach) / {READ_GAIN:g}")
-    control += bisect("read_mid", read_pull, READ_GAIN, RESOLUTION["read_mid"])
+    control += window("chosen + (predicted - estimate - reach) / gain",
+                      "chosen + (predicted - estimate + reach) / gain")
+    control += bisect("read_mid", read_pull, "gain", RESOLUTION["read_mid"], vdd)
     control += ["end"]
 
     # calibration state at the chosen code: the search left it negative and the next code positive
@@ -510,7 +562,7 @@ def deck(env, flat=False):
     control += ["else"]
     control += window(f"-step / {CAL_TRANSFER:g}", f"step / {CAL_TRANSFER:g}")
     control += ["end"]
-    control += bisect("cal_chosen", dc_pull, CAL_TRANSFER, RESOLUTION["cal_chosen"])
+    control += bisect("cal_chosen", dc_pull, f"{CAL_TRANSFER:g}", RESOLUTION["cal_chosen"], vdd)
 
     control += ["quit", ".endc", ".end"]
     text = "\n".join(lines + control) + "\n"

@@ -35,6 +35,8 @@ class Comparator:
 
 
 def latch(high):
+    if high is None:
+        return "0.12"
     return f"{0.9 if high else -0.9:.4g}"
 
 
@@ -42,9 +44,10 @@ def dout(high):
     return f"{VDD if high else 0.0:.4g}"
 
 
-def bisection(label, offset, lower, upper, gain, resolution, pedestal=0.0, split_ratio=1.0, known=None):
+def bisection(label, offset, lower, upper, gain, resolution, pedestal=0.0, split_ratio=1.0, known=None,
+              metastable=0.0):
     """Tests that the deck's bisection makes, on a comparator whose measured difference is gain times the
-    commanded one plus a pedestal."""
+    commanded one plus a pedestal, and whose latch stays open within metastable of the offset."""
     lines = []
     zero, one = False, known is not None
     above = known if known is not None else 0.0
@@ -60,6 +63,9 @@ def bisection(label, offset, lower, upper, gain, resolution, pedestal=0.0, split
             middle, edge = upper, 1
         difference = gain * middle + pedestal
         high = difference > offset
+        if abs(difference - offset) < metastable:
+            lines.append(f"{label} {middle:.6g} {difference:.6g} {difference * split_ratio:.6g} {latch(None)}")
+            break
         lines.append(f"{label} {middle:.6g} {difference:.6g} {difference * split_ratio:.6g} {latch(high)}")
         if high:
             upper, one, above = middle, True, difference
@@ -74,7 +80,7 @@ def bisection(label, offset, lower, upper, gain, resolution, pedestal=0.0, split
     return lines
 
 
-def decisions(comparator, code_shift=0):
+def decisions(comparator, code_shift=0, metastable=0.0):
     """Decisions file that the deck writes for the comparator."""
     chosen, trials = trim.successive_approximation(lambda trial: comparator.calibration(trial) < 0)
     lines = [f"search {trial} {-4e-5 if kept else 7e-5:g} {dout(kept)} {latch(kept)}" for trial, kept in trials]
@@ -92,7 +98,7 @@ def decisions(comparator, code_shift=0):
         # a window a little off the offset, as the deck's predictions are
         center = (offset + 0.0007 - comparator.pedestal) / gain
         lines += bisection(label, offset, center - 0.003 / gain, center + 0.003 / gain, gain, resolution,
-                           comparator.pedestal, comparator.split_ratio)
+                           comparator.pedestal, comparator.split_ratio, metastable=metastable)
     step = comparator.step
     known = -4e-5 if chosen > 0 else None
     upper = 0.0 if chosen > 0 else step / TRANSFER
@@ -278,6 +284,62 @@ def test_inverted_trim_polarity_fails(tmp_path):
         result_of(tmp_path, lines)
 
 
+# decisions at the threshold
+
+def test_open_latch_is_a_point_at_the_threshold(tmp_path):
+    comparator = Comparator(-0.0237, 0.0015)
+    lines = decisions(comparator, metastable=0.0002)
+    open_labels = {line.split()[0] for line in lines if line.split()[-1] == "0.12"}
+    assert {"read_chosen", "read_mid"} <= open_labels
+    code = comparator.expected_code()
+    result = result_of(tmp_path, lines)
+    assert result.offset_trimmed == pytest.approx(comparator.read(code), abs=0.0002)
+    assert result.offset_pretrim == pytest.approx(comparator.read(8), abs=0.0002)
+
+
+def test_open_latch_outside_the_decided_bracket_fails(tmp_path):
+    lines = decisions(Comparator(-0.0237))
+    first = next(number for number, line in enumerate(lines) if line.startswith("read_mid"))
+    lines[first] = " ".join(lines[first].split()[:4] + ["0.12"])
+    with pytest.raises(TrimError, match="did not resolve"):
+        result_of(tmp_path, lines)
+
+
+def test_two_open_latches_further_apart_than_the_resolution_fail(tmp_path):
+    comparator = Comparator(-0.0237)
+    lines = decisions(comparator, metastable=0.0002)
+    last = max(number for number, line in enumerate(lines) if line.startswith("read_chosen"))
+    fields = lines[last].split()
+    moved = float(fields[2]) + 2 * trim.RESOLUTION["read_chosen"]
+    lines.insert(last, " ".join([fields[0], f"{float(fields[1]) + 0.002:.6g}", f"{moved:.6g}", fields[3], "0.12"]))
+    with pytest.raises(TrimError):
+        result_of(tmp_path, lines)
+
+
+def test_search_trial_with_an_open_latch_follows_dout(tmp_path):
+    # code 7 sits 1 uV below the threshold, where the unpulled difference of the model is
+    comparator = Comparator(0.0)
+    comparator = Comparator(-comparator.calibration(7) - 1e-6)
+    lines = decisions(comparator)
+    assert comparator.expected_code() == 7
+    search = [number for number, line in enumerate(lines) if line.startswith("search")]
+    assert lines[search[-1]].split()[1] == "7"
+    lines[search[-1]] = "search 7 0 1.2 0.12"
+    record = trim.parse(write(tmp_path, lines), VDD)
+    assert record.trials[-1] == (7, True) and record.at_threshold == {7}
+    result = trim.figures(record)
+    assert result.code == 7
+    assert result.offset_calibration == 0.0
+
+
+def test_search_trial_with_an_open_latch_and_a_low_dout_drops_the_bit(tmp_path):
+    lines = decisions(Comparator(-0.0237))
+    search = [number for number, line in enumerate(lines) if line.startswith("search")]
+    lines[search[-1]] = " ".join(lines[search[-1]].split()[:3] + ["0.4", "0.12"])
+    with pytest.raises(TrimError, match="lead to code 6"):
+        result_of(tmp_path, lines)
+
+
 def test_too_many_tests_fail(tmp_path):
     lines = decisions(Comparator(-0.0237))
     first = next(line for line in lines if line.startswith("read_chosen"))
@@ -356,6 +418,38 @@ def test_an_extracted_slice_is_probed_by_its_flat_names():
     assert "v(xslice.xsa.setb)" in hierarchical and "v(xslice.xsa_setb)" not in hierarchical
     assert "v(xslice.xsa_setb)" in flat and "xslice.xsa." not in flat
     assert "v(xslice.dl)" in flat
+
+
+def test_windows_after_the_chosen_code_use_the_measured_gain():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
+    lines = trim.deck(env).splitlines()
+    start = lines.index("let gain = (highdifference - lowdifference) / (highest - lowest)")
+    assert lines.index("let lowest = 1e3") < start
+    windows = [line for line in lines[start:] if line.startswith(("let lower = chosen", "let upper = chosen"))]
+    assert len(windows) == 6 and all(line.endswith("/ gain") for line in windows)
+    narrow = [line for line in lines[start:] if line.startswith("let narrow")]
+    assert all("* gain le" in line for line in narrow if "650" not in line)
+
+
+def test_open_latch_closes_the_bisection_on_itself():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
+    lines = trim.deck(env).splitlines()
+    checks = [number for number, line in enumerate(lines) if line == f"if abs(latch) lt {trim.UNDECIDED * 1.8:g}"]
+    assert len(checks) == 7
+    assert lines[checks[0] + 1:checks[0] + 7] == ["let lower = middle", "let upper = middle", "let zero = 1",
+                                                  "let one = 1", "let below = difference", "let above = difference"]
+
+
+def test_near_window_spans_the_step_ratio():
+    # a step below the chosen code from STEP_RATIO to 1 of the far side's, plus the margin
+    assert trim.STEP_RATIO <= 0.55
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
+    lines = trim.deck(env).splitlines()
+    assert f"let bent = step * ({trim.STEP_RATIO:g} * (near lt code) + (near gt code))" in lines
+    assert f"let wide = step * ((near lt code) + (near gt code) / {trim.STEP_RATIO:g})" in lines
 
 
 def test_flatness_comes_from_the_netlist():
