@@ -305,15 +305,12 @@ def test_open_latch_outside_the_decided_bracket_fails(tmp_path):
         result_of(tmp_path, lines)
 
 
-def test_two_open_latches_further_apart_than_the_resolution_fail(tmp_path):
-    comparator = Comparator(-0.0237)
-    lines = decisions(comparator, metastable=0.0002)
-    last = max(number for number, line in enumerate(lines) if line.startswith("read_chosen"))
-    fields = lines[last].split()
-    moved = float(fields[2]) + 2 * trim.RESOLUTION["read_chosen"]
-    lines.insert(last, " ".join([fields[0], f"{float(fields[1]) + 0.002:.6g}", f"{moved:.6g}", fields[3], "0.12"]))
-    with pytest.raises(TrimError):
-        result_of(tmp_path, lines)
+def test_two_open_latches_further_apart_than_the_resolution_fail():
+    points = [trim.Point(-0.01, -0.002, 0.0, False), trim.Point(-0.001, -0.0003, 0.0, None),
+              trim.Point(0.001, 0.0003, 0.0, None), trim.Point(0.01, 0.002, 0.0, True)]
+    assert trim.threshold(points, "read_mid", 0.0006).offset == pytest.approx(0.0)
+    with pytest.raises(TrimError, match="wider than"):
+        trim.threshold(points, "read_mid", trim.RESOLUTION["read_mid"])
 
 
 def test_search_trial_with_an_open_latch_follows_dout(tmp_path):
