@@ -69,7 +69,7 @@ balances at code 7.5 and the calibration state sits half a step lower.
 | code | a higher code raises Vos by one step |
 | `dout` in a calibration cycle | 1 means that Vos is negative with the present code |
 | search | from the MSB, set the trial bit, fire a calibration cycle, keep the bit when `dout` = 1 |
-| residue | the search ends on the largest code whose calibration offset is negative, so the read offset is within half a step of zero |
+| residue | the search ends on the largest code whose calibration offset is negative; the read offset is within half a step of zero where the calibration and read states agree |
 
 The trim bench measures the read offset as a read presents it. One bitline stays at its precharged level and
 the other falls at a steady slope from the release of precharge until `sae` rises, through the column's
