@@ -54,10 +54,10 @@ copies of the tree by corner (``make crossings CROSSINGS="..."``), which runs th
      - 614.6
      - 495.4
      - 957.8
-     - not finished
-     - not finished
-     - not run
-     - not run
+     - 1.656
+     - 145 to 245
+     - 1.03 to 1.07
+     - 3.96 to 4.00
    * - ``ss_rc_low``
      - ss, 1.62 V, -40 C, low R and C
      - 512.2
@@ -78,13 +78,13 @@ copies of the tree by corner (``make crossings CROSSINGS="..."``), which runs th
      - 4.14 to 4.24
 
 The cell figures have no mismatch, so they compare with the mean of the mismatch rows, not with their
-limits at mean minus 3 sigma. Every crossing that finished reads both values, keeps its split inside the
-plan's 80 to 400 mV and meets the access and trimmed-offset limits.
+limits at mean minus 3 sigma. Every crossing reads both values, keeps its split inside the plan's 80 to
+400 mV and meets the access and trimmed-offset limits, so no block was mended and no crossing became a row.
 
 Two findings stand. The trim step at the slow crossings (2.05 to 2.47 mV) is at or below the plan's 2.3 mV
-floor, as it is at ss, and stays listed in ``signoff/pending``. The access run at ``ff_cold_high`` had not
-finished after more than 20 minutes of one core, against about 5 at the other crossings, so it has neither a
-figure nor a verdict, and the trim runs there were not reached.
+floor, as it is at ss, and stays listed in ``signoff/pending``. The access run at ``ff_cold_high`` took
+about 22 minutes of one core against about 5 at the other crossings; its figures are in the table, and the
+cause of the slow run was not looked into.
 
 The schematic's wire loads are fixed capacitors, so ``ss_rc_low`` and ``ff_rc_high`` differ from the
 locked ss and ff corners only in what the kit's own passives model, which this schematic does not use. The
