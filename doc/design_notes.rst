@@ -295,6 +295,57 @@ Moving ``.option reltol`` changed the mismatch draw of the same seed (sample 1 a
 2.2 mV at mid-code), so figures of runs whose decks differ in their options are not compared sample by
 sample.
 
+Trim bench read stimulus
+------------------------
+
+The first read stimulus of the trim bench pulled one bitline at a read's full slope (2.5 V/ns) and ended
+the pull at ``sae``. Near the threshold the pull lasted a few picoseconds, so ``dl`` hardly moved before
+``sae``: at tt, code 6, bitline splits from -8 to +8 mV gave ``dl`` - ``dlb`` of only -0.26 to -0.15 mV at
+the ``sae`` edge, set mostly by the kick of the precharge release. Referred to the bitline instead, the step
+read 6.3 mV against 3.4 mV static, because the read mux lags the bitline. The read state is now a cell at
+the threshold: one bitline falls at a steady slope from the precharge release until ``sae`` rises, and every
+offset, read and calibration alike, is taken as ``dl`` - ``dlb`` at the rising edge of ``sae``.
+
+The bench's cost per sample went from about 40 CPU-s to 13 to 17 (``signoff sim``, two samples a corner):
+windows seeded from what the sample already measured, a bracket that stops at its resolution (0.25 mV for
+the trimmed offset), and ``reltol`` 1e-4 with ``bypass`` and KLU. Against a reference at ``reltol`` 1e-5
+and a 10 ps ceiling on tt sample 1, the trimmed offset moved by 0.02 mV. The default ``reltol`` picked code
+7 instead of 6 on that sample and moved the calibration offset by 1.6 mV, because its tolerance is about
+the size of the offset being measured.
+
+Data lines of the drawn slice coupled ``sae`` unequally
+-------------------------------------------------------
+
+With the first drawn slice the trim search rejected every trial bit and ended on code 0, and ``dl`` -
+``dlb`` read +6.5 mV at the ``sae`` edge in calibration and +16 mV in the read state at zero pull
+(``trim`` bench on the extracted slice, tt). The extracted netlist showed ``dl`` coupled 0.88 fF to ``sae``
+against 0.49 fF for ``dlb``, ``sae_b`` on ``dl`` alone, 0.8 fF more ground on ``dl``, and ``release0``
+coupled 0.51 fF to ``bl0`` against 0.03 fF to ``blb0``. A 0.4 fF difference under a 1.8 V edge on a data
+line of about 20 fF is about 35 mV, beyond the trim range. The write driver is now drawn as a mirror image
+with the equalizer on the centre line, ``dl`` and ``dlb`` run as a pair between the bitline tracks, ``sae``
+sits on the track beside ``di`` and ``dib``, and the column verticals beside the bitlines stop below the mux
+rows. ``sae`` now couples 0.619 and 0.620 fF to the two data lines, and the read-state difference at zero
+pull fell to 0.46 mV. About 0.5 fF of ground and 0.2 fF of ``csel0`` and ``sel0`` still load ``dl`` more
+than ``dlb``.
+
+Trim bench on the extracted slice
+---------------------------------
+
+On the extracted slice ``dl`` - ``dlb`` moves about 0.25 of the commanded bitline split at tt and 0.19 at
+ss, not the 0.5 that the bench assumed, so its windows after the chosen code were half as wide as meant and
+its bisections ran out of tests. The gain is now measured from the chosen code's own bisection. At ss
+``dout`` 1.9 ns after the start still lagged the latch, and the search read 0.94 V as a 1 while the latch
+had decided 0, so it kept wrong bits (codes 12 and 9, against 8 and 4 once mended). The search now reads
+``dout`` at 3.5 ns, and a decision whose latch has not resolved counts only as a point at the threshold
+inside the bracket of decided tests. A sample now costs 17 to 23 CPU-s.
+
+The drawn slice loads the integration nodes more than the schematic did, so the step is about 1.9 mV at
+tt, 1.2 mV at ss and 2.4 mV at ff (two samples a corner), under the plan's 2.3 to 4 mV. At ss one sample
+kept a residue of 1.6 steps, where the calibration and read states differ by about 0.8 step. The trimmed
+offset still meets its limit at every corner with 30 samples: worst 2.47 mV at tt, 3.25 mV at ss, 2.15 mV
+at ff, 3.01 mV at sf and 1.65 mV at fs (``signoff sim`` of the ``trim`` bench, extracted slice, commit
+``10178d6``). The offset sigma before trim is 4.2 to 4.5 mV.
+
 Ideal data-line capacitors in the drawn slice
 ---------------------------------------------
 
