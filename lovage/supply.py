@@ -21,16 +21,23 @@ BITS = 256
 AMPLIFIERS = 4
 
 
-def cell_margins(log_text):
-    """q - qb of every cell, from the deck's cellq_ROW_COLUMN and cellqb_ROW_COLUMN measures."""
+def measured_pairs(log_text, pattern, kind):
+    """q and qb measures of the log, keyed by what follows the name (row and column, or bit)."""
     nodes = {"q": {}, "qb": {}}
     for line in log_text.splitlines():
-        match = CELL_LINE.match(line)
+        match = pattern.match(line)
         if match:
+            *key, value = match.groups()[1:]
             try:
-                nodes[match.group(1)][(int(match.group(2)), int(match.group(3)))] = float(match.group(4))
+                nodes[match.group(1)][tuple(int(part) for part in key)] = float(value)
             except ValueError:
-                raise WaveformError(f"unreadable cell measure: {line.strip()}") from None
+                raise WaveformError(f"unreadable {kind} measure: {line.strip()}") from None
+    return nodes
+
+
+def cell_margins(log_text):
+    """q - qb of every cell, from the deck's cellq_ROW_COLUMN and cellqb_ROW_COLUMN measures."""
+    nodes = measured_pairs(log_text, CELL_LINE, "cell")
     for node, values in nodes.items():
         if len(values) != BITS:
             raise WaveformError(f"found {len(values)} of {BITS} {node} measures in the log")
@@ -41,18 +48,12 @@ def cell_margins(log_text):
 
 def latch_margins(log_text):
     """q - qb of every sense amplifier's output latch, from the deck's saq_BIT and saqb_BIT measures."""
-    nodes = {"q": {}, "qb": {}}
-    for line in log_text.splitlines():
-        match = LATCH_LINE.match(line)
-        if match:
-            try:
-                nodes[match.group(1)][int(match.group(2))] = float(match.group(3))
-            except ValueError:
-                raise WaveformError(f"unreadable latch measure: {line.strip()}") from None
+    nodes = measured_pairs(log_text, LATCH_LINE, "latch")
     for node, values in nodes.items():
-        if sorted(values) != list(range(AMPLIFIERS)):
-            raise WaveformError(f"found {node} measures of latches {sorted(values)}, expected 0 to {AMPLIFIERS - 1}")
-    return {bit: nodes["q"][bit] - nodes["qb"][bit] for bit in nodes["q"]}
+        bits = sorted(bit for bit, in values)
+        if bits != list(range(AMPLIFIERS)):
+            raise WaveformError(f"found {node} measures of latches {bits}, expected 0 to {AMPLIFIERS - 1}")
+    return {bit: nodes["q"][(bit,)] - nodes["qb"][(bit,)] for bit in range(AMPLIFIERS)}
 
 
 def near_metastable(margins, supply):
