@@ -346,9 +346,23 @@ offset still meets its limit at every corner with 30 samples: worst 2.47 mV at t
 at ff, 3.01 mV at sf and 1.65 mV at fs (``signoff sim`` of the ``trim`` bench, extracted slice, commit
 ``10178d6``). The offset sigma before trim is 4.2 to 4.5 mV.
 
+Extracted slice misreads at four corners
+----------------------------------------
+
+With the extracted slice in every macro bench, a clean-clone run of ``.ci/run`` (commit ``e164f62``) read
+address 63 as 0 where F was written, at ss, ff, sf and fs, so the access bench gave no figure there, while tt
+read right in 3.13 ns. At ss the bitlines split the right way before ``sae`` (``blb`` about 150 to 200 mV
+below ``bl``), but ``sae`` at the slice peaked at 1.4 V in its pulse and both bitlines kept falling by about
+0.4 V after it, so the read mux did not close and the latch did not set the output. The extracted ``sae``
+net carries more wire than the schematic estimated, and its driver and pulse width were sized on the
+schematic. The run was stopped once this was seen, and the macro and trim benches went back to the
+schematic slice. The drawn slice stays clean on its own, and the cause is not mended yet.
+
 Ideal data-line capacitors in the drawn slice
 ---------------------------------------------
 
 The slice schematic carried ``cdl`` and ``cdlb``, 6 fF each, as estimated wire loads. LVS of the drawn slice
 refuses ideal elements that the layout cannot hold, so they were taken out once the slice was drawn, and the
-extracted netlist carries the wiring instead (17.7 and 17.5 fF on ``dl`` and ``dlb``, ``signoff extract``).
+extracted netlist carries the wiring instead (18.6 fF on each data line after the wiring was balanced,
+``signoff extract``). While the macro still runs on the schematic slice, its data lines therefore carry no
+wire estimate.

@@ -22,9 +22,9 @@ MACRO_PORTS = (["clk", "ce", "we", "cal"] + [f"addr{k}" for k in range(6)] + [f"
 FLOPS = ["xfce", "xfrd", "xfwe", "xfcal"] + [f"xfa{k}" for k in range(6)] + [f"xfd{k}" for k in range(4)]
 SLICES = [f"xs{bit}" for bit in range(4)]
 
-# the macro benches simulate the extracted slice, which is flat, so a node below a slice instance joins
-# its path with underscores (xm.xs0.xsa.q becomes xm.xs0.xsa_q)
-SLICE_FLAT = True
+# the extracted slice is flat, so a node below a slice instance joins its path with underscores
+# (xm.xs0.xsa.q becomes xm.xs0.xsa_q); set this when the macro benches run on the layout
+SLICE_FLAT = False
 
 COMMON = "macro_bench.inc"
 STATE = "macro_state.inc"
