@@ -346,6 +346,18 @@ offset still meets its limit at every corner with 30 samples: worst 2.47 mV at t
 at ff, 3.01 mV at sf and 1.65 mV at fs (``signoff sim`` of the ``trim`` bench, extracted slice, commit
 ``10178d6``). The offset sigma before trim is 4.2 to 4.5 mV.
 
+Trimmed offset on the schematic slice
+-------------------------------------
+
+Back on the schematic slice, which has lost its data-line wire estimate and now closes its read mux as
+``sae`` rises, the trim bench measured as a read presents it gives a trimmed offset of up to 6.85 mV at sf,
+4.94 mV at tt and 4.92 mV at ss (``signoff sim`` of the ``trim`` bench, 30 samples a corner, commit
+``eddea12``), and one ff sample's bisection ended on a 1.06 mV bracket, wider than its 1 mV resolution. The
+calibration and read states differ by up to 2.6 steps there, so the search's code no longer centres the read
+offset (residue up to 2.5 steps). On the extracted slice, whose data lines carry 18.6 fF each, the same bench
+met the row at every corner (worst 3.25 mV). The row stands in ``signoff/pending`` until the calibration
+state presents the amplifier what a read does, or the extracted slice reads right in the macro.
+
 Extracted slice misreads at four corners
 ----------------------------------------
 
