@@ -81,32 +81,34 @@ calibration and read states in steps.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from the run named in its row:
-`signoff run` is the whole sign-off run of `signoff/lovage.toml` in this tree on 2026-12-23, and `signoff
-sim` a single bench. Mismatch rows use 30 fixed-seed samples at each of the five corners. The
-specification's limits are in `signoff/lovage.limits.toml`.
+Every figure below names the run that made it. `signoff sim` is a single bench of `signoff/lovage.toml`
+run in this tree on 2026-12-24, at the commit given in the design notes where a netlist has moved since.
+Mismatch rows use 30 fixed-seed samples at each of the five corners. The macro rows are on the schematic
+slice: the drawn slice is checked alone, and its extracted netlist is not in the macro benches yet (see
+`signoff/pending`). The specification's limits are in `signoff/lovage.limits.toml`.
 
 | row | limit | figure | corners and samples | source | run |
 |---|---|---|---|---|---|
-| read access, clock to valid data | at most 5.0 ns | 3.55 ns at ss (tt 2.38, ff 1.84, sf 3.21, fs 2.95) | five corners | schematic | `signoff run`, bench access |
-| half-selected SNM, mean minus 3 sigma, VDDC 1.32 V | at least 250 mV | 388 mV at sf (tt 504) | five corners, 30 samples | schematic | `signoff run`, bench snm_half |
-| read SNM, mean minus 3 sigma, cell supply 1.62 V | at least 100 mV | 349 mV at sf (tt 396) | five corners, 30 samples | schematic | `signoff run`, bench snm_read |
-| write trip, mean minus 3 sigma, VDD 1.98 V | at least 200 mV | 547 mV at fs (tt 705) | five corners, 30 samples | schematic | `signoff run`, bench wtp |
-| offset after trim, worst sample | at most 5 mV | 3.91 mV at sf | five corners, 30 samples | schematic slice | `signoff run`, bench trim |
-| offset sigma before trim (stretch) | at most 10 mV | 3.38 mV at sf | five corners, 30 samples | schematic slice | `signoff run`, bench trim |
-| standby leakage at ff, 1.98 V, 85 C | at most 5 nA per bit | 31.0 nA per bit, not met | ff | schematic | `signoff sim`, bench leakage |
-| read energy at tt | at most 3 pJ | 4.15 pJ, not met | tt | schematic | `signoff sim`, bench energy |
+| read access, clock to valid data | at most 5.0 ns | 3.74 ns at ss (tt 2.43, ff 1.81, sf 3.39, fs 2.94) | five corners | schematic | `signoff sim`, bench access |
+| half-selected SNM, mean minus 3 sigma, VDDC 1.32 V | at least 250 mV | 354 mV at sf (tt 453) | five corners, 30 samples | schematic | `signoff sim`, bench snm_half |
+| read SNM, mean minus 3 sigma, cell supply 1.62 V | at least 100 mV | 333 mV at sf | five corners, 30 samples | schematic | `signoff sim`, bench snm_read |
+| write trip, mean minus 3 sigma, VDD 1.98 V | at least 200 mV | 699 mV at fs | five corners, 30 samples | schematic | `signoff sim`, bench wtp |
+| offset after trim, worst sample | at most 5 mV | 6.85 mV at sf, not met (tt 4.94, ss 4.92, fs 3.30); no figure at ff, where one sample's bisection did not close | five corners, 30 samples | schematic slice | `signoff sim`, bench trim |
+| offset sigma before trim (stretch) | at most 10 mV | 5.46 mV at sf (tt 4.58, ss 4.82, fs 4.06) | five corners, 30 samples | schematic slice | `signoff sim`, bench trim |
+| offset after trim, worst sample, on the drawn slice | at most 5 mV | 3.25 mV at ss (tt 2.47, ff 2.15, sf 3.01, fs 1.65) | five corners, 30 samples | extracted slice | `signoff sim`, bench trim, with the slice's layout key |
+| standby leakage at ff, 1.98 V, 85 C | at most 5 nA per bit | 1.20 nA per bit (296 nA from VDD, 10.9 nA from VDDC) | ff | schematic | `signoff sim`, bench leakage |
+| standby leakage, on the drawn slice | at most 5 nA per bit | 1.20 nA per bit | ff | extracted slice | `signoff sim`, bench leakage, with the slice's layout key |
+| read energy at tt | at most 3 pJ | 4.32 pJ, not met; 0.21 pJ an idle cycle | tt | schematic | `signoff sim`, bench energy |
 | model split against transistors | within 15% | no model yet | | | |
-| checkerboard, 64 words | 64 | 64 at every corner | five corners | schematic | `signoff run`, bench checkerboard |
-| inverse checkerboard at tt | 64 | 64 | tt | schematic | `signoff run`, bench inverse |
-| address as data at tt | 64 | 64 | tt | schematic | `signoff run`, bench address |
-| checkerboard at VDD 1.5 V (stretch) | 64 | 64 | tt | schematic | `signoff run`, bench checkerboard |
+| checkerboard, 64 words | 64 | 64 at every corner | five corners | schematic | `signoff sim`, bench checkerboard |
+| inverse checkerboard at tt | 64 | not run on these netlists | | | |
+| address as data at tt | 64 | not run on these netlists | | | |
+| checkerboard at VDD 1.5 V (stretch) | 64 | 64 | tt | schematic | `signoff sim`, bench checkerboard |
+| drawn slice: DRC, LVS, slice reads | zero errors, match, 3 reads | clean, match, 3 reads at tt, ss and ff; 1470.7 um2 | tt, ss, ff | extracted slice | `signoff run signoff/slice.toml` |
 
-The trim bench also prints the step and range. The step is 3.4 to 3.6 mV at tt, 2.0 to 2.25 mV at ss and
-4.3 to 4.5 mV at ff over the 30 samples (`signoff run`, bench trim). The bitline split at `sae` is 0.81 to
-1.16 V over the five corners (`signoff run`, bench access, nominal cell), well above the 0.4 V budgeted
-for it. The leakage and energy figures come from single `signoff sim` runs made after the whole
-`signoff run`, because their decks failed there on an ngspice limit that has since been mended.
+The trim bench also prints the step, the range, and the residue and shift in steps. On the schematic slice the
+step is 3.27 to 3.42 mV at tt, 2.0 to 2.14 mV at ss and 2.16 to 2.34 mV at fs (`signoff sim`, bench trim). The bitline split at `sae` is 205 to 242 mV at tt, ss and ff (`signoff sim`, bench access), inside
+the plan's 80 to 400 mV. The crossings are in `doc/crossings.rst`.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -141,15 +143,23 @@ crossing corners of `sweeps/crossings.toml`, outside CI; `doc/crossings.rst` rec
 
 ## Run time
 
-A whole `signoff run` of `signoff/lovage.toml` took 83 minutes on 8 cores with six runs at a time, and 380
-CPU minutes (the run of the table above). That is over the 200 core-minutes budgeted for CI. Each
-whole-macro run first spends about 5 minutes and 3.2 GB expanding the kit's models (see the design notes),
-which is why the Makefile sets the number of parallel runs from free memory.
+No whole `signoff run` of `signoff/lovage.toml` finished on these netlists. A clean-clone run of `.ci/run`
+at commit `e164f62` (extracted slice in the macro, six runs at a time on 8 cores) was stopped after 40
+minutes, once its access runs had failed at four corners. The minutes below are each run's wall time from
+its run folder, which is its CPU time because every ngspice run is single-threaded on a core of its own,
+and the pattern minutes come from single `signoff sim` runs. Each whole-macro run now spends about half a
+minute expanding the kit's models and about two minutes in its operating point (see the design notes), and
+holds about 3 GB, which is why the Makefile allows one parallel run for each 3.5 GB of free memory.
 
-| bench | runs | minutes a run |
-|---|---|---|
-| access | 5 | 5 to 6 |
-| checkerboard, inverse, address | 8 | 29 to 36 |
-| energy, leakage | 2 | about 15 |
-| trim | 150 | about 0.5 |
-| snm_half, snm_read, wtp | 450 | under 0.1 |
+| bench | runs | CPU minutes a run | CPU minutes in all | run |
+|---|---|---|---|---|
+| access | 5 | 5 to 9 | 39 | stopped clean-clone run, extracted slice |
+| checkerboard, inverse, address | 8 | 29 to 35 | about 247 | `signoff sim` of six checkerboard runs at once, schematic |
+| energy | 1 | over 21 | over 21 | stopped clean-clone run, unfinished |
+| leakage | 1 | 7.5 | 7.5 | stopped clean-clone run, extracted slice |
+| trim | 150 | about 0.3 | 43 | stopped clean-clone run, extracted slice |
+| snm_half, snm_read, wtp | 450 | under 0.1 | 17 | stopped clean-clone run |
+
+That puts the whole sign-off at about 385 CPU minutes, over the 150 budgeted and the 200 that a
+two-core machine can finish inside CI's 120 minutes, so the budget stands in `signoff/pending`. No two-core
+run was made. The eight 128-cycle pattern runs are most of it.
