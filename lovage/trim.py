@@ -116,10 +116,10 @@ def level(text, vdd):
 
 def latch_level(text, vdd):
     """resetb - setb where the run stopped as a decision; setb low sets dout."""
-    volts = float(text)
-    if abs(volts) < UNDECIDED * vdd:
+    decision = latch_or_threshold(text, vdd)
+    if decision is None:
         raise ValueError
-    return volts > 0
+    return decision
 
 
 def latch_or_threshold(text, vdd):
