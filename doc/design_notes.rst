@@ -277,11 +277,72 @@ analysis time, after about 23 s of setup.
      - 3.3 ps
 
 Every word was the same in every run. At the default ``reltol`` no ceiling keeps the edges within 5 ps of
-the reference, because the tolerance, not the ceiling, sets the error. The access bench, which measures
-edges, runs at ``reltol`` 1e-4 with a 0.5 ns ceiling (3.3 ps). The pattern benches only count the words at
-the strobe, 9.5 ns after each edge, so they run at the default ``reltol`` with a 0.5 ns ceiling and
+the reference, because the tolerance, not the ceiling, sets the error. The pattern benches only count the
+words at the strobe, 9.5 ns after each edge, so they run at the default ``reltol`` with a 0.5 ns ceiling and
 ``bypass=1``: their edges may move by up to about 100 ps, and ``reltol`` 1e-4 would cost about 2.4 times as
 much on the runs that take most of the sign-off.
+
+The same comparison on the whole macro (the checkerboard deck cut to 8 writes and 9 reads, 170 ns at tt,
+``ngspice -b`` with ``rusage``, 28 ``dout`` edges against a 20 ps, ``reltol`` 1e-4 reference) showed that the
+charge tolerance sets the error there. Transient CPU seconds, after 40 to 56 s of setup:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (0.5 ns ceiling, ``bypass=1``)
+     - Transient CPU s
+     - Time points
+     - ``dout`` edges from the reference
+   * - default tolerances
+     - 190
+     - 1,821
+     - 85 to 110 ps
+   * - ``chgtol`` 1e-15
+     - 372
+     - 5,058
+     - 8 to 9 ps
+   * - ``trtol`` 20
+     - 143
+     - 1,109
+     - 137 to 156 ps
+   * - ``reltol`` 3e-3
+     - 155
+     - 1,094
+     - 137 to 183 ps
+   * - ``method=gear``
+     - 282
+     - 3,024
+     - 39 to 45 ps
+   * - ``chgtol`` 1e-13
+     - 145
+     - 945
+     - edges up to 9.3 ns off
+   * - ``abstol`` 1e-9, ``vntol`` 1e-5
+     - 175
+     - 1,841
+     - 99 to 111 ps
+   * - ``gmin`` 1e-10
+     - 195
+     - 1,833
+     - 91 to 110 ps
+   * - without ``bypass``
+     - 246
+     - 1,835
+     - 100 to 113 ps
+
+Every setting took about 5.6 Newton iterations a time point. The access bench, which measures an edge, now
+runs with ``chgtol`` 1e-15, and its five runs are short enough to bear the cost. The pattern, energy and
+leakage benches keep the default tolerances.
+
+Every macro bench now starts its transient with ``uic`` from the ``.ic`` state and solves no operating
+point. On the same deck this removed 199 s of operating point (81 iterations at 2.5 s, most of it the
+``.ic`` node search) and moved the ``dout`` edges by under 10 ps against the run with an operating point.
+With these settings the access bench at ss read in 3.59 ns with a split at ``sae`` of 263 to 268 mV
+(``signoff sim access --corner ss``, schematic slice), against 3.74 ns and up to 244 mV before. The split
+now lies above the 250 mV end of the window that the plan gives as an example. The energy bench at tt with
+``uic`` gave 4.55 pJ a read and 0.29 pJ an idle cycle (``signoff sim energy --corner tt``, schematic), against
+4.32 and 0.21 pJ with an operating point, and the cause of that difference was not found before the session
+ended. The pattern, leakage and trim benches were not rerun with ``uic``.
 
 Trim bench rebuilt the models on every decision
 -----------------------------------------------

@@ -34,10 +34,13 @@ STATE = "macro_state.inc"
 # 0.05 to 1 ns read the same words but moved dout edges by 48 to 122 ps; reltol 1e-4 kept a 0.5 ns ceiling
 # within 3.3 ps but cost 30 s of one core a macro cycle against 12 s, which the access bench's five runs
 # cannot afford, so every macro bench runs at the default reltol with bypass
+# On the whole macro (17 cycles at tt) the default run's dout edges sat 85 to 110 ps from that reference, and
+# chgtol 1e-15 brought them within 10 ps at twice the cost, so only the access bench, which measures an
+# edge, pays for it.
 PATTERN_STEP = 0.5
 PATTERN_OPTIONS = [".option bypass=1"]
 ACCESS_STEP = 0.5
-ACCESS_OPTIONS = [".option bypass=1"]
+ACCESS_OPTIONS = [".option bypass=1 chgtol=1e-15"]
 ENERGY_STEP = 0.05
 LEAKAGE_STEP = 1.0
 
@@ -230,8 +233,11 @@ def stimulus(cycles, clock_cycles=None):
 def transient(cycles, extra_saves=(), max_step=PATTERN_STEP):
     stop = edge_time(len(cycles)) + PERIOD
     saves = ["v(clk)"] + [f"v(dout{bit})" for bit in range(4)] + list(extra_saves)
+    # uic starts from the .ic state without an operating point: ngspice searches the node list for every .ic
+    # node on each operating-point iteration, which cost about 200 s a macro run, and the dout edges of a
+    # 17-cycle run moved by under 10 ps
     return [".save " + " ".join(saves),
-            f".tran 10p {stop:.1f}n 0 {max_step}n"], saves
+            f".tran 10p {stop:.1f}n 0 {max_step}n uic"], saves
 
 
 def pattern_deck(pattern):
