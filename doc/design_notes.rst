@@ -370,6 +370,38 @@ net carries more wire than the schematic estimated, and its driver and pulse wid
 schematic. The run was stopped once this was seen, and the macro and trim benches went back to the
 schematic slice. The drawn slice stays clean on its own, and the cause is not mended yet.
 
+Sense enable too slow on the extracted slice
+--------------------------------------------
+
+The misreads above came from the ``sae`` edge. Each drawn slice puts 18.9 fF of wire on ``sae`` (6.7 fF to
+ground, 2.7 fF to VDD, 2.5 fF to ``sae_b`` and 3.5 fF to ``setb`` and ``resetb``), so the four slices add
+about 76 fF to the gates and the 9 fF wire estimate for which the single ``lovage_inv_4`` was sized. In the
+read of address 63 at ss (clock edge at 30 ns), ``saeb`` fell at 32.6 ns with either slice, but on the
+extracted slice ``sae`` reached only 1.21 V at 33.33 ns and peaked at 1.40 V at 33.59 ns as the pulse
+ended, where the schematic slice had 1.32 V at 32.96 ns and 1.60 V at 33.27 ns. The slow edge kept the
+slice's ``sae_b`` inverter from switching until 33.5 ns, so the read mux stayed open while the tail turned
+on and pulled both bitlines down (``bl15`` from 1.53 to 1.19 V). ``setb`` fell to 0.35 V only as ``sae``
+fell, ``s`` reached 0.88 V, and ``q`` never set. At ff ``sae`` peaked at 1.61 V of 1.98 V and the latch
+was reset in the same way. The extracted subcircuit keeps the schematic's port order and the macro's
+instances match it, so no connection was at fault.
+
+A second ``lovage_inv_4`` now drives ``sae`` in parallel with the first. With the extracted slice the
+access bench reads every word right at every corner (``signoff sim`` of the ``access`` bench, one run a
+corner):
+
+======  ================  =======================
+Corner  Access time (ns)  Least split at sae (mV)
+======  ================  =======================
+tt      2.85              156
+ss      4.50              149
+ff      2.12              161
+sf      4.01              123
+fs      3.48              85
+======  ================  =======================
+
+At ss and ff the latch still resolves late in the pulse, and ``q`` sets 0.1 to 0.2 ns after ``sae`` has
+fallen, so the pulse width is the next margin to watch.
+
 Ideal data-line capacitors in the drawn slice
 ---------------------------------------------
 

@@ -24,7 +24,7 @@ SLICES = [f"xs{bit}" for bit in range(4)]
 
 # the extracted slice is flat, so a node below a slice instance joins its path with underscores
 # (xm.xs0.xsa.q becomes xm.xs0.xsa_q); set this when the macro benches run on the layout
-SLICE_FLAT = False
+SLICE_FLAT = True
 
 COMMON = "macro_bench.inc"
 STATE = "macro_state.inc"

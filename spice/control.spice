@@ -128,6 +128,9 @@ xwlw wrm tb teb wlwb vdd vss lovage_nand3_2
 xwl wlrb wlwb wlen vdd vss lovage_nand2_3
 
 * sense enable
+* two inverters drive sae because each drawn slice adds about 19 fF of wire to it; one alone
+* left sae at 1.4 V in its pulse at ss and the latch never set
 xsan snm tc teb saeb vdd vss lovage_nand3_4
 xsad saeb sae vdd vss lovage_inv_4
+xsad2 saeb sae vdd vss lovage_inv_4
 .ends
