@@ -471,3 +471,36 @@ refuses ideal elements that the layout cannot hold, so they were taken out once 
 extracted netlist carries the wiring instead (18.6 fF on each data line after the wiring was balanced,
 ``signoff extract``). While the macro still runs on the schematic slice, its data lines therefore carry no
 wire estimate.
+
+Read energy on the extracted slice
+----------------------------------
+
+With the extracted slice in the macro, a read at tt costs 6.68 pJ and an idle cycle 0.34 pJ (``signoff sim``
+of the ``energy`` bench, extracted slice, merge commit ``e659dbb``), against 4.55 pJ on the schematic slice.
+The drawn slice puts its wire on nets that switch in every read. Summed over the extracted capacitors of
+one slice:
+
+============================  ============
+Net                           Wire (fF)
+============================  ============
+``sae``                       18.9
+``dl``, ``dlb``               18.6 each
+``xsa_di``, ``xsa_dib``       14.8 each
+``pre_b``                     13.8
+``csel0`` to ``csel3``        10.5 to 11.3
+``sae_b``                     10.9
+``xsa_setb``, ``xsa_resetb``  10.1, 10.7
+``sel_b0`` to ``sel_b3``      8.3 to 8.4
+============================  ============
+
+At 1.8 V these come to about 0.4 pJ a slice in a read, about 1.6 pJ for the four, which is most of the rise.
+The macro also still carried its 9 fF estimates for the control lines across the four slices, which the
+extracted slices now hold themselves.
+
+The second attempt at the limit took two steps in the control and the macro. The last two delay segments
+(``tf`` and ``tg``) serve writes only, so a NAND of ``te`` and ``wrm`` now feeds them and a read stops the
+chain at ``te``. The control-line estimates in the macro fell from 9 fF to 2 fF, the run from the control's
+drivers to the edge of slice 0. A read then cost 6.52 pJ and an idle cycle 0.34 pJ (same bench and corner),
+and the access at ss was 4.32 ns with a split of 164 to 166 mV (``signoff sim`` of the ``access`` bench),
+against 4.34 ns before. The limit is far off. What remains is the slice's wire and the four sense
+amplifiers, whose integration nodes discharge fully in every read. Both live in the drawn slice.

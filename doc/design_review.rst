@@ -129,8 +129,8 @@ row names the part and the finding stands in ``signoff/pending``.
      - serious
      - The trimmed offset is measured as a read presents it, with one input at VDD and the other falling at a
        read's slope, and the split is held in a narrow window.
-     - ``offset_trimmed`` row, and the ``trim`` bench's residue and shift in steps for every sample. The
-       bench also met the row on the extracted slice with 30 samples at every corner (``signoff sim``).
+     - ``offset_trimmed`` row on the extracted slice, and the ``trim`` bench's residue and shift in steps
+       for every sample.
    * - F5
      - The trim search and the supply figures had no test that a wrong branch, a wrong window or a factor of
        two could fail, and the access test used ideal edges.
@@ -151,9 +151,10 @@ row names the part and the finding stands in ``signoff/pending``.
      - serious
      - The benches take the latch node paths from one function that follows the extracted names, and the
        metastable check of the energy and leakage benches counts the sense-amplifier latches.
-     - ``energy`` and ``leakage`` print ``metastable_latches``. One clean-clone run put the extracted slice
-       in every macro bench with the flat names; its reads failed at four corners, so the macro runs on the
-       schematic slice until that is mended, as listed in ``signoff/pending``.
+     - ``energy`` and ``leakage`` print ``metastable_latches``. Every macro bench now simulates the
+       extracted slice with the flat names. Its first reads failed at four corners because ``sae`` rose too
+       slowly under the drawn slice's wire, and a second ``sae`` driver mended that (access 4.32 ns at ss,
+       checkerboard 64 words at tt, ``signoff sim`` on the extracted slice).
    * - G2
      - A layout fault without a rebuild, or a schematic fault in a drawn block, changes nothing simulated.
      - serious

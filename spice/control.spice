@@ -84,7 +84,9 @@ xdsupply ta tb tbb vdd vss lovage_delay_30
 xdsense tb tc tcb vdd vss lovage_delay_50
 xdselect tc td tdb vdd vss lovage_delay_30
 xdend td te teb vdd vss lovage_delay_50
-xdwrite te tf tfb vdd vss lovage_delay_30
+* the last two segments serve writes only, so a read stops the chain at te
+xwgate te wrm tewb vdd vss lovage_nand2_1
+xdwrite tewb tfb tf vdd vss lovage_delay_30
 xdrelease tf tg tgb vdd vss lovage_delay_50
 
 * read: rd and cs rise at ta, precharge is released and the word line pulsed at tb, sae

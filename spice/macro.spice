@@ -18,16 +18,18 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + vdd vss lovage_array
 
 * wire estimates
-* control lines run across the four slices (about 75 um of metal 2 at 0.12 fF/um)
-cw_csel0 csel0 vss 9f
-cw_csel1 csel1 vss 9f
-cw_csel2 csel2 vss 9f
-cw_csel3 csel3 vss 9f
-cw_rd rd vss 9f
-cw_pre_b pre_b vss 9f
-cw_wen wen vss 9f
-cw_sae sae vss 9f
-cw_calq calq vss 9f
+* control lines: each drawn slice carries them across its own width, so the extracted slice
+* holds that wire; what is left is the estimated run from the control's drivers to the edge of
+* slice 0, about 15 um of metal 2 at 0.12 fF/um
+cw_csel0 csel0 vss 2f
+cw_csel1 csel1 vss 2f
+cw_csel2 csel2 vss 2f
+cw_csel3 csel3 vss 2f
+cw_rd rd vss 2f
+cw_pre_b pre_b vss 2f
+cw_wen wen vss 2f
+cw_sae sae vss 2f
+cw_calq calq vss 2f
 * column selects run from the control corner to the top of four array columns
 cw_cs0 cs0 vss 8f
 cw_cs1 cs1 vss 8f
