@@ -504,3 +504,38 @@ drivers to the edge of slice 0. A read then cost 6.52 pJ and an idle cycle 0.34 
 and the access at ss was 4.32 ns with a split of 164 to 166 mV (``signoff sim`` of the ``access`` bench),
 against 4.34 ns before. The limit is far off. What remains is the slice's wire and the four sense
 amplifiers, whose integration nodes discharge fully in every read. Both live in the drawn slice.
+
+Sign-off CPU time on the extracted slice
+----------------------------------------
+
+With the extracted slice in the macro, single ``signoff sim`` runs on 8 cores took these CPU times
+(``/usr/bin/time``, user seconds over all of a command's ngspice runs):
+
+================================  ============  ============
+Bench and corner                  ngspice runs  CPU minutes
+================================  ============  ============
+checkerboard, tt and tt at 1.5 V  2             48.8
+checkerboard, ss and ss at 1.5 V  2             48.0
+energy, tt                        1             16.0 to 16.9
+access, ss                        1             3.9
+leakage, ff                       1             1.9
+trim, sf                          30 samples    10.2
+================================  ============  ============
+
+That puts the whole sign-off near 300 CPU minutes: eight pattern runs at about 24 each, five trim corners
+at about 10, energy 16, five access runs at about 4, the cell benches about 17, and the slice's own checks.
+The budget is 150, and a two-core machine cannot finish inside CI's 120 minutes.
+
+The third recorded attempt followed the plan's hint that fewer sequential edges a cycle cut time points. A
+read now stops the delay chain at ``te``, so the two write-only segments no longer switch in reads (see
+the read energy notes above). The checkerboard at tt went from 11,898 to 11,797 time points and its pair of
+runs from 2,930 to 2,987 CPU seconds, so nothing was gained. The segments switched after the read's own
+edges, where the step had already grown to its ceiling.
+
+The cost is set by the netlist. The macro holds about 3,400 kit devices (2,048 in the array, 259 in each
+extracted slice), and on the 17-cycle cut of the checkerboard deck (schematic slice) 78% of the transient time went to
+evaluating them (191 of 246 s, ``rusage``), at about 92 time points a cycle and 5.6 Newton iterations a
+point. Meeting 150 CPU minutes would need each pattern run under about 8 CPU minutes, a third of today's,
+and the tolerance study above found no setting that cheap whose words and edges stay near the reference.
+The rows ask for the whole macro at every corner, so the budget stays listed as out of reach with its best
+figure.
