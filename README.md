@@ -34,9 +34,9 @@ stays at VDDC for hold and write. Each of the four sense amplifiers is an NMOS-i
 Bit `b` of the word at row `r` and column address `c` sits in physical column `4b + c`. The circuits are
 hand-written SPICE subcircuits under `spice/`, one block a file. The bit slice is drawn by `layout/slice.py`
 (17.6 um wide, four cell pitches, so that it abuts the array) and checked alone by `signoff/slice.toml`.
-The macro benches still simulate the schematic slice, because the extracted slice does not read right at
-every corner yet (see `signoff/pending`); `doc/design_review.rst` holds the review
-of the plan and `doc/design_notes.rst` the failures met while designing.
+Every macro bench and the trim bench simulate the slice as extracted from that layout, with the rest of the
+macro on its schematic. `doc/design_review.rst` holds the review of the plan and `doc/design_notes.rst` the
+failures met while designing.
 
 ## Ports
 
