@@ -1,0 +1,465 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from lovage import model
+from lovage.benchgen import BENCH_DRIVE
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SENSEAMP = os.path.join(ROOT, "spice", "senseamp.spice")
+BITCELL = os.path.join(ROOT, "spice", "bitcell.spice")
+
+# read timing (s): column select and headers first, precharge released, then the word line of row 1 and sae.
+# The read header takes about 3 ns to bring vc within 20 mV of VDD, so rd rises that long before the word line,
+# where the cell supply must be at VDD.
+CSEL = 0.1e-9
+CS = 2.6e-9
+RELEASE = 3.0e-9
+WORD_LINE = 3.1e-9
+SAE_DELAY = 0.2e-9
+EDGE = 60e-12
+STOP = 5.0e-9
+
+# charge taken from bl0 with the word lines off, about a read's split: first with the read mux open, then
+# with sae high, which closes it and leaves the bitline alone
+PULL_START = 3.1e-9
+PULL_TIME = 0.2e-9
+PULL_CURRENT = 50e-6
+SETTLED = 3.9e-9
+SAE_CLOSE = 4.0e-9
+SECOND_PULL = 4.6e-9
+SECOND_SETTLED = 5.2e-9
+
+# the latch engages once the integration nodes have fallen about an nfet threshold, so the noise is taken
+# half way down
+INTEGRATION_DROP = 0.25
+NOISE_START = 1e3
+NOISE_STOP = 1e12
+# the residue's step mismatch at mid-code, and the error rate that sets the needed integration
+MID_CODE_UNITS = 8
+TARGET_LOG10_BER = -12
+
+# array wire of one column (spice/array.spice), and of the three columns that stay precharged
+COLUMN_WIRE = ["cbl0 bl0 0 8.2f", "cblb0 blb0 0 8.2f", "ccs0 cs0 0 8.2f", "cvc0 vc0 0 8.2f",
+               "ccsbl0 cs0 bl0 4.92f", "cvcblb0 vc0 blb0 4.92f"]
+IDLE_COLUMNS = [line for column in (1, 2, 3)
+                for line in (f"cbl{column} bl{column} 0 48f", f"cblb{column} blb{column} 0 48f",
+                             f"cvc{column} vc{column} 0 30f")]
+ROWS = 16
+READ_ROW = 1
+MAX_STEP = 10e-12
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDC",
+                 "SIGNOFF_CORNER"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set; run this through signoff's model bench")
+        values[name] = os.environ[name]
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VDDC"):
+        model.positive(name, values[name])
+    return values
+
+
+def netlist_text(env):
+    try:
+        with open(env["SIGNOFF_NETLIST"]) as handle:
+            return handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error.strerror}") from None
+
+
+def has_subcircuit(text, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\b", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def head(title, env, netlist, with_bitcell=True):
+    lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    if with_bitcell and not has_subcircuit(netlist, "lovage_bitcell"):
+        lines.append(f".include {BITCELL}")
+    return lines + [".option num_threads=1", ""]
+
+
+def seconds(value):
+    return f"{value:.6g}"
+
+
+# cell read current
+
+def cell_deck(env, netlist):
+    vdd = env["SIGNOFF_VDD"]
+    lines = head("model: read current of one cell", env, netlist)
+    lines += [f"vdd vdd 0 {vdd}", f"vbl bl 0 {vdd}", f"vblb blb 0 {vdd}", "vwlb wlb 0 0", f"vcs cs 0 {vdd}",
+              f"vcell vcell 0 {vdd}",
+              "xcell bl blb wlb cs vcell vdd 0 lovage_bitcell",
+              f".nodeset v(xcell.q)=0 v(xcell.qb)={vdd}",
+              ".control", "op",
+              "let read_current = -i(vbl)", "let q = v(xcell.q)", "let qb = v(xcell.qb)",
+              "echo read_current = $&read_current", "echo cell_q = $&q", "echo cell_qb = $&qb",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# column and slice, for the charge measurement and the read
+
+def pulse(vdd, start):
+    return f"pulse(0 {vdd} {seconds(start)} {seconds(EDGE)} {seconds(EDGE)} {seconds(2 * STOP)} {seconds(4 * STOP)})"
+
+
+def column_and_slice(env, word_line, sae):
+    vdd = env["SIGNOFF_VDD"]
+    lines = [*BENCH_DRIVE, "",
+             ".subckt word_line_invert in out vdd vss",
+             "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
+             "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62",
+             ".ends", "",
+             f"vdd vdd 0 {vdd}", f"vddc vddc 0 {env['SIGNOFF_VDDC']}", f"vdrive drive 0 {vdd}", ""]
+
+    # timing sources through inverter pairs
+    for name, start in (("csel0", CSEL), ("rd", CSEL), ("cs0", CS), ("pre_b", RELEASE)):
+        lines += [f"v{name} {name}_src 0 {pulse(vdd, start)}", f"xd{name} {name}_src {name} drive 0 bench_drive"]
+    lines += [f"vsae sae_src 0 {sae}", "xdsae sae_src sae drive 0 bench_drive",
+              f"vwl wl_src 0 {word_line}", "xdwl wl_src wl drive 0 bench_drive",
+              "xiwl wl wlb_read vdd 0 word_line_invert",
+              "vwlr wlr_src 0 0", "xdwlr wlr_src wlr drive 0 bench_drive",
+              "xiwlr wlr wlb_rest vdd 0 word_line_invert", ""]
+    lines += ["vwen wen 0 0", "vdin din 0 0", "vcal cal 0 0", "vcsel1 csel1 0 0", "vcsel2 csel2 0 0",
+              "vcsel3 csel3 0 0", "vt0 trim0 0 0", "vt1 trim1 0 0", "vt2 trim2 0 0", f"vt3 trim3 0 {vdd}", ""]
+
+    # column 0 with its sixteen cells, row 1 holding 0 so that bl0 falls
+    for row in range(ROWS):
+        wlb = "wlb_read" if row == READ_ROW else "wlb_rest"
+        lines.append(f"xr{row} bl0 blb0 {wlb} cs0 vc0 vdd 0 lovage_bitcell")
+    lines += COLUMN_WIRE + IDLE_COLUMNS
+    lines += ["xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3 csel0 csel1 csel2 csel3",
+              "+ rd pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice",
+              "xln dnext dout 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
+              "xlp dnext dout vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3",
+              "cdout dout 0 15f", ""]
+    vddc = env["SIGNOFF_VDDC"]
+    for row in range(ROWS):
+        high, low = ("0", vddc) if row % 2 else (vddc, "0")
+        lines += [f".ic v(xr{row}.q)={high}", f".ic v(xr{row}.qb)={low}"]
+    return lines
+
+
+# bitline and data-line capacitance
+
+def charge_deck(env, netlist):
+    vdd = env["SIGNOFF_VDD"]
+    lines = head("model: capacitance of the bitline and the data line", env, netlist)
+    lines += column_and_slice(env, "0", pulse(vdd, SAE_CLOSE))
+    pulls = []
+    for start in (PULL_START, SECOND_PULL):
+        end = start + PULL_TIME
+        pulls += [f"{seconds(start)} 0", f"{seconds(start + EDGE / 6)} {PULL_CURRENT:g}",
+                  f"{seconds(end)} {PULL_CURRENT:g}", f"{seconds(end + EDGE / 6)} 0"]
+    lines += [f"ipull bl0 0 pwl(0 0 {' '.join(pulls)})", ""]
+    for label, when in (("open_before", PULL_START - 20e-12), ("open_after", SETTLED),
+                        ("closed_before", SECOND_PULL - 20e-12), ("closed_after", SECOND_SETTLED)):
+        for name, node in (("bl", "v(bl0)"), ("blb", "v(blb0)"), ("dl", "v(xslice.dl)"), ("dlb", "v(xslice.dlb)")):
+            lines.append(f".meas tran {name}_{label} find {node} at={seconds(when)}")
+    lines += [".save v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb)",
+              f".tran {seconds(MAX_STEP)} {seconds(SECOND_SETTLED + 50e-12)} 0 {seconds(MAX_STEP)}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# short read on transistors
+
+def read_deck(env, netlist):
+    vdd = env["SIGNOFF_VDD"]
+    lines = head("model: one read of the slice with its column", env, netlist)
+    stop = WORD_LINE + SAE_DELAY + 0.3e-9
+    lines += column_and_slice(env, pulse(vdd, WORD_LINE), pulse(vdd, WORD_LINE + SAE_DELAY))
+    half = float(vdd) / 2
+    lines += [f".meas tran word_line_rise when v(xr{READ_ROW}.lwl)={half:g} rise=1",
+              f".meas tran sense_enable_rise when v(sae)={half:g} rise=1"]
+    for name, node in (("bl", "v(bl0)"), ("blb", "v(blb0)"), ("dl", "v(xslice.dl)"), ("dlb", "v(xslice.dlb)")):
+        lines.append(f".meas tran {name}_at find {node} when v(sae)={half:g} rise=1")
+    lines += [f".meas tran vc_at find v(vc0) when v(xr{READ_ROW}.lwl)={half:g} rise=1",
+              f".save v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(sae) v(vc0) v(xr{READ_ROW}.lwl)",
+              f".tran {seconds(MAX_STEP)} {seconds(stop)} 0 {seconds(MAX_STEP)}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# amplifier noise at its integration bias
+
+def amplifier_devices():
+    """Tail, input pair and one trim channel of each bank of lovage_senseamp, as its netlist draws them."""
+    try:
+        with open(SENSEAMP) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {SENSEAMP}: {error.strerror}") from None
+    devices = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("xtail", "xinl", "xinr", "xtrim0_0", "xfixoff0"):
+            devices[words[0].lower()] = words
+    if set(devices) != {"xtail", "xinl", "xinr", "xtrim0_0", "xfixoff0"}:
+        raise BenchError(f"{SENSEAMP} lacks the tail, the input pair or a trim unit")
+    return devices
+
+
+def device_size(words):
+    sizes = {}
+    for word in words[6:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            sizes[key.lower()] = value
+    try:
+        return float(sizes["w"]), float(sizes["l"])
+    except (KeyError, ValueError):
+        raise BenchError(f"no literal w and l on {' '.join(words[:6])}") from None
+
+
+def noise_deck(env, devices):
+    try:
+        with open(env["SIGNOFF_HEADER"]) as handle:
+            if re.search(r"^\s*\.option.*\bklu\b", handle.read(), re.IGNORECASE | re.MULTILINE):
+                raise BenchError("the header sets KLU, which breaks .noise")
+    except OSError as error:
+        raise BenchError(f"cannot read the header: {error.strerror}") from None
+    vdd = float(env["SIGNOFF_VDD"])
+    tail, left, right, unit, ballast = (devices[name] for name in ("xtail", "xinl", "xinr", "xtrim0_0", "xfixoff0"))
+    options = " ".join(tail[6:])
+    lines = ["model: input noise of the amplifier at its integration bias",
+             f".include {env['SIGNOFF_HEADER']}", ".option num_threads=1", "",
+             f"vsae sae 0 {vdd}", f"vdl dl 0 dc {vdd} ac 1", f"vdlb dlb 0 {vdd}",
+             f"vbias bias 0 {vdd - INTEGRATION_DROP:g}",
+             "* inductors hold the integration nodes at their bias and let them float above a few kHz",
+             "lbias di bias 1", "lbiasb dib bias 1", "cdi di 0 30f", "cdib dib 0 30f",
+             f"xtail tail sae 0 0 {tail[5]} {options}",
+             f"xinl di dl tail 0 {left[5]} {' '.join(left[6:])}",
+             f"xinr dib dlb tail 0 {right[5]} {' '.join(right[6:])}",
+             "* one trim channel on and one off, for the switched capacitance",
+             "vzero zero 0 0", f"vgate gate_on 0 {vdd - INTEGRATION_DROP:g}", f"vhigh high 0 {vdd}",
+             f"xon zero gate_on zero 0 {unit[5]} {' '.join(unit[6:])}",
+             f"xoff high gate_on high 0 {ballast[5]} {' '.join(ballast[6:])}",
+             ".control", "op",
+             "let gm = @m.xinl.msky130_fd_pr__nfet_01v8[gm]",
+             "let id = @m.xinl.msky130_fd_pr__nfet_01v8[id]",
+             "let vth = @m.xinl.msky130_fd_pr__nfet_01v8[vth]",
+             "let con = @m.xon.msky130_fd_pr__nfet_01v8[cgg]",
+             "let coff = @m.xoff.msky130_fd_pr__nfet_01v8[cgg]",
+             "echo input_gm = $&gm", "echo input_id = $&id", "echo input_vth = $&vth",
+             "echo channel_on_c = $&con", "echo channel_off_c = $&coff",
+             f"noise v(di,dib) vdl dec 20 {NOISE_START:g} {NOISE_STOP:g}",
+             "setplot noise1", "wrdata input_noise.txt inoise_spectrum",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# running
+
+def run(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    lowered = log.lower()
+    if result.returncode != 0 or re.search(r"\berror\b", lowered) or "failed" in lowered or "no convergence" in lowered:
+        raise BenchError(f"ngspice failed on {name}.sp (exit {result.returncode}); see {name}.log")
+    return log
+
+
+def figures(log, names, deck):
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{deck}: unreadable figure {line.strip()!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{deck}: no figure for {', '.join(missing)}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{deck}: {name} is {value}")
+    return values
+
+
+def spectrum(path):
+    frequencies, density = [], []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if not words:
+                    continue
+                if len(words) != 2:
+                    raise BenchError(f"unreadable line in {path}: {line.strip()}")
+                try:
+                    frequencies.append(float(words[0]))
+                    density.append(float(words[1]))
+                except ValueError:
+                    raise BenchError(f"unreadable line in {path}: {line.strip()}") from None
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    return frequencies, density
+
+
+def wire_capacitance(netlist, node):
+    """Extracted capacitance from a net of the flat slice to every other net (F)."""
+    total, found = 0.0, False
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][:1].lower() == "c" and node in (words[1].lower(), words[2].lower()):
+            try:
+                total += float(words[3])
+            except ValueError:
+                raise BenchError(f"unreadable capacitor in the netlist: {line.strip()}") from None
+            found = True
+    return total if found else 0.0
+
+
+def measure(env):
+    folder = env["SIGNOFF_DIR"]
+    netlist = netlist_text(env)
+    if not has_subcircuit(netlist, "lovage_slice"):
+        raise BenchError("the netlist holds no lovage_slice")
+    devices = amplifier_devices()
+    decks = {"read": read_deck(env, netlist), "charge": charge_deck(env, netlist),
+             "cell": cell_deck(env, netlist), "noise": noise_deck(env, devices)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logs = dict(zip(decks, pool.map(lambda item: run(folder, *item), decks.items())))
+
+    vdd = float(env["SIGNOFF_VDD"])
+    cell = figures(logs["cell"], ("read_current", "cell_q", "cell_qb"), "cell.sp")
+    if cell["cell_q"] > 0.25 * vdd or cell["cell_qb"] < 0.5 * float(env["SIGNOFF_VDDC"]):
+        raise BenchError(f"cell.sp: the cell did not hold 0 (q {cell['cell_q']:.3f} V, qb {cell['cell_qb']:.3f} V)")
+    names = [f"{node}_{state}_{when}" for node in ("bl", "blb", "dl", "dlb") for state in ("open", "closed")
+             for when in ("before", "after")]
+    measured = {"cell": cell,
+                "charge": figures(logs["charge"], names, "charge.sp"),
+                "read": figures(logs["read"], ("word_line_rise", "sense_enable_rise", "bl_at", "blb_at", "dl_at",
+                                               "dlb_at", "vc_at"), "read.sp"),
+                "noise": figures(logs["noise"], ("input_gm", "input_id", "input_vth", "channel_on_c",
+                                                 "channel_off_c"), "noise.sp")}
+    measured["spectrum"] = spectrum(os.path.join(folder, "input_noise.txt"))
+    flat = not has_subcircuit(netlist, "lovage_senseamp")
+    measured["wire"] = wire_capacitance(netlist, "xsa_dib") if flat else 0.0
+    return measured
+
+
+def fall(values, high, low, state):
+    """Drop of high - low over a pull (V)."""
+    return ((values[f"{high}_{state}_before"] - values[f"{low}_{state}_before"])
+            - (values[f"{high}_{state}_after"] - values[f"{low}_{state}_after"]))
+
+
+def count_devices(prefix):
+    try:
+        with open(SENSEAMP) as handle:
+            return sum(1 for line in handle if line.split()[:1] and line.split()[0].lower().startswith(prefix))
+    except OSError as error:
+        raise BenchError(f"cannot read {SENSEAMP}: {error.strerror}") from None
+
+
+def main():
+    try:
+        env = environment()
+        measured = measure(env)
+        cell, charge, read, noise = (measured[name] for name in ("cell", "charge", "read", "noise"))
+        devices = amplifier_devices()
+
+        # block parameters
+        charge_taken = PULL_CURRENT * PULL_TIME
+        total = charge_taken / fall(charge, "dl", "dlb", "open")
+        bitline = charge_taken / fall(charge, "bl", "blb", "closed")
+        data_line = total - bitline
+        capacitance = model.total_capacitance(bitline, data_line)
+        time = model.integration_time(read["word_line_rise"], read["sense_enable_rise"])
+        current = cell["read_current"]
+
+        # split, model and transistors
+        predicted = model.split(current, time, capacitance)
+        transistor = read["dlb_at"] - read["dl_at"]
+        transistor_bitline = read["blb_at"] - read["bl_at"]
+        model.positive("transistor split", transistor)
+        error = 100 * abs(predicted - transistor) / transistor
+
+        # offset before trim
+        gm_over_id = noise["input_gm"] / noise["input_id"]
+        input_pair = model.pair_sigma(model.nfet_vt_sigma(*device_size(devices["xinl"])))
+        latch_pair = model.pair_sigma(model.nfet_vt_sigma(*latch_size("xnl")))
+        reset_pair = model.pair_sigma(model.pfet_vt_sigma(*latch_size("xrsetb")))
+        gain = model.integration_gain(gm_over_id, noise["input_vth"])
+        unit_w, unit_l = device_size(devices["xtrim0_0"])
+        switched_channels = count_devices("xtrim")
+        load = model.load_offset(model.load_mismatch(switched_channels, unit_w, unit_l), gm_over_id)
+        offset = model.offset_sigma(input_pair, latch_pair, reset_pair, gain, load)
+
+        # trim residue
+        unit_channels = count_devices("xtrim0_")
+        channel_on, channel_off = noise["channel_on_c"], noise["channel_off_c"]
+        unit = unit_channels * (channel_on - channel_off)
+        node = measured["wire"] + switched_channels * (channel_on + channel_off) / 2
+        step = model.trim_step(unit, node, gm_over_id)
+        unit_sigma = model.load_mismatch(unit_channels, unit_w, unit_l) / math.sqrt(2)
+        residue = model.residue_sigma(step, model.step_mismatch(step, unit_sigma, MID_CODE_UNITS))
+
+        # noise and error rate
+        frequencies, density = measured["spectrum"]
+        noise_sigma = model.integrated_noise(frequencies, density, time)
+        trimmed = model.total_sigma(residue, noise_sigma)
+        untrimmed = model.total_sigma(offset, noise_sigma)
+        q = model.q_factor(predicted, trimmed)
+        q_untrimmed = model.q_factor(predicted, untrimmed)
+        needed = model.time_for_error_rate(current, capacitance, trimmed, TARGET_LOG10_BER)
+    except (BenchError, model.ModelError) as error:
+        print(f"lovage.model_bench: {error}", file=sys.stderr)
+        return 1
+
+    rows = [("read_current_ua", current * 1e6, "model input, one cell at the precharge level"),
+            ("bitline_ff", bitline * 1e15, "model input, charge measurement with the mux closed"),
+            ("data_line_ff", data_line * 1e15, "model input, charge measurement with the mux open"),
+            ("integration_ps", time * 1e12, "model input, lwl to sae in the transistor read"),
+            ("vc_at_word_line_v", read["vc_at"], "transistors"),
+            ("split_mv", predicted * 1e3, "model, I t / C"),
+            ("split_transistor_mv", transistor * 1e3, "transistors, dlb - dl at sae"),
+            ("split_bitline_transistor_mv", transistor_bitline * 1e3, "transistors, blb - bl at sae"),
+            ("split_error_pct", error, "model against transistors"),
+            ("noise_uv", noise_sigma * 1e6, "model, estimate from .noise"),
+            ("offset_sigma_mv", offset * 1e3, "model, before trim"),
+            ("trim_step_mv", step * 1e3, "model"),
+            ("residue_sigma_mv", residue * 1e3, "model, after trim"),
+            ("q", q, "model, after trim"),
+            ("ber_log10", model.log10_bit_error_rate(q), "model, after trim"),
+            ("ber_untrimmed_log10", model.log10_bit_error_rate(q_untrimmed), "model, before trim"),
+            ("integration_for_ber_ps", needed * 1e12, f"model, integration for a BER of 1e{TARGET_LOG10_BER}")]
+    for name, value, source in rows:
+        print(f"{name} = {value:.4g}")
+        print(f"# {name}: {source}")
+    return 0
+
+
+def latch_size(name):
+    try:
+        with open(SENSEAMP) as handle:
+            for line in handle:
+                words = line.split()
+                if words and words[0].lower() == name:
+                    return device_size(words)
+    except OSError as error:
+        raise BenchError(f"cannot read {SENSEAMP}: {error.strerror}") from None
+    raise BenchError(f"{SENSEAMP} has no {name}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
