@@ -539,3 +539,26 @@ point. Meeting 150 CPU minutes would need each pattern run under about 8 CPU min
 and the tolerance study above found no setting that cheap whose words and edges stay near the reference.
 The rows ask for the whole macro at every corner, so the budget stays listed as out of reach with its best
 figure.
+
+Cell supply late for the word line
+----------------------------------
+
+The model bench's first read deck followed the slice bench, which raises ``rd`` 0.7 ns before the word line.
+There the column's cell supply ``vc`` stood at only 1.50 V at tt when the word line opened and reached
+1.78 V about 3.5 ns later: the header's gate switches about 0.6 ns after ``rd``, and ``vc`` then rises with a
+time constant near 1 ns. The plan wants ``vc`` at VDD before ``lwl`` rises, so the read deck of the model
+bench now raises ``rd`` 3 ns ahead (``vc`` 1.799 V when the word line opens). The macro's control raises
+``rd`` one delay segment, about 0.27 ns at tt, before the word line, so its reads most likely open the cell
+with ``vc`` close to VDDC. This was not measured in the macro yet and stands in ``signoff/pending``.
+
+Model split at the skewed corners
+---------------------------------
+
+The first cut of the model predicts the data-line split at ``sae`` from the cell's read current, the
+bitline and data-line capacitance measured by a known charge, and the integration time of the transistor
+read. Against the transistor read of the extracted slice it is within 7.1% at tt, 6.0% at ss and 0.03% at
+ff, but 28.5% off at sf and 25.1% at fs (``signoff sim`` of the ``model`` bench, one run a corner). The
+measured data-line capacitance moves from 83 fF at ff to 192 fF at ss, more than wire and junctions
+explain, so the charge measurement most likely includes a non-linear part, such as the amplifier's floating
+tail. The close figure at ff may be partly luck. The cause at the skewed corners was not found in this
+session.

@@ -120,7 +120,7 @@ gate, and VDDC is a supply of the user's).
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
-the KLayout Python module and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+the KLayout Python module, Icarus Verilog and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
 The main job, the checkerboard over all 64 words at typical followed by the read access, prints the words
@@ -136,6 +136,13 @@ Python tests, then `signoff run` on every configuration under `signoff/`, and th
 `make bench BENCH=trim CORNER=ss` runs one bench at one corner. `make tables` regenerates the gm/ID and
 inverter delay tables under `tables/`, and `make benches` the generated macro testbenches under `benches/`.
 Both are committed with their generators (`lovage/tables.py`, `lovage/benchgen.py`).
+
+The trim search is a SystemVerilog block, `rtl/lovage_trim_search.sv`. It searches the four amplifiers
+in parallel, two cycles a bit: one cycle presents the trial code with `ce` and `cal` raised for the next,
+and the calibration cycle's `dout` decides the bit on the edge that ends it. `done` rises with the codes
+eight cycles after `start` and holds until the next `start`. Its self-checking Icarus bench is the
+`trim_rtl` bench, and `lovage/model.py` is the model of a read, whose parameters the `model` bench takes
+from block simulations at each corner.
 
 `make layout` draws the slice, and `signoff run signoff/slice.toml` checks it alone (DRC, LVS, extraction,
 the slice read bench and the planted layout fault). `make crossings` runs each block's shortest bench at the
