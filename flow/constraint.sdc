@@ -15,8 +15,10 @@ set_load 0.01 [all_outputs]
 # port budgets
 set outside [at_mean_arrival clk]
 
-# the macro's registers launch the inputs on the rising edge and settle them within 2 ns
+# start and rst settle within 2 ns of the rising edge, and dout only at the macro's access time, which the
+# specification allows up to 5 ns
 set_input_delay {*}$outside -max 2.0 $inputs
+set_input_delay {*}$outside -max 5.0 [get_ports {dout[*]}]
 set_input_delay {*}$outside -min 0.0 $inputs
 
 # the macro samples the outputs on the rising edge: valid 2 ns before it, and held until 1 ns after it,
