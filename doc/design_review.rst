@@ -180,4 +180,6 @@ row names the part and the finding stands in ``signoff/pending``.
      - serious
      - The whole run is held to 150 CPU minutes, and the SystemVerilog code is to be compared with the tested
        Python search replayed on recorded decisions.
-     - The README's run-time table. The SystemVerilog search is not built yet and is listed as pending.
+     - The README's run-time table. The SystemVerilog search is built and checked by its own Icarus bench
+       (``trim_rtl``), but the trim bench does not drive the slice from it or replay its decisions yet, as
+       listed in ``signoff/pending``.
