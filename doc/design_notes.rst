@@ -505,6 +505,11 @@ and the access at ss was 4.32 ns with a split of 164 to 166 mV (``signoff sim`` 
 against 4.34 ns before. The limit is far off. What remains is the slice's wire and the four sense
 amplifiers, whose integration nodes discharge fully in every read. Both live in the drawn slice.
 
+The same deck run once more with an operating point in place of ``uic`` (``ngspice -b`` on a copy of the run
+folder) gave 6.5155 pJ a read and 0.3439 pJ an idle cycle, against 6.5160 and 0.3439 pJ with ``uic``. The
+start does not move the figure on these netlists, so the earlier gap of 4.55 against 4.32 pJ on the
+schematic slice was not reproduced, and its cause stays unknown.
+
 Sign-off CPU time on the extracted slice
 ----------------------------------------
 
