@@ -13,28 +13,25 @@ class ModelError(ValueError):
     pass
 
 
-def positive(name, value):
+def number(name, value, allow_zero=False):
     if isinstance(value, bool):
         raise ModelError(f"{name} must be a number, not {value!r}")
     try:
-        number = float(value)
+        result = float(value)
     except (TypeError, ValueError):
         raise ModelError(f"{name} must be a number, not {value!r}") from None
-    if not math.isfinite(number) or number <= 0:
-        raise ModelError(f"{name} must be positive and finite, not {value!r}")
-    return number
+    if not math.isfinite(result) or result < 0 or (result == 0 and not allow_zero):
+        bound = "zero or positive" if allow_zero else "positive"
+        raise ModelError(f"{name} must be {bound} and finite, not {value!r}")
+    return result
+
+
+def positive(name, value):
+    return number(name, value)
 
 
 def not_negative(name, value):
-    if isinstance(value, bool):
-        raise ModelError(f"{name} must be a number, not {value!r}")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ModelError(f"{name} must be a number, not {value!r}") from None
-    if not math.isfinite(number) or number < 0:
-        raise ModelError(f"{name} must be zero or positive and finite, not {value!r}")
-    return number
+    return number(name, value, allow_zero=True)
 
 
 # bitline split
