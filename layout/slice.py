@@ -464,6 +464,10 @@ def senseamp(d, y0):
     for sign in (1, -1):
         latch_channel.via(c + sign * SPINE["vss"], "vss")
     ni_channel.li(c, tail.gate_y[0], "sae")
+
+    # the tail's li crosses setb and dl below the sae track, so a stub crosses dlb and resetb above it; it sits
+    # 0.1 um left of centre because the dl gate li beside it runs longer than the dlb one
+    li_to(d, c - 0.1, ni_channel.y["sae"], ni_channel.y["resetb"] + 0.1)
     for sign in (1, -1):
         ni_channel.via(c + sign * SPINE["sae"], "sae")
 
@@ -484,6 +488,10 @@ def senseamp(d, y0):
         x_gate = lower.gx[0] - 0.25
         d.box("li", x_gate - 0.085, lower.gate_y[0] - 0.085, lower.gx[0], lower.gate_y[0] + 0.085)
         ni_channel.li(x_gate, lower.gate_y[0], other["in"])
+
+        # the dl gate li crosses the sae track on its way down, so the dlb one runs as far past it
+        if side == "left":
+            li_to(d, x_gate, ni_channel.y[other["in"]], ni_channel.y["sae"] - 0.125)
         input_channel.li(lower.sd[0], lower.li_y[0][1], other["d"])
         dummy(d, x_dummy, y_i1, w_in, l_in, "bottom")
         upper = Mos(d, "n", x_input, y_i2, w_in, l_in, 1, "top")
@@ -567,9 +575,10 @@ LOGIC_END = LOGIC_SPACE / 2 + 0.15
 # the nets beside bl and blb stop below the mux rows, so that the bitlines run up clear of switching lines
 VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "rdsel": 1.05, "read_g": 1.5, "release": 1.95,
             "sel_b": 2.4, "hold_g": 2.85, "sel": 3.3, "rdsel_b": 0.6, "csel": 3.8}
-STRAP = {"vdd": 8.8, "pre_b": 17.43}
+STRAP = {"vdd": 8.8, "pre_b": 0.45}
 DATA_X = {"dl": 4.4, "dlb": 13.2}
-SENSE_X = {"sae": 0.45, "sae_b": 1.5}
+# sae and sae_b keep to the right edge, near their inverter and clear of the data line risers
+SENSE_X = {"sae": WIDTH - 0.45, "sae_b": 16.6}
 # diffusion keeps this far from a column edge, so that implants clear those of the next column or slice
 EDGE = 0.32
 
@@ -665,18 +674,18 @@ def periphery(d, y0):
     x = inverter(d, w_channel, w_rows, x, GATES["din_inv"], "din", "din_b") + 0.27
     x = nand(d, w_channel, w_rows, x, GATES["data_nand"], "din_b", "wen", "zero_b") + 0.27
     x = inverter(d, w_channel, w_rows, x, GATES["data_inv"], "zero_b", "zero") + 0.27
+
+    # the sae_b inverter sits at the right edge, in the gap the din inverter leaves on the left, so that sae
+    # and sae_b stay short and keep away from the dlb riser, where they would couple to dlb alone
+    size = GATES["sae_b_inv"]
+    x_right = WIDTH - 0.5 - logic_length(1, max(size[1], size[3]))
+    inverter(d, w_channel, w_rows, x_right, size, "sae", "sae_b")
     size = GATES["data_nand"]
-    x_right = WIDTH - 0.5 - logic_length(2, max(size[1], size[3]))
+    x_right -= 0.27 + logic_length(2, max(size[1], size[3]))
     nand(d, w_channel, w_rows, x_right, size, "din", "wen", "one_b")
     size = GATES["data_inv"]
     x_right -= 0.27 + logic_length(1, max(size[1], size[3]))
     inverter(d, w_channel, w_rows, x_right, size, "one_b", "one")
-
-    # the sae_b inverter sits on the right, in the gap the din inverter leaves on the left, so that it keeps
-    # out of the centre where dl and dlb must see the same wiring
-    size = GATES["sae_b_inv"]
-    x_right -= 0.27 + logic_length(1, max(size[1], size[3]))
-    inverter(d, w_channel, w_rows, x_right, size, "sae", "sae_b")
 
     # data line pull-downs, mirrored about the centre just past the left gates
     def data_half(own, other, side):
@@ -684,7 +693,7 @@ def periphery(d, y0):
         net = "dl" if side == "left" else "dlb"
         gate = "zero" if side == "left" else "one"
         pull = Mos(d, "n", x, w_rows["n_y"], width, length, 1, "bottom", space=LOGIC_SPACE, narrow=True, end=LOGIC_END)
-        assert WIDTH - pull.x + 0.27 <= x_right + 1e-6, "the right pull-down meets the sae_b inverter"
+        assert WIDTH - pull.x + 0.27 <= x_right + 1e-6, "the right pull-down meets the right gates"
         li_to(d, pull.sd[0], pull.li_y[0][1], w_rows["vss"])
         w_channel.li(pull.sd[1], pull.li_y[1][0], net)
         w_channel.li(pull.gx[0], pull.gate_y[0], gate)
@@ -714,8 +723,8 @@ def periphery(d, y0):
         stack_m3(d, DATA_X[net], w_channel.y[net])
         w_channel.mark(net, DATA_X[net])
 
-    # every full-width net runs edge to edge, so that the two halves see the same tracks
-    for net in ("wen", "din", "sae", "sae_b", "pre_b"):
+    # the nets beside the data lines run edge to edge, so that the two halves see the same tracks
+    for net in ("wen", "din", "pre_b"):
         w_channel.mark(net, 0.2)
         w_channel.mark(net, WIDTH - 0.2)
     w_channel.via(STRAP["pre_b"], "pre_b")
