@@ -143,7 +143,7 @@ def spine(d, x, y0, y1):
 
 
 class Channel:
-    """horizontal met1 tracks between two device rows; entries of nets share one track"""
+    """horizontal met1 tracks between two device rows; entries of nets share one track, None leaves one empty"""
 
     def __init__(self, d, y0, nets):
         self.d = d
@@ -151,6 +151,8 @@ class Channel:
         self.xs = {}
         self.contacts = {}
         for index, entry in enumerate(nets):
+            if entry is None:
+                continue
             for net in (entry if isinstance(entry, tuple) else (entry,)):
                 self.y[net] = snap(y0 + 0.27 + 0.4 * index)
                 self.xs[net] = []
@@ -735,7 +737,8 @@ def periphery(d, y0):
     # column logic, four blocks
     blocks = [
         ("select", False, [per_column("csel"), "sae_b", per_column("sel_b"), per_column("sel")]),
-        ("release", True, ["pre_b"] + [f"csel{c}" for c in columns] + [per_column("release_b"), per_column("release")]),
+        # the short release_b tracks keep pre_b off the full-width selects
+        ("release", True, ["pre_b", per_column("release_b")] + [f"csel{c}" for c in columns] + [per_column("release")]),
         ("read", False, ["rd", per_column("csel"), per_column("rdsel_b"), per_column("rdsel")]),
         ("header", True, [per_column("read_g"), per_column("hold_g"), per_column("rdsel"), per_column("rdsel_b")]),
     ]
