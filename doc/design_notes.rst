@@ -471,3 +471,80 @@ refuses ideal elements that the layout cannot hold, so they were taken out once 
 extracted netlist carries the wiring instead (18.6 fF on each data line after the wiring was balanced,
 ``signoff extract``). While the macro still runs on the schematic slice, its data lines therefore carry no
 wire estimate.
+
+Switched wire capacitance of the drawn slice
+--------------------------------------------
+
+The read energy on the extracted slice was 6.68 pJ at tt, against 4.55 pJ on the schematic slice, and most
+of the difference is wire on nets that switch in every read. The slice layout was reworked to shorten that
+wire without touching the sense amplifier's matching. ``sae`` now rises at the right edge of the slice
+instead of the left, and the ``sae_b`` inverter sits at the right edge of the write driver, so ``sae`` and
+``sae_b`` no longer run across the write driver and ``sae_b`` drops to the column selects beside its
+inverter. The ``pre_b`` strap moved to the left edge that ``sae`` left free. In the release block the
+``release_b`` tracks now lie between ``pre_b`` and the four full-width ``csel`` tracks.
+
+Each shared control keeps one track from edge to edge for abutment (``sae`` in the latch pfet channel,
+``pre_b`` and ``csel`` in the release block). ``dl`` and ``dlb`` keep their full-width tracks in the
+bitline channel, because a trimmed pair would cross the verticals of column 0 on one side and of column 3 on
+the other, and those switch in a read of their column.
+
+The old ``sae`` wiring was balanced on ``dl`` and ``dlb`` by accident. Inside the sense amplifier ``sae``
+coupled 0.564 fF to ``dl`` and 0.490 fF to ``dlb``, because the tail's gate li crosses ``dl`` below the
+``sae`` track and the ``dl`` gate li crosses the ``sae`` track. The ``sae_b`` inverter beside the ``dlb``
+riser made up the difference. With that inverter moved, an li stub above the ``sae`` track now crosses
+``dlb`` and ``resetb``, and the ``dlb`` gate li runs on past the ``sae`` track. The stub sits 0.1 um left of
+centre, which brings the two couplings to 0.6015 and 0.6017 fF.
+
+Totals for each net are the sums of every extracted capacitor that touches it (``signoff run
+signoff/slice.toml``, netlist ``build/signoff/slice/netlists/lovage_slice.spice``, extracted slice). The
+layout before is commit ``e659dbb`` and the layout after is commit ``1b05590``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - After (fF)
+   * - ``sae``
+     - 18.93
+     - 15.32
+   * - ``sae_b``
+     - 10.91
+     - 8.04
+   * - ``pre_b``
+     - 13.76
+     - 13.18
+   * - ``csel0`` to ``csel3``
+     - 10.49 to 11.33
+     - 9.94 to 11.31
+   * - ``dl``, ``dlb``
+     - 18.62, 18.58
+     - 18.55, 18.61
+   * - ``xsa_di``, ``xsa_dib``
+     - 14.77, 14.89
+     - 14.76, 14.90
+   * - ``xsa_setb``, ``xsa_resetb``
+     - 10.09, 10.65
+     - 10.09, 10.65
+   * - ``sel_b0`` to ``sel_b3``
+     - 8.34 to 8.44
+     - 8.39 to 8.44
+
+The integration nodes are unchanged, so the trim step is too. With 30 samples at ss (``signoff sim
+signoff/lovage.toml trim --corner ss``, extracted slice) the step averaged 1.25 mV before and 1.28 mV after,
+the worst trimmed offset was 3.25 mV before and 3.34 mV after, and the offset sigma before trim rose from
+4.52 to 4.96 mV. The read energy after the change is 6.62 pJ at tt (``signoff sim signoff/lovage.toml energy
+--corner tt``, extracted slice). The figure before the change was not rerun here. The trim bench was not run
+at the other corners, and the access bench was not rerun.
+
+A shorter ``sae`` was tried and not kept. With the ``sae`` spines moved from 5.0 um to 1.1 um beside the
+centre, so that they come up beside the tail, ``sae`` fell to 12.92 fF on the extracted slice. The track in
+the latch pfet channel then faces ``setb`` alone between the spines, since ``setb`` lies below ``resetb``
+there, and ``sae`` coupled 1.30 fF to ``setb`` against 1.09 fF to ``resetb`` (1.78 and 1.68 fF before). At
+ss the mean offset before trim moved from 0.44 to 3.12 mV, and one sample's search ended on a 3 mV bracket.
+With that track left open between the spines, ``sae`` was 12.61 fF, the two couplings were 1.12 and 1.01 fF,
+and the mean offset returned to 0.44 mV. The offset sigma before trim then rose to 5.36 mV and the step fell
+to 1.22 mV, so the worst trimmed offset reached 4.52 mV, with one sample beyond the trim range at code 0
+(same trim bench at ss). Across the three layouts the offset sigma at ss rose as the ``sae`` load fell
+(4.52, 4.96 and 5.36 mV), which suggests that the offset depends on the ``sae`` edge rate. The
+change waits until that dependence is understood.
