@@ -510,6 +510,14 @@ folder) gave 6.5155 pJ a read and 0.3439 pJ an idle cycle, against 6.5160 and 0.
 start does not move the figure on these netlists, so the earlier gap of 4.55 against 4.32 pJ on the
 schematic slice was not reproduced, and its cause stays unknown.
 
+The third attempt shortened the slice's own wire on ``sae``, ``sae_b`` and ``pre_b`` (see "Switched wire
+capacitance of the drawn slice" below). With it and the two control steps, a read costs 6.45 pJ and an idle
+cycle 0.34 pJ at tt, and the access at ss is 4.28 ns with a split of 154 mV (``signoff sim`` of the
+``energy`` and ``access`` benches, extracted slice, merge commit ``aafc78b``). Three attempts have taken
+0.23 pJ off 6.68. The limit needs a different sense amplifier, one whose integration nodes stop short of
+ground once the latch has decided, and a slice whose data lines and integration nodes carry less wire. Both
+are a redesign of the drawn slice, so the row stays in ``signoff/pending`` with this figure.
+
 Sign-off CPU time on the extracted slice
 ----------------------------------------
 
