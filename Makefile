@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * o
 CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_rc_low ff_rc_high
 CROSSING_BENCHES := snm_half snm_read wtp access
 
-.PHONY: all build layout tables benches check-generated checkerboard bench crossings pytest signoff test
+.PHONY: all build layout tables benches check-generated checkerboard bench crossings plots pytest signoff test
 
 all: build
 
@@ -52,6 +52,10 @@ crossings:
 	  signoff sim sweeps/crossings.toml trim --corner $$corner --samples 2 > build/crossings/$$corner.trim.txt 2>&1 || status=1; \
 	done; \
 	tail -n 4 build/crossings/*.txt; exit $$status
+
+# the datasheet's curves, from the run folders of the last whole signoff run
+plots:
+	$(PYTHON) -m lovage.plots build/signoff/lovage/spec doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
