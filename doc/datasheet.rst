@@ -160,11 +160,11 @@ the model.
      - extracted slice
    * - Offset sigma before trim (mV)
      - at most 10 (stretch)
-     - 4.72
-     - 4.87
-     - 4.95
-     - 4.45
-     - 5.02
+     - 4.80
+     - 4.96
+     - 5.04
+     - 4.52
+     - 5.11
      - extracted slice
    * - Trim step (mV)
      - 2.3 to 4 (plan)

@@ -553,6 +553,9 @@ and the tolerance study above found no setting that cheap whose words and edges 
 The rows ask for the whole macro at every corner, so the budget stays listed as out of reach with its best
 figure.
 
+The clean-clone run of ``.ci/run`` at commit ``2072e59`` then took 329 CPU minutes (``/usr/bin/time``) and
+68.6 minutes of wall time on 8 cores, with 224 of those minutes in the eight pattern runs.
+
 Cell supply late for the word line
 ----------------------------------
 

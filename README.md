@@ -81,34 +81,37 @@ calibration and read states in steps.
 
 ## Results
 
-Every figure below names the run that made it. `signoff sim` is a single bench of `signoff/lovage.toml`
-run in this tree on 2026-12-24, at the commit given in the design notes where a netlist has moved since.
-Mismatch rows use 30 fixed-seed samples at each of the five corners. The macro rows are on the schematic
-slice: the drawn slice is checked alone, and its extracted netlist is not in the macro benches yet (see
-`signoff/pending`). The specification's limits are in `signoff/lovage.limits.toml`.
+Every figure below comes from one clean-clone run of `.ci/run` at commit `2072e59` (`signoff run
+signoff/lovage.toml` on 8 cores, 2026-12-24). Mismatch rows use 30 fixed-seed samples at each of the five
+corners. The macro rows simulate the slice extracted from its layout with the rest of the macro on its
+schematic, and the cell rows the schematic cell. signoff's tables label the macro rows after the bitcell,
+which has no layout, as schematic. Both planted faults of the macro (a local inverter on VDD, and the search
+keeping the wrong branch) were caught. The specification's limits are in
+`signoff/lovage.limits.toml`, and `doc/datasheet.rst` gives every row at every corner.
 
-| row | limit | figure | corners and samples | source | run |
-|---|---|---|---|---|---|
-| read access, clock to valid data | at most 5.0 ns | 3.74 ns at ss (tt 2.43, ff 1.81, sf 3.39, fs 2.94) | five corners | schematic | `signoff sim`, bench access |
-| half-selected SNM, mean minus 3 sigma, VDDC 1.32 V | at least 250 mV | 354 mV at sf (tt 453) | five corners, 30 samples | schematic | `signoff sim`, bench snm_half |
-| read SNM, mean minus 3 sigma, cell supply 1.62 V | at least 100 mV | 333 mV at sf | five corners, 30 samples | schematic | `signoff sim`, bench snm_read |
-| write trip, mean minus 3 sigma, VDD 1.98 V | at least 200 mV | 699 mV at fs | five corners, 30 samples | schematic | `signoff sim`, bench wtp |
-| offset after trim, worst sample | at most 5 mV | 6.85 mV at sf, not met (tt 4.94, ss 4.92, fs 3.30); no figure at ff, where one sample's bisection did not close | five corners, 30 samples | schematic slice | `signoff sim`, bench trim |
-| offset sigma before trim (stretch) | at most 10 mV | 5.46 mV at sf (tt 4.58, ss 4.82, fs 4.06) | five corners, 30 samples | schematic slice | `signoff sim`, bench trim |
-| offset after trim, worst sample, on the drawn slice | at most 5 mV | 3.25 mV at ss (tt 2.47, ff 2.15, sf 3.01, fs 1.65) | five corners, 30 samples | extracted slice | `signoff sim`, bench trim, with the slice's layout key |
-| standby leakage at ff, 1.98 V, 85 C | at most 5 nA per bit | 1.20 nA per bit (296 nA from VDD, 10.9 nA from VDDC) | ff | schematic | `signoff sim`, bench leakage |
-| standby leakage, on the drawn slice | at most 5 nA per bit | 1.20 nA per bit | ff | extracted slice | `signoff sim`, bench leakage, with the slice's layout key |
-| read energy at tt | at most 3 pJ | 4.32 pJ, not met; 0.21 pJ an idle cycle | tt | schematic | `signoff sim`, bench energy |
-| model split against transistors | within 15% | no model yet | | | |
-| checkerboard, 64 words | 64 | 64 at every corner | five corners | schematic | `signoff sim`, bench checkerboard |
-| inverse checkerboard at tt | 64 | not run on these netlists | | | |
-| address as data at tt | 64 | not run on these netlists | | | |
-| checkerboard at VDD 1.5 V (stretch) | 64 | 64 | tt | schematic | `signoff sim`, bench checkerboard |
-| drawn slice: DRC, LVS, slice reads | zero errors, match, 3 reads | clean, match, 3 reads at tt, ss and ff; 1470.7 um2 | tt, ss, ff | extracted slice | `signoff run signoff/slice.toml` |
+| row | limit | figure | corners and samples | source |
+|---|---|---|---|---|
+| read access, clock to valid data | at most 5.0 ns | 4.28 ns at ss (tt 2.75, ff 2.03, sf 3.84, fs 3.38) | five corners | extracted slice |
+| half-selected SNM, mean minus 3 sigma, VDDC 1.32 V | at least 250 mV | 354 mV at sf | five corners, 30 samples | schematic |
+| read SNM, mean minus 3 sigma, cell supply 1.62 V | at least 100 mV | 333 mV at sf | five corners, 30 samples | schematic |
+| write trip, mean minus 3 sigma, VDD 1.98 V | at least 200 mV | 699 mV at fs | five corners, 30 samples | schematic |
+| offset after trim, worst sample | at most 5 mV | 3.34 mV at ss (tt 2.24, ff 2.23, sf 3.25, fs 2.67) | five corners, 30 samples | extracted slice |
+| offset sigma before trim (stretch) | at most 10 mV | 5.11 mV at fs | five corners, 30 samples | extracted slice |
+| standby leakage at ff, 1.98 V, 85 C | at most 5 nA per bit | 1.23 nA per bit (304 nA from VDD, 10.9 nA from VDDC) | ff | extracted slice |
+| read energy at tt | at most 3 pJ | 6.45 pJ, not met; 0.34 pJ an idle cycle | tt | extracted slice |
+| model split against transistors | within 15% | 32.3% at sf and 23.9% at fs, not met (tt 6.8, ss 10.7, ff 0.13) | five corners | model against extracted slice |
+| checkerboard, 64 words | 64 | 64 at every corner | five corners | extracted slice |
+| inverse checkerboard at tt | 64 | 64 | tt | extracted slice |
+| address as data at tt | 64 | 64 | tt | extracted slice |
+| checkerboard at VDD 1.5 V (stretch) | 64 | 64 | tt | extracted slice |
+| trim search logic: failures, cases, unknown outputs after reset | 0, at least 16, 0 | 0, 39, 0 | one run | SystemVerilog in Icarus |
+| trim search flow: setup and hold slack, route violations, derate | at least 0 ns, at least 0 ns, 0, at least 5% | 3.04 ns, 0.27 ns, 0, 5% | slow and fast Liberty | OpenROAD on sky130hd |
+| drawn slice: DRC, LVS, slice reads | zero errors, match, 3 reads | clean, match, 3 reads at tt, ss and ff; 1470.7 um2 (`signoff run signoff/slice.toml`, SIGNOFF PASS, with its layout fault caught) | tt, ss, ff | extracted slice |
 
-The trim bench also prints the step, the range, and the residue and shift in steps. On the schematic slice the
-step is 3.27 to 3.42 mV at tt, 2.0 to 2.14 mV at ss and 2.16 to 2.34 mV at fs (`signoff sim`, bench trim). The bitline split at `sae` is 205 to 242 mV at tt, ss and ff (`signoff sim`, bench access), inside
-the plan's 80 to 400 mV. The crossings are in `doc/crossings.rst`.
+The trim bench also prints the step, the range, and the residue and shift in steps. The step is 1.85 to
+1.95 mV at tt, 1.22 to 1.47 mV at ss and 2.41 to 2.51 mV at ff, under the plan's 2.3 to 4 mV at four
+corners. The data-line split at `sae` is 91 to 230 mV over the five corners (access bench), and the crossings
+are in `doc/crossings.rst` (schematic slice).
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -144,29 +147,33 @@ eight cycles after `start` and holds until the next `start`. Its self-checking I
 `trim_rtl` bench, and `lovage/model.py` is the model of a read, whose parameters the `model` bench takes
 from block simulations at each corner.
 
+`make plots` draws the datasheet's curves under `doc/` from the run folders of the last whole `signoff
+run` (`lovage/plots.py`); the committed curves come from the clean-clone run named under Results.
+
 `make layout` draws the slice, and `signoff run signoff/slice.toml` checks it alone (DRC, LVS, extraction,
 the slice read bench and the planted layout fault). `make crossings` runs each block's shortest bench at the
 crossing corners of `sweeps/crossings.toml`, outside CI; `doc/crossings.rst` records the figures.
 
 ## Run time
 
-No whole `signoff run` of `signoff/lovage.toml` finished on these netlists. A clean-clone run of `.ci/run`
-at commit `e164f62` (extracted slice in the macro, six runs at a time on 8 cores) was stopped after 40
-minutes, once its access runs had failed at four corners. The minutes below are each run's wall time from
-its run folder, which is its CPU time because every ngspice run is single-threaded on a core of its own,
-and the pattern minutes come from single `signoff sim` runs. Each whole-macro run now spends about half a
-minute expanding the kit's models and about two minutes in its operating point (see the design notes), and
-holds about 3 GB, which is why the Makefile allows one parallel run for each 3.5 GB of free memory.
+The clean-clone run of `.ci/run` at commit `2072e59` took 68.6 minutes of wall time and 329 CPU minutes
+(19,720 s of user time, `/usr/bin/time`) on 8 cores, with six runs at a time. The minutes of each bench below
+are the spans of its run folders in that run, from the first file written to the last, which is the CPU time
+of a single-threaded ngspice run on a core of its own.
 
-| bench | runs | CPU minutes a run | CPU minutes in all | run |
-|---|---|---|---|---|
-| access | 5 | 5 to 9 | 39 | stopped clean-clone run, extracted slice |
-| checkerboard, inverse, address | 8 | 29 to 35 | about 247 | `signoff sim` of six checkerboard runs at once, schematic |
-| energy | 1 | over 21 | over 21 | stopped clean-clone run, unfinished |
-| leakage | 1 | 7.5 | 7.5 | stopped clean-clone run, extracted slice |
-| trim | 150 | about 0.3 | 43 | stopped clean-clone run, extracted slice |
-| snm_half, snm_read, wtp | 450 | under 0.1 | 17 | stopped clean-clone run |
+| bench | runs | CPU minutes a run | CPU minutes in all |
+|---|---|---|---|
+| checkerboard (five corners and 1.5 V at tt) | 6 | 24 to 33 | 172 |
+| inverse, address | 2 | 27, 25 | 52 |
+| trim | 150 samples | about 0.3 | 45 |
+| access | 5 | 3.5 to 4.6 | 21 |
+| energy | 1 | 18.8 | 18.8 |
+| snm_half, snm_read, wtp | 450 | under 0.1 | 12 |
+| trim_flow | 1 | 2.9 | 2.9 |
+| leakage | 1 | 2.3 | 2.3 |
+| model | 5 | 0.2 | 0.9 |
+| trim_rtl, faults, slice checks | | | about 2 |
 
-That puts the whole sign-off at about 385 CPU minutes, over the 150 budgeted and the 200 that a
-two-core machine can finish inside CI's 120 minutes, so the budget stands in `signoff/pending`. No two-core
-run was made. The eight 128-cycle pattern runs are most of it.
+The whole sign-off is about twice the 150 CPU minutes budgeted and over the 200 that a two-core machine can
+finish inside CI's 120 minutes, so the budget stands in `signoff/pending` with its three recorded attempts.
+No two-core run was made. The eight 128-cycle pattern runs are most of it.
