@@ -54,8 +54,10 @@ crossings:
 	tail -n 4 build/crossings/*.txt; exit $$status
 
 # the datasheet's curves, from the run folders of the last whole signoff run
+# and the waveforms of the timing bench after `make bench BENCH=timing`
 plots:
 	$(PYTHON) -m lovage.plots build/signoff/lovage/spec doc
+	$(PYTHON) -m lovage.plots timing build/signoff/lovage.sim.timing/spec/timing/tt/timing.txt doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -75,6 +75,19 @@ bit: one cycle presents the trial code, and the calibration cycle's ``dout`` kee
 higher code raises the amplifier's offset by one step, and ``dout`` = 1 in calibration means a negative
 offset at the present code.
 
+.. figure:: timing.png
+
+   A read of address 63 (data F) at 30 ns, a read of address 0 at 40 ns and a write of 0 to address 63 at
+   50 ns, at tt on the extracted slice (``timing`` bench, ``signoff sim`` at commit ``fc38bc6``'s netlists).
+   ``wlb15`` is the active-low word line of row 15, ``cs3`` the column select and ``vc15``, ``bl15`` and
+   ``blb15`` the cell supply and bitlines of physical column 15, which holds bit 3.
+
+In that read the word line opens 1.62 ns after the edge with ``vc15`` at 1.53 V, and ``sae`` rises at
+1.80 ns with ``vc15`` at 1.59 V. The cell supply reaches VDD only 3.1 ns after the edge, after the read, so
+the accessed cell is read close to VDDC and not at VDD as the cell supply scheme intends. The read SNM row,
+which is taken at a cell supply of 1.62 V, therefore does not describe these reads, and the point stands in
+``signoff/pending``.
+
 Operating conditions
 --------------------
 

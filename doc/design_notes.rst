@@ -565,7 +565,15 @@ There the column's cell supply ``vc`` stood at only 1.50 V at tt when the word l
 time constant near 1 ns. The plan wants ``vc`` at VDD before ``lwl`` rises, so the read deck of the model
 bench now raises ``rd`` 3 ns ahead (``vc`` 1.799 V when the word line opens). The macro's control raises
 ``rd`` one delay segment, about 0.27 ns at tt, before the word line, so its reads most likely open the cell
-with ``vc`` close to VDDC. This was not measured in the macro yet and stands in ``signoff/pending``.
+with ``vc`` close to VDDC.
+
+The ``timing`` bench (the access sequence with the word line, column select, cell supply and bitlines of
+row 15 and physical column 15 saved, ``signoff sim`` at tt, extracted slice) confirms it. In the read of
+address 63, ``cs3`` rises 1.15 ns after the edge, the word line opens at 1.62 ns with ``vc15`` at 1.53 V,
+``sae`` rises at 1.80 ns with ``vc15`` at 1.59 V, and ``vc15`` peaks at 1.81 V only at 3.1 ns. Every read
+therefore senses the cell at a supply close to VDDC, and the read SNM row at 1.62 V does not describe it.
+The reads still return every word at every corner. Raising the header a segment earlier, or opening the
+word line later, would cost access time, and neither was tried in this session.
 
 Model split at the skewed corners
 ---------------------------------

@@ -283,6 +283,21 @@ def access_deck():
     return "\n".join(lines) + "\n"
 
 
+# the datasheet's waveforms: word line of row 15, column select 3 and the nodes of physical column 15
+TIMING_SAVES = ["v(xm.wlb15)", "v(xm.cs3)", "v(xm.vc15)", "v(xm.bl15)", "v(xm.blb15)", "v(xm.sae)"]
+
+
+def timing_deck():
+    cycles = patterns.access_sequence()
+    lines = header("lovage macro, waveforms of reads and writes at the far row and column",
+                   "the access sequence with the datasheet's nodes saved", patterns.data_of("checkerboard"))
+    lines += stimulus(cycles)
+    tran, saves = transient(cycles, TIMING_SAVES, max_step=ACCESS_STEP)
+    lines += [""] + ACCESS_OPTIONS + tran
+    lines += [".control", "run", "wrdata timing.txt " + " ".join(saves), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def energy_deck():
     cycles = patterns.energy_sequence()
     lines = header("lovage macro, read energy",
@@ -323,7 +338,8 @@ def leakage_deck():
 def generated():
     """File name -> text of every generated deck and include file."""
     files = {f"{pattern}.sp": pattern_deck(pattern) for pattern in patterns.PATTERNS}
-    files.update({"access.sp": access_deck(), "energy.sp": energy_deck(), "leakage.sp": leakage_deck()})
+    files.update({"access.sp": access_deck(), "energy.sp": energy_deck(), "leakage.sp": leakage_deck(),
+                  "timing.sp": timing_deck()})
     files.update(includes())
     return files
 

@@ -136,9 +136,48 @@ def error_rate(run, out):
     save(figure, out / "ber_sae.png")
 
 
+# waveforms of the timing bench
+
+TIMING_TRACES = [("clk", "clk"), ("wlb15", "xm.wlb15"), ("cs3", "xm.cs3"), ("vc15", "xm.vc15"),
+                 ("bl15, blb15", ("xm.bl15", "xm.blb15")), ("sae", "xm.sae"), ("dout3", "dout3")]
+TIMING_ORDER = ["clk", "dout0", "dout1", "dout2", "dout3", "xm.wlb15", "xm.cs3", "xm.vc15", "xm.bl15", "xm.blb15",
+                "xm.sae"]
+# cycles 2 to 4 of the access sequence, whose edges are at 30, 40 and 50 ns: read address 63 (F), read
+# address 0, write 0 to address 63
+TIMING_WINDOW = (28.0, 60.0)
+
+
+def timing(path, out):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"cannot read {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * len(TIMING_ORDER):
+        raise PlotError(f"{path} does not hold the {len(TIMING_ORDER)} waveforms of the timing bench")
+    time = data[:, 0] * 1e9
+    shown = (time >= TIMING_WINDOW[0]) & (time <= TIMING_WINDOW[1])
+    figure, axes = plt.subplots(len(TIMING_TRACES), 1, figsize=(6.0, 6.0), sharex=True)
+    for axis, (label, nodes) in zip(axes, TIMING_TRACES):
+        for name in (nodes,) if isinstance(nodes, str) else nodes:
+            axis.plot(time[shown], data[shown, 2 * TIMING_ORDER.index(name) + 1], linewidth=1)
+        axis.set_ylabel(label, rotation=0, ha="right", fontsize=8)
+        axis.set_ylim(-0.2, 2.0)
+        axis.set_yticks([])
+    axes[-1].set_xlabel("time (ns)")
+    save(figure, out / "timing.png")
+
+
 def main(argv):
+    if len(argv) == 3 and argv[0] == "timing":
+        try:
+            timing(Path(argv[1]), Path(argv[2]))
+        except PlotError as error:
+            print(f"lovage.plots: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 2:
-        print("usage: python3 -m lovage.plots RUN_SPEC_FOLDER OUTPUT_FOLDER", file=sys.stderr)
+        print("usage: python3 -m lovage.plots RUN_SPEC_FOLDER OUTPUT_FOLDER\n"
+              "       python3 -m lovage.plots timing TIMING_TXT OUTPUT_FOLDER", file=sys.stderr)
         return 2
     run, out = Path(argv[0]), Path(argv[1])
     try:
