@@ -37,15 +37,16 @@ row names the part and the finding stands in ``signoff/pending``.
      - serious
      - ``trim`` is static from the end of the cycle before a calibration cycle to the end of that cycle, and
        the search spends two cycles a bit.
-     - ``trim`` bench settles each trial code before it fires. The SystemVerilog search and its assertion are
-       not built yet.
+     - ``trim`` bench settles each trial code before it fires. The SystemVerilog search's Icarus bench
+       (``trim_rtl``) fails any case in which ``trim`` moves during a calibration cycle.
    * - R4
      - ``cs`` and ``vc`` switched while the bitlines floated and coupled about 180 mV into one bitline.
      - serious
      - ``cs`` and ``vc`` switch while precharge is on, and precharge is released just before ``wlb`` falls.
        The array's wire loads include the coupling of ``cs`` and ``vc`` to the bitlines, one-sided.
      - ``access`` and the three pattern benches on the array with coupling. ``access`` reads both values of
-       the far column.
+       the far column. The ``timing`` bench shows that ``vc`` is still rising when the word line opens
+       (1.53 V at tt) and reaches VDD only after the read, which stands in ``signoff/pending``.
    * - R5
      - The leakage bench measured a running clock, about 37 uA against a 1.28 uA limit.
      - serious
