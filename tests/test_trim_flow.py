@@ -197,14 +197,19 @@ def test_missing_tool(monkeypatch, tmp_path):
         trim_flow.run(str(tmp_path))
 
 
-def test_failing_flow(monkeypatch, tmp_path, capsys):
-    script = tmp_path / "fail.sh"
-    script.write_text("echo 'trim_flow: the flow failed' >&2\nexit 2\n")
+def fake_flow(monkeypatch, tmp_path, text):
+    """Stands a shell script with text in for the flow, with every tool and folder present."""
+    script = tmp_path / "flow.sh"
+    script.write_text(text)
     monkeypatch.setattr(trim_flow.shutil, "which", lambda tool: "/usr/bin/" + tool)
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setattr(trim_flow, "SCRIPT", script)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+
+
+def test_failing_flow(monkeypatch, tmp_path, capsys):
+    fake_flow(monkeypatch, tmp_path, "echo 'trim_flow: the flow failed' >&2\nexit 2\n")
     assert trim_flow.main() == 1
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -212,12 +217,6 @@ def test_failing_flow(monkeypatch, tmp_path, capsys):
 
 
 def test_flow_without_reports(monkeypatch, tmp_path, capsys):
-    script = tmp_path / "quiet.sh"
-    script.write_text("exit 0\n")
-    monkeypatch.setattr(trim_flow.shutil, "which", lambda tool: "/usr/bin/" + tool)
-    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setattr(trim_flow, "SCRIPT", script)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    fake_flow(monkeypatch, tmp_path, "exit 0\n")
     assert trim_flow.main() == 1
     assert capsys.readouterr().out == ""
