@@ -143,7 +143,7 @@ def spine(d, x, y0, y1):
 
 
 class Channel:
-    """horizontal met1 tracks between two device rows; entries of nets share one track, None leaves one empty"""
+    """horizontal met1 tracks between two device rows; entries of nets share one track"""
 
     def __init__(self, d, y0, nets):
         self.d = d
@@ -151,8 +151,6 @@ class Channel:
         self.xs = {}
         self.contacts = {}
         for index, entry in enumerate(nets):
-            if entry is None:
-                continue
             for net in (entry if isinstance(entry, tuple) else (entry,)):
                 self.y[net] = snap(y0 + 0.27 + 0.4 * index)
                 self.xs[net] = []
