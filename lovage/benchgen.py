@@ -272,15 +272,20 @@ def state_saves():
     return cells + [f"v({latch_node(bit, side)})" for bit in range(4) for side in ("q", "qb")]
 
 
-def access_deck():
+def access_sequence_deck(title, note, extra_saves, output):
     cycles = patterns.access_sequence()
-    lines = header("lovage macro, read access at the far row and column",
-                   "writes then reads address 63 and address 0, both values", patterns.data_of("checkerboard"))
+    lines = header(title, note, patterns.data_of("checkerboard"))
     lines += stimulus(cycles)
-    tran, saves = transient(cycles, ["v(xm.sae)", "v(xm.bl15)", "v(xm.blb15)"], max_step=ACCESS_STEP)
+    tran, saves = transient(cycles, extra_saves, max_step=ACCESS_STEP)
     lines += [""] + ACCESS_OPTIONS + tran
-    lines += [".control", "run", "wrdata dout.txt " + " ".join(saves), ".endc", ".end"]
+    lines += [".control", "run", f"wrdata {output} " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def access_deck():
+    return access_sequence_deck("lovage macro, read access at the far row and column",
+                                "writes then reads address 63 and address 0, both values",
+                                ["v(xm.sae)", "v(xm.bl15)", "v(xm.blb15)"], "dout.txt")
 
 
 # the datasheet's waveforms: word line of row 15, column select 3 and the nodes of physical column 15
@@ -288,14 +293,8 @@ TIMING_SAVES = ["v(xm.wlb15)", "v(xm.cs3)", "v(xm.vc15)", "v(xm.bl15)", "v(xm.bl
 
 
 def timing_deck():
-    cycles = patterns.access_sequence()
-    lines = header("lovage macro, waveforms of reads and writes at the far row and column",
-                   "the access sequence with the datasheet's nodes saved", patterns.data_of("checkerboard"))
-    lines += stimulus(cycles)
-    tran, saves = transient(cycles, TIMING_SAVES, max_step=ACCESS_STEP)
-    lines += [""] + ACCESS_OPTIONS + tran
-    lines += [".control", "run", "wrdata timing.txt " + " ".join(saves), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return access_sequence_deck("lovage macro, waveforms of reads and writes at the far row and column",
+                                "the access sequence with the datasheet's nodes saved", TIMING_SAVES, "timing.txt")
 
 
 def energy_deck():
