@@ -194,21 +194,23 @@ def read_deck(env, netlist):
 
 # amplifier noise at its integration bias
 
-def amplifier_devices():
-    """Tail, input pair and one trim channel of each bank of lovage_senseamp, as its netlist draws them."""
+def amplifier_lines():
+    """Instance lines of lovage_senseamp by lower-case name, read once."""
     try:
         with open(SENSEAMP) as handle:
             text = handle.read()
     except OSError as error:
         raise BenchError(f"cannot read {SENSEAMP}: {error.strerror}") from None
-    devices = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() in ("xtail", "xinl", "xinr", "xtrim0_0", "xfixoff0"):
-            devices[words[0].lower()] = words
-    if set(devices) != {"xtail", "xinl", "xinr", "xtrim0_0", "xfixoff0"}:
+    return {words[0].lower(): words for words in (line.split() for line in text.splitlines())
+            if words and words[0][:1].lower() == "x"}
+
+
+def amplifier_devices(lines):
+    """Tail, input pair and one trim channel of each bank of lovage_senseamp, as its netlist draws them."""
+    names = ("xtail", "xinl", "xinr", "xtrim0_0", "xfixoff0")
+    if not all(name in lines for name in names):
         raise BenchError(f"{SENSEAMP} lacks the tail, the input pair or a trim unit")
-    return devices
+    return {name: lines[name] for name in names}
 
 
 def device_size(words):
@@ -328,12 +330,11 @@ def wire_capacitance(netlist, node):
     return total if found else 0.0
 
 
-def measure(env):
+def measure(env, devices):
     folder = env["SIGNOFF_DIR"]
     netlist = netlist_text(env)
     if not has_subcircuit(netlist, "lovage_slice"):
         raise BenchError("the netlist holds no lovage_slice")
-    devices = amplifier_devices()
     decks = {"read": read_deck(env, netlist), "charge": charge_deck(env, netlist),
              "cell": cell_deck(env, netlist), "noise": noise_deck(env, devices)}
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -363,20 +364,17 @@ def fall(values, high, low, state):
             - (values[f"{high}_{state}_after"] - values[f"{low}_{state}_after"]))
 
 
-def count_devices(prefix):
-    try:
-        with open(SENSEAMP) as handle:
-            return sum(1 for line in handle if line.split()[:1] and line.split()[0].lower().startswith(prefix))
-    except OSError as error:
-        raise BenchError(f"cannot read {SENSEAMP}: {error.strerror}") from None
+def count_devices(lines, prefix):
+    return sum(1 for name in lines if name.startswith(prefix))
 
 
 def main():
     try:
         env = environment()
-        measured = measure(env)
+        lines = amplifier_lines()
+        devices = amplifier_devices(lines)
+        measured = measure(env, devices)
         cell, charge, read, noise = (measured[name] for name in ("cell", "charge", "read", "noise"))
-        devices = amplifier_devices()
 
         # block parameters
         charge_taken = PULL_CURRENT * PULL_TIME
@@ -397,16 +395,16 @@ def main():
         # offset before trim
         gm_over_id = noise["input_gm"] / noise["input_id"]
         input_pair = model.pair_sigma(model.nfet_vt_sigma(*device_size(devices["xinl"])))
-        latch_pair = model.pair_sigma(model.nfet_vt_sigma(*latch_size("xnl")))
-        reset_pair = model.pair_sigma(model.pfet_vt_sigma(*latch_size("xrsetb")))
+        latch_pair = model.pair_sigma(model.nfet_vt_sigma(*latch_size(lines, "xnl")))
+        reset_pair = model.pair_sigma(model.pfet_vt_sigma(*latch_size(lines, "xrsetb")))
         gain = model.integration_gain(gm_over_id, noise["input_vth"])
         unit_w, unit_l = device_size(devices["xtrim0_0"])
-        switched_channels = count_devices("xtrim")
+        switched_channels = count_devices(lines, "xtrim")
         load = model.load_offset(model.load_mismatch(switched_channels, unit_w, unit_l), gm_over_id)
         offset = model.offset_sigma(input_pair, latch_pair, reset_pair, gain, load)
 
         # trim residue
-        unit_channels = count_devices("xtrim0_")
+        unit_channels = count_devices(lines, "xtrim0_")
         channel_on, channel_off = noise["channel_on_c"], noise["channel_off_c"]
         unit = unit_channels * (channel_on - channel_off)
         node = measured["wire"] + switched_channels * (channel_on + channel_off) / 2
@@ -449,16 +447,10 @@ def main():
     return 0
 
 
-def latch_size(name):
-    try:
-        with open(SENSEAMP) as handle:
-            for line in handle:
-                words = line.split()
-                if words and words[0].lower() == name:
-                    return device_size(words)
-    except OSError as error:
-        raise BenchError(f"cannot read {SENSEAMP}: {error.strerror}") from None
-    raise BenchError(f"{SENSEAMP} has no {name}")
+def latch_size(lines, name):
+    if name not in lines:
+        raise BenchError(f"{SENSEAMP} has no {name}")
+    return device_size(lines[name])
 
 
 if __name__ == "__main__":
