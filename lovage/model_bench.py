@@ -327,7 +327,9 @@ def wire_capacitance(netlist, node):
             except ValueError:
                 raise BenchError(f"unreadable capacitor in the netlist: {line.strip()}") from None
             found = True
-    return total if found else 0.0
+    if not found:
+        raise BenchError(f"the extracted slice has no capacitor on {node}")
+    return total
 
 
 def measure(env, devices):
