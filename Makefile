@@ -34,9 +34,9 @@ check-generated:
 	for file in build/generated/tables/*.csv; do cmp $$file tables/$$(basename $$file) || exit 1; done
 
 # the main job: every word of the checkerboard at typical, then the access time
-checkerboard:
-	signoff sim signoff/lovage.toml checkerboard --corner tt
-	signoff sim signoff/lovage.toml access --corner tt
+# the typical corner's own supplies are given again so that the 1.5 V stretch row folds into the same run
+checkerboard: layout
+	signoff sim signoff/lovage.toml checkerboard access -j 2 --corner tt --at vdd=1.8 --at vddc=1.5
 
 bench:
 	signoff sim signoff/lovage.toml $(BENCH) --corner $(CORNER)
