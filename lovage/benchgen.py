@@ -282,10 +282,26 @@ def access_sequence_deck(title, note, extra_saves, output):
     return "\n".join(lines) + "\n"
 
 
+def far_column():
+    """Row, physical column and slice of the far word's last bit, which the access bench watches."""
+    bit = patterns.BITS - 1
+    row, column = patterns.cell_location(patterns.WORDS - 1, bit)
+    return row, column, bit
+
+
+def access_nodes():
+    """Nodes that the access bench saves beside clk and dout, by the name that lovage.macro reads."""
+    row, column, bit = far_column()
+    return {"sae": node("sae"), "bl": node(f"bl{column}"), "blb": node(f"blb{column}"),
+            "lwl": cell_node(row, column, "lwl"), "vc": node(f"vc{column}"),
+            "dl": node(SLICES[bit], "dl"), "dlb": node(SLICES[bit], "dlb"),
+            "q": latch_node(bit, "q"), "qb": latch_node(bit, "qb"), "vdd": "vdd"}
+
+
 def access_deck():
     return access_sequence_deck("lovage macro, read access at the far row and column",
                                 "writes then reads address 63 and address 0, both values",
-                                ["v(xm.sae)", "v(xm.bl15)", "v(xm.blb15)"], "dout.txt")
+                                [f"v({name})" for name in access_nodes().values()], "dout.txt")
 
 
 # the datasheet's waveforms: word line of row 15, column select 3 and the nodes of physical column 15

@@ -1,4 +1,4 @@
-"""Figures of the macro benches: words read back right, access time and bitline split.
+"""Figures of the macro benches: words read back right, access time, and the state of a read at sae.
 
 Run from a bench's post script as `python3 -m lovage.macro words PATTERN` or `python3 -m lovage.macro access`;
 the run folder is $SIGNOFF_DIR.
@@ -7,8 +7,10 @@ the run folder is $SIGNOFF_DIR.
 import os
 import sys
 
+import numpy as np
+
 from lovage import benchgen, patterns
-from lovage.waveform import WaveformError, crossings, load_wrdata, settle_time, split_at, value_at
+from lovage.waveform import WaveformError, crossings, first_crossing, load_wrdata, settle_time, value_at
 
 DOUT = [f"dout{bit}" for bit in range(4)]
 
@@ -84,6 +86,112 @@ def access_times(waves, cycles):
     return delays
 
 
+def far_reads(cycles):
+    return [index for index, cycle in enumerate(cycles)
+            if cycle.expect is not None and cycle.address == patterns.WORDS - 1]
+
+
+def cycle_span(index):
+    edge = benchgen.edge_time(index) * 1e-9
+    return edge, edge + benchgen.PERIOD * 1e-9
+
+
+def sae_rise(waves, index, threshold):
+    start, _ = cycle_span(index)
+    time, value = waves["sae"]
+    return first_crossing(time, value, threshold, +1, start, start + benchgen.PERIOD * 0.5e-9)
+
+
+def splits_at_sae(waves, cycles, first, second, threshold):
+    """first - second at the rising edge of sae in each read of the far word (volts)."""
+    splits = []
+    for index in far_reads(cycles):
+        when = sae_rise(waves, index, threshold)
+        splits.append(value_at(*waves[first], when) - value_at(*waves[second], when))
+    if not splits:
+        raise WaveformError("no read of the far word, so no split at sae")
+    return splits
+
+
+def cell_supply_shortfall(waves, cycles, supply):
+    """VDD - vc of the read column as its local word line rises through VDD/2, each far read (volts).
+
+    VDD is the macro's own supply node, since the clock overshoots its rail by about 0.1 V at tt.
+    """
+    shortfalls = []
+    for index in far_reads(cycles):
+        start, stop = cycle_span(index)
+        when = first_crossing(*waves["lwl"], supply / 2, +1, start, stop)
+        shortfalls.append(value_at(*waves["vdd"], when) - value_at(*waves["vc"], when))
+    if not shortfalls:
+        raise WaveformError("no read of the far word, so no cell supply at the word line")
+    return shortfalls
+
+
+def bitline_swings(waves, cycles):
+    """Largest fall of bl or blb below its level at the clock edge within each far read (volts)."""
+    swings = []
+    for index in far_reads(cycles):
+        start, stop = cycle_span(index)
+        fall = 0.0
+        for name in ("bl", "blb"):
+            time, value = waves[name]
+            inside = (time >= start) & (time <= stop)
+            if np.count_nonzero(inside) < 2:
+                raise WaveformError(f"fewer than two samples of {name} in read {index}")
+            fall = max(fall, value_at(time, value, start) - float(value[inside].min()))
+        swings.append(fall)
+    if not swings:
+        raise WaveformError("no read of the far word, so no bitline swing")
+    return swings
+
+
+def latch_margins(waves, cycles, supply):
+    """sae's fall less the output latch's set, in each read that flips the watched bit (seconds).
+
+    The latch counts as set once q has crossed VDD/2 toward the read's value and qb toward its complement.
+    """
+    _, _, bit = benchgen.far_column()
+    threshold = supply / 2
+    margins = []
+    previous = int(waves["q"][1][0] > threshold)
+    for index, cycle in enumerate(cycles):
+        if cycle.expect is None:
+            continue
+        bit_value = (cycle.expect >> bit) & 1
+        if bit_value == previous:
+            continue
+        previous = bit_value
+        start, stop = cycle_span(index)
+        rise = sae_rise(waves, index, threshold)
+        fall = first_crossing(*waves["sae"], threshold, -1, rise, stop)
+        direction = +1 if bit_value else -1
+        q_set = first_crossing(*waves["q"], threshold, direction, start, stop)
+        qb_set = first_crossing(*waves["qb"], threshold, -direction, start, stop)
+        margins.append(fall - max(q_set, qb_set))
+    if not margins:
+        raise WaveformError("no read flips the watched output latch, so no margin to sae's fall")
+    return margins
+
+
+def access_figures(waves, cycles):
+    supply = supply_of(waves["clk"])
+    threshold = supply / 2
+    figures = {"t_access_ns": max(access_times(waves, cycles)) * 1e9}
+    bitline = [abs(split) for split in splits_at_sae(waves, cycles, "bl", "blb", threshold)]
+    amplifier = [abs(split) for split in splits_at_sae(waves, cycles, "dl", "dlb", threshold)]
+    swings = bitline_swings(waves, cycles)
+    figures["split_min_mv"] = min(bitline) * 1e3
+    figures["split_max_mv"] = max(bitline) * 1e3
+    figures["split_amplifier_min_mv"] = min(amplifier) * 1e3
+    figures["split_amplifier_max_mv"] = max(amplifier) * 1e3
+    figures["bitline_swing_min_mv"] = min(swings) * 1e3
+    figures["bitline_swing_max_mv"] = max(swings) * 1e3
+    figures["vc_below_vdd_at_word_line_mv"] = max(cell_supply_shortfall(waves, cycles, supply)) * 1e3
+    figures["latch_set_to_sae_fall_min_ps"] = min(latch_margins(waves, cycles, supply)) * 1e12
+    return figures
+
+
 def main(argv):
     if len(argv) < 2 or argv[1] not in ("words", "access"):
         print("usage: python3 -m lovage.macro words PATTERN | access", file=sys.stderr)
@@ -100,24 +208,10 @@ def main(argv):
             print(f"bits_wrong = {wrong_bits}")
         else:
             cycles = patterns.access_sequence()
-            names = ["clk"] + DOUT + ["sae", "bl", "blb"]
+            names = ["clk"] + DOUT + list(benchgen.access_nodes())
             waves = load_wrdata(os.path.join(folder, "dout.txt"), names)
-            delays = access_times(waves, cycles)
-            print(f"t_access_ns = {max(delays) * 1e9:.4f}")
-            threshold = supply_of(waves["clk"]) / 2
-            splits = []
-            for index, cycle in enumerate(cycles):
-                if cycle.expect is None or cycle.address != patterns.WORDS - 1:
-                    continue
-                edge = benchgen.edge_time(index) * 1e-9
-                time, _ = waves["sae"]
-                _, split = split_at(time, waves["sae"][1], waves["bl"][1], waves["blb"][1], threshold,
-                                    edge, edge + benchgen.PERIOD * 0.5e-9)
-                splits.append(abs(split))
-            if not splits:
-                raise WaveformError("no read of the far word, so no split at sae")
-            print(f"split_min_mv = {min(splits) * 1e3:.2f}")
-            print(f"split_max_mv = {max(splits) * 1e3:.2f}")
+            for name, value in access_figures(waves, cycles).items():
+                print(f"{name} = {value:.4f}" if name == "t_access_ns" else f"{name} = {value:.2f}")
     except (WaveformError, ValueError) as error:
         print(f"lovage.macro: {error}", file=sys.stderr)
         return 1

@@ -103,3 +103,142 @@ def test_command_line_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert macro.main(["macro", "words", "checkerboard"]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def read_state(cycles, droops=None, bitline_splits=None, amplifier_splits=None, swings=None, set_delays=None):
+    """Waveforms of the nodes that the access bench watches, with known values in each read.
+
+    In every read the local word line rises 1.6 ns after the edge, sae is high from 2.0 to 3.0 ns, and the
+    watched latch flips at the given delay; the other arguments are keyed by the read's index.
+    """
+    waves = synthetic(cycles, {})
+    time = waves["clk"][0]
+    level = {name: np.full_like(time, VDD) for name in ("bl", "blb", "dl", "dlb", "vc", "vdd")}
+    level.update({name: np.zeros_like(time) for name in ("sae", "lwl", "q", "qb")})
+    level["qb"][:] = VDD
+    for index, cycle in enumerate(cycles):
+        if cycle.expect is None:
+            continue
+        edge = benchgen.edge_time(index) * 1e-9
+        inside = (time >= edge) & (time < edge + 10e-9)
+        level["sae"][(time >= edge + 2.0e-9) & (time < edge + 3.0e-9)] = VDD
+        level["lwl"][(time >= edge + 1.6e-9) & (time < edge + 2.1e-9)] = VDD
+        level["vc"][inside] = VDD - (droops or {}).get(index, 0.0)
+        # the low side falls by the split before sae and by the swing after it
+        low = "blb" if cycle.expect & 0b1000 else "bl"
+        low_data = "dlb" if cycle.expect & 0b1000 else "dl"
+        before = (time >= edge + 1.7e-9) & (time < edge + 2.5e-9)
+        after = (time >= edge + 2.5e-9) & (time < edge + 4.0e-9)
+        level[low][before] = VDD - (bitline_splits or {}).get(index, 0.2)
+        level[low][after] = VDD - (swings or {}).get(index, 0.5)
+        level[low_data][before] = VDD - (amplifier_splits or {}).get(index, 0.1)
+        flip = time >= edge + (set_delays or {}).get(index, 2.5e-9)
+        high = bool(cycle.expect & 0b1000)
+        level["q"][flip] = VDD if high else 0.0
+        level["qb"][flip] = 0.0 if high else VDD
+    for name, value in level.items():
+        waves[name] = (time, ramped(value, 20e-12))
+    return waves
+
+
+def far(cycles):
+    return macro.far_reads(cycles)
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_cell_supply_shortfall_is_the_worst_far_read_in_either_order(worse):
+    cycles = patterns.access_sequence()
+    droops = {far(cycles)[0]: 0.015, far(cycles)[1]: 0.015}
+    droops[far(cycles)[worse]] = 0.040
+    figures = macro.access_figures(read_state(cycles, droops=droops), cycles)
+    assert figures["vc_below_vdd_at_word_line_mv"] == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("smaller", [0, 1])
+def test_amplifier_split_is_a_magnitude_beside_the_bitline_split(smaller):
+    cycles = patterns.access_sequence()
+    amplifier = {far(cycles)[0]: 0.090, far(cycles)[1]: 0.090}
+    amplifier[far(cycles)[smaller]] = 0.060
+    bitline = {far(cycles)[0]: 0.300, far(cycles)[1]: 0.300}
+    bitline[far(cycles)[1 - smaller]] = 0.250
+    figures = macro.access_figures(read_state(cycles, bitline_splits=bitline, amplifier_splits=amplifier), cycles)
+    assert figures["split_amplifier_min_mv"] == pytest.approx(60.0, abs=0.5)
+    assert figures["split_amplifier_max_mv"] == pytest.approx(90.0, abs=0.5)
+    assert figures["split_min_mv"] == pytest.approx(250.0, abs=0.5)
+    assert figures["split_max_mv"] == pytest.approx(300.0, abs=0.5)
+
+
+@pytest.mark.parametrize("larger", [0, 1])
+def test_bitline_swing_is_the_fall_below_the_precharged_level(larger):
+    cycles = patterns.access_sequence()
+    swings = {far(cycles)[0]: 0.4, far(cycles)[1]: 0.4}
+    swings[far(cycles)[larger]] = 0.85
+    figures = macro.access_figures(read_state(cycles, swings=swings), cycles)
+    assert figures["bitline_swing_max_mv"] == pytest.approx(850.0, abs=0.5)
+    assert figures["bitline_swing_min_mv"] == pytest.approx(400.0, abs=0.5)
+
+
+@pytest.mark.parametrize("late", [0, 1, 2, 3])
+def test_latch_margin_is_the_worst_read_and_negative_when_sae_falls_first(late):
+    # sae falls 3.0 ns after the edge: a set at 2.85 ns leaves 150 ps, one at 3.1 ns is 100 ps late; the
+    # steps land on a 10 ps grid, so either edge may sit one sample off
+    cycles = patterns.access_sequence()
+    delays = {index: 2.85e-9 for index in reads(cycles)}
+    delays[reads(cycles)[late]] = 3.1e-9
+    figures = macro.access_figures(read_state(cycles, set_delays=delays), cycles)
+    assert figures["latch_set_to_sae_fall_min_ps"] == pytest.approx(-100.0, abs=11.0)
+    margins = macro.latch_margins(read_state(cycles, set_delays=delays), cycles, VDD)
+    assert max(margins) == pytest.approx(150e-12, abs=11e-12)
+
+
+def test_a_latch_that_never_sets_fails():
+    cycles = patterns.access_sequence()
+    waves = read_state(cycles)
+    time = waves["q"][0]
+    waves["q"] = (time, np.zeros_like(time))
+    with pytest.raises(WaveformError, match="crossing"):
+        macro.access_figures(waves, cycles)
+
+
+def test_a_word_line_that_never_rises_fails():
+    cycles = patterns.access_sequence()
+    waves = read_state(cycles)
+    time = waves["lwl"][0]
+    waves["lwl"] = (time, np.zeros_like(time))
+    with pytest.raises(WaveformError, match="rising crossing"):
+        macro.access_figures(waves, cycles)
+
+
+def test_access_command_fails_on_a_file_without_the_new_nodes(tmp_path, monkeypatch, capsys):
+    # a dout.txt from before the amplifier's nodes were saved: clk, four dout, sae, bl and blb
+    rows = ["\t".join(["1e-9", "0"] * 8)] * 3
+    (tmp_path / "dout.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert macro.main(["macro", "access"]) == 1
+    assert "columns" in capsys.readouterr().err
+
+
+def test_access_command_prints_every_figure(tmp_path, monkeypatch, capsys):
+    cycles = patterns.access_sequence()
+    waves = read_state(cycles)
+    names = ["clk"] + macro.DOUT + list(benchgen.access_nodes())
+    time = waves["clk"][0]
+    table = np.column_stack([column for name in names for column in (time, waves[name][1])])
+    np.savetxt(tmp_path / "dout.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert macro.main(["macro", "access"]) == 0
+    printed = capsys.readouterr().out
+    for name in ("t_access_ns", "split_min_mv", "split_amplifier_min_mv", "bitline_swing_max_mv",
+                 "vc_below_vdd_at_word_line_mv", "latch_set_to_sae_fall_min_ps"):
+        assert f"{name} = " in printed
+
+
+def test_cell_supply_shortfall_is_taken_against_the_supply_node_not_the_clock():
+    # the clock overshoots its rail; vc sits 15 mV under a supply node at 1.75 V
+    cycles = patterns.access_sequence()
+    waves = read_state(cycles)
+    time, clock = waves["clk"]
+    waves["clk"] = (time, clock * 1.07)
+    waves["vdd"] = (time, np.full_like(time, 1.75))
+    waves["vc"] = (time, np.full_like(time, 1.735))
+    assert macro.cell_supply_shortfall(waves, cycles, VDD) == pytest.approx([0.015, 0.015], abs=1e-6)
