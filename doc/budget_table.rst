@@ -46,7 +46,7 @@ costs C VDD times the split, and a full-swing phase costs C VDD squared for each
 Parts
 -----
 
-Every switching net belongs to one part of the plan's read budget by its name. The table holds the names
+Every switching net belongs to one part of the read budget by its name. The table holds the names
 of the landed slice and of the slice with a read phase for each column group (``rdc``, ``pre_b`` and
 ``sel_b`` for each column group, and ``rdc_b`` and ``sel`` inside the slice). A net that no part names stops
 the budget with its name, so a renamed or new net is added to a part and never dropped.
@@ -75,26 +75,28 @@ Budget of the landed macro
 
 The landed macro at commit eda8e50 (extracted slice, tt, 1.8 V, 27 C) gives the table below. The run is
 ``signoff sim signoff/lovage.toml energy_breakdown --corner tt``, whose deck is the energy bench's on a
-supply for each function, and the energy bench's own run gives the same 6.45 pJ a read.
+supply for each function. Its measured figure is 6.4512 pJ a read, and the energy bench's own run at tt gives
+6.4513 pJ (0.3378 pJ an idle cycle in both), so splitting the supplies leaves the circuit as it was.
 
-========================================================  =========  ===========
-Part                                                      Plan (pJ)  By net (pJ)
-========================================================  =========  ===========
-clock, registers and the delay chain                      0.50       0.80
-decode and the global phases                              0.80       2.01
-column gating and headers in the slices                   0.35       1.62
-bitlines and data lines                                   0.10       0.70
-amplifiers                                                0.50       1.46
-output latches and ``dout``, all four bits toggling       0.35       0.30
-write drivers                                             0          0.00
-total                                                     2.60       6.89
-energy bench                                                         6.45
-========================================================  =========  ===========
+========================================================  ===========  ===========
+Part                                                      Budget (pJ)  By net (pJ)
+========================================================  ===========  ===========
+clock, registers and the delay chain                      0.50         0.80
+decode and the global phases                              0.80         2.01
+column gating and headers in the slices                   0.35         1.62
+bitlines and data lines                                   0.10         0.70
+amplifiers                                                0.50         1.46
+output latches and ``dout``, all four bits toggling       0.35         0.30
+write drivers                                             0            0.00
+total                                                     2.60         6.89
+energy bench                                                           6.45
+========================================================  ===========  ===========
 
 The sum by net is 6.9% above the bench. A capacitor between two nets that both switch counts whole on
-each of them, as if the other held still, and 1.61 pJ of the sum goes through such capacitors. Where both
-nets move together (``sel`` and ``sel_b`` of one column, ``dl`` and ``dlb``, a bitline and its data line)
-the true charge is smaller. Crowbar current in the gates is not in the sum and works the other way.
+each of them, as if the other held still, and 1.61 pJ of the sum goes through such capacitors. Where the
+two nets move the same way (``dl`` and ``dlb`` while they are restored, a bitline and its data line) the
+true charge is smaller, and where they move apart (``sel`` and ``sel_b`` of one column) it is larger.
+Crowbar current in the gates is in the bench's figure and not in the sum, so it works the other way.
 
 The dearest nets in each part:
 

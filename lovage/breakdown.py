@@ -43,8 +43,8 @@ SLICE_SUPPLY = "vdd"
 RAILS = {"vdd", "vddc", "vss", "0"}
 
 PARTS = (list(INSTANCE_SUPPLIES.values()) + [name for name, _ in SLICE_CLASSES] + [SLICE_OTHER])
-# saved from 45 ns: the first read window opens at 50 ns
-SAVE_FROM = 45.0
+# nodes are saved from this long before the first read, which keeps the rawfile to the reads
+SAVE_LEAD = 5.0
 
 
 class BreakdownError(Exception):
@@ -181,7 +181,8 @@ def deck(env, slice_path, node_names, with_bitcell):
             body.append(".save " + " ".join(f"v({name})" for name in node_names))
         elif line.startswith(".tran "):
             step, stop, _, ceiling, *rest = words[1:]
-            body.append(" ".join([".tran", step, stop, f"{SAVE_FROM}n", ceiling] + rest))
+            first_read = min(start for start, _ in supply.read_windows(patterns.energy_sequence())) * 1e9
+            body.append(" ".join([".tran", step, stop, f"{first_read - SAVE_LEAD:g}n", ceiling] + rest))
         elif line.startswith("wrdata supply.txt"):
             body.append(line)
             body.append("wrdata parts.txt " + " ".join(f"i({source_name(part)})" for part in parts))

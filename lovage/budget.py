@@ -30,9 +30,9 @@ DEVICE_CAPACITANCE = {
              "junction_area": 0.565e-15, "junction_sidewall": 0.080e-15, "drain_overlap": 0.228e-15},
 }
 
-# the plan's parts of a read, by the flattened name of the net under the macro instance; each pattern names
-# the nets of the landed design and of the slice with a read phase for each column group, and a net that no
-# pattern names stops the budget
+# parts of a read with their budgets at tt, by the flattened name of the net under the macro instance; each
+# pattern names the nets of the landed slice and of the slice with a read phase for each column group, and a
+# net that no pattern names stops the budget
 CONTROL_CLOCK = (r"xcontrol\.((clkb|ck|gck|gckb|gckd|web|calb|(rd|wr|rw)nextb?|ceqb?|calqb|(rd|wr|rw)mb?|ca\db?"
                  r"|rdin\db|snm|t[a-g](b|bb|wb)?)"
                  r"|x(cb\d|i(we|cal|rd|rdi|wr|wri|rw|rwi)|icg|icgce|f\w+|d(start|supply|sense|select|end|write|release)"
@@ -59,6 +59,7 @@ PARTS = [
      rf"^(xm\.{AMPLIFIER}(s|r|q|qb|qstack|qbstack)|dout\d+)$"),
     ("write", "write drivers, which hold still in a read", 0.0, rf"^xm\.{SLICE}xw[._][\w.]+$"),
 ]
+
 
 class BudgetError(Exception):
     pass
@@ -438,7 +439,7 @@ def simple_table(lines):
 def table_rst(rows, measured=None):
     """The budget by part as a reStructuredText table (picojoules)."""
     totals = by_part(rows)
-    lines = [("Part", "Plan (pJ)", "By net (pJ)", "Dearest nets (pJ)")]
+    lines = [("Part", "Budget (pJ)", "By net (pJ)", "Dearest nets (pJ)")]
     for key, name, budget_pj, _ in PARTS:
         largest = sorted((row for row in rows if row.part == key), key=lambda row: -row.energy)[:3]
         names = ", ".join(f"{row.net} {row.energy * 1e12:.3f}" for row in largest if row.energy > 0)

@@ -114,10 +114,7 @@ def splits_at_sae(waves, cycles, first, second, threshold):
 
 
 def cell_supply_shortfall(waves, cycles, supply):
-    """VDD - vc of the read column as its local word line rises through VDD/2, each far read (volts).
-
-    VDD is the macro's own supply node, since the clock overshoots its rail by about 0.1 V at tt.
-    """
+    """VDD - vc of the read column as its local word line rises through VDD/2, each far read (volts)."""
     shortfalls = []
     for index in far_reads(cycles):
         start, stop = cycle_span(index)
@@ -175,9 +172,10 @@ def latch_margins(waves, cycles, supply):
 
 
 def access_figures(waves, cycles):
-    supply = supply_of(waves["clk"])
-    threshold = supply / 2
     figures = {"t_access_ns": max(access_times(waves, cycles)) * 1e9}
+    # the read's own nodes are timed at half the supply node, since the clock overshoots its rail
+    supply = float(np.median(waves["vdd"][1]))
+    threshold = supply / 2
     bitline = [abs(split) for split in splits_at_sae(waves, cycles, "bl", "blb", threshold)]
     amplifier = [abs(split) for split in splits_at_sae(waves, cycles, "dl", "dlb", threshold)]
     swings = bitline_swings(waves, cycles)

@@ -269,3 +269,17 @@ def test_parts_add_up_to_the_clipped_total():
     assert figures["part_returned_vdd_pj"] == pytest.approx(0.2e-12 * VDD * 1e12, rel=0.01)
     assert figures["parts_sum_pj"] == pytest.approx(figures["pj_per_read"], rel=1e-6)
     assert figures["pj_per_read"] == pytest.approx(VDD, rel=0.01)
+
+
+def test_breakdown_deck_saves_from_before_the_first_read_and_writes_the_nodes(tmp_path):
+    env = {"SIGNOFF_HEADER": "header.spice"}
+    text = breakdown.deck(env, "slice_split.spice", ["xm.sae", "dout0"], with_bitcell=False)
+    lines = text.splitlines()
+    tran = next(line for line in lines if line.startswith(".tran "))
+    assert tran.split()[3] == "45n"
+    assert ".save v(xm.sae) v(dout0)" in lines
+    assert lines.index("write nodes.raw") < lines.index("quit")
+    assert ".include macro_split.spice" in text
+    assert "spice/bitcell.spice" in text
+    assert "spice/bitcell.spice" not in breakdown.deck(env, "slice_split.spice", ["xm.sae"], with_bitcell=True)
+    assert all(f"vsupply_{part} vdd_{part} 0 {{vdd}}" in lines for part in breakdown.PARTS)

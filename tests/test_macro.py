@@ -242,3 +242,25 @@ def test_cell_supply_shortfall_is_taken_against_the_supply_node_not_the_clock():
     waves["vdd"] = (time, np.full_like(time, 1.75))
     waves["vc"] = (time, np.full_like(time, 1.735))
     assert macro.cell_supply_shortfall(waves, cycles, VDD) == pytest.approx([0.015, 0.015], abs=1e-6)
+
+
+def test_splits_are_taken_as_sae_crosses_half_the_supply_node():
+    # sae ramps over 1 ns from 2.0 ns and the low bitline falls 0.1 V a nanosecond from 1.5 ns, so sae
+    # crosses 0.9 V at 2.5 ns with a 100 mV split; half the overshooting clock's peak would give 106 mV
+    cycles = patterns.access_sequence()
+    waves = read_state(cycles)
+    time, clock = waves["clk"]
+    waves["clk"] = (time, clock * 1.07)
+    sae = np.zeros_like(time)
+    bitline = np.full_like(time, VDD)
+    for index in reads(cycles):
+        since = time - benchgen.edge_time(index) * 1e-9
+        inside = (since >= 0) & (since < 5e-9)
+        sae[inside] = np.clip((since[inside] - 2e-9) / 1e-9, 0, 1) * VDD * (since[inside] < 3.5e-9)
+        bitline[inside] = VDD - np.clip(since[inside] - 1.5e-9, 0, None) * 1e8
+    waves["sae"] = (time, sae)
+    waves["bl"] = (time, bitline)
+    waves["blb"] = (time, np.full_like(time, VDD))
+    figures = macro.access_figures(waves, cycles)
+    assert figures["split_min_mv"] == pytest.approx(100.0, abs=1.0)
+    assert figures["split_max_mv"] == pytest.approx(100.0, abs=1.0)
