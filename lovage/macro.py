@@ -16,11 +16,16 @@ DOUT = [f"dout{bit}" for bit in range(4)]
 
 
 def supply_of(clock):
+    """The clock's high level, which is VDD.
+
+    The bench's clock driver kicks the pin about 0.1 V over its rail for 20 ps at each falling edge, so the
+    level is the median of the samples above half the peak rather than the peak.
+    """
     time, value = clock
-    swing = float(value.max())
-    if swing < 0.5:
-        raise WaveformError(f"the clock never rises (peak {swing:.3g} V)")
-    return swing
+    peak = float(value.max())
+    if peak < 0.5:
+        raise WaveformError(f"the clock never rises (peak {peak:.3g} V)")
+    return float(np.median(value[value > peak / 2]))
 
 
 def read_word(waves, when, threshold):

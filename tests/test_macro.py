@@ -264,3 +264,11 @@ def test_splits_are_taken_as_sae_crosses_half_the_supply_node():
     figures = macro.access_figures(waves, cycles)
     assert figures["split_min_mv"] == pytest.approx(100.0, abs=1.0)
     assert figures["split_max_mv"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_supply_is_the_clock_high_level_not_its_overshoot():
+    time = np.arange(0, 40e-9, 10e-12)
+    clock = np.where((time % 10e-9) < 5e-9, VDD, 0.0)
+    kick = (time % 10e-9 >= 5e-9 - 20e-12) & (time % 10e-9 < 5e-9)
+    clock[kick] = VDD + 0.125
+    assert macro.supply_of((time, clock)) == pytest.approx(VDD)
