@@ -321,7 +321,9 @@ def energy_deck():
     lines += stimulus(cycles)
     tran, _ = transient(cycles, state_saves() + ["v(vdd)", "v(vddc)", "i(vdd)", "i(vddc)"], max_step=ENERGY_STEP)
     lines += [""] + state_measures(edge_time(4)) + [""] + tran
-    lines += [".control", "run", "wrdata supply.txt v(vdd) v(vddc) i(vdd) i(vddc)", ".endc", ".end"]
+    # ngspice -b runs the transient of a deck with .meas lines again after its control block, unless the block
+    # quits; the second run doubled the bench's time and changed nothing that it reports
+    lines += [".control", "run", "wrdata supply.txt v(vdd) v(vddc) i(vdd) i(vddc)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -189,9 +189,6 @@ def deck(env, slice_path, node_names, with_bitcell):
             body.append("set filetype=binary")
             # write takes no long list of vectors, so it writes every saved one
             body.append("write nodes.raw")
-            # in batch mode a deck with .meas lines runs its transient a second time after the control block
-            # unless the block quits
-            body.append("quit")
         else:
             body.append(line)
     return "\n".join(head + body) + "\n"

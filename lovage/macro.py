@@ -178,7 +178,6 @@ def latch_margins(waves, cycles, supply):
 
 def access_figures(waves, cycles):
     figures = {"t_access_ns": max(access_times(waves, cycles)) * 1e9}
-    # the read's own nodes are timed at half the supply node, since the clock overshoots its rail
     supply = float(np.median(waves["vdd"][1]))
     threshold = supply / 2
     bitline = [abs(split) for split in splits_at_sae(waves, cycles, "bl", "blb", threshold)]
