@@ -348,7 +348,7 @@ def leakage_deck():
     tran, _ = transient(cycles, state_saves() + ["v(vdd)", "v(vddc)", "i(vdd)", "i(vddc)"], max_step=LEAKAGE_STEP)
     start, _ = leakage_window()
     lines += [""] + state_measures(start * 1e9) + [""] + tran
-    lines += [".control", "run", "wrdata supply.txt v(vdd) v(vddc) i(vdd) i(vddc)", ".endc", ".end"]
+    lines += [".control", "run", "wrdata supply.txt v(vdd) v(vddc) i(vdd) i(vddc)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
