@@ -7,8 +7,9 @@ import klayout.db as db
 
 # device sizes (um), one row a schematic device or group
 SIZES = {
-    "tail": (1.5, 0.3),
-    "input": (5.0, 0.3),      # a finger; two fingers a side
+    "tail": (0.8, 0.3),       # a finger; two, each in series with a stop finger
+    "stop": (0.8, 0.15),
+    "input": (4.0, 0.2),      # a finger; two fingers a side
     "latch_n": (2.0, 0.25),   # a finger; two fingers a side
     "latch_p": (1.5, 0.15),
     "reset_d": (0.42, 0.15),
@@ -41,6 +42,8 @@ GATES = {
     "data_inv": (0.84, 0.15, 1.26, 0.18),
     "din_inv": (0.42, 0.15, 0.84, 0.18),
     "sae_b_inv": (0.42, 0.15, 0.84, 0.18),
+    "armed_nor": (0.42, 0.15, 0.42, 0.18),
+    "steer": (0.42, 0.15, 0.42, 0.18),
 }
 
 LAYERS = {
@@ -312,14 +315,19 @@ CENTRE = 8.8
 OWN = {"in": "dl", "d": "di", "q": "setb", "buf": "s", "out": "qb"}
 OTHER = {"in": "dlb", "d": "dib", "q": "resetb", "buf": "r", "out": "q"}
 
-# trim islands from the centre outward, as (row, fingers, fixed-bank net, switched-bank net, riser column)
+# trim islands from the centre outward, as (row, fingers, net on the di side, net on the dib side, riser column);
+# the riser columns keep clear of the dl, di and supply spines
 TRIM_ISLANDS = [
-    ("a", 1, "cal", "trim3", 1),
-    ("a", 15, "vdd", "trim3", 2),
-    ("b", 2, "vss", "trim0", 0),
-    ("b", 4, "vss", "trim1", 3),
-    ("b", 8, "vss", "trim2", 4),
+    ("a", 1, "cal", "vdd", 0),
+    ("a", 1, "trim3_b", "trim3", 0),
+    ("a", 2, "di_trim0", "dib_trim0", 2),
+    ("a", 4, "di_trim1", "dib_trim1", 2),
+    ("b", 8, "di_trim2", "dib_trim2", 6),
 ]
+
+# tracks of the steering gates, with the nets of the left and right halves where they share one
+STEER_TRACKS = ["trim3", "trim3_b", "trim0", "trim1", "trim2", ("cal", "trim0_b"), ("di_trim0", "dib_trim0"),
+                ("di_trim1", "dib_trim1"), ("di_trim2", "trim1_b"), "dib_trim2", "trim2_b"]
 
 # met2 spines of the left half, as offsets from the centre
 SPINE = {"in": -2.9, "d": -4.0, "q": -4.5, "sae": -5.0, "vss": -5.5, "vdd": -6.5}
@@ -354,6 +362,8 @@ def senseamp(d, y0):
     w_in, l_in = SIZES["input"]
     w_latch, l_latch = SIZES["latch_n"]
     w_tail, l_tail = SIZES["tail"]
+    w_stop, l_stop = SIZES["stop"]
+    tail_lengths = (l_stop, l_tail, l_tail, l_stop)
     w_trim, l_trim = SIZES["trim"]
     ports = {}
 
@@ -362,15 +372,20 @@ def senseamp(d, y0):
     rail(d, "p", 0.0, WIDTH, y_vss, 0.3, WIDTH - 0.3)
     output = [GATES[key] for key in ("latch_buffer", "sr_nor", "dout_inv")]
     yn_top = y_vss + 0.45 + max(size[0] for size in output)
-    o_channel = Channel(d, yn_top + 0.54, [("setb", "resetb"), ("s", "r"), "q", "qb", "dout"])
+    o_channel = Channel(d, yn_top + 0.54, [("setb", "resetb"), ("s", "r"), "q", "qb", "dout", "armed"])
     y_op = o_channel.top + 0.59
     y_vdd = y_op + max(size[2] for size in output) + 0.45
     rows = {"n_side": "top", "n_y": yn_top, "p_side": "bottom", "p_y": y_op, "vss": y_vss, "vdd": y_vdd}
     edge = {}
 
+    size = GATES["armed_nor"]
+    armed_half = logic_length(2, max(size[1], size[3])) / 2
+    strip(d, o_channel, rows, c - armed_half, size, ["s", "r"], ["vdd", None, "armed"], ["armed", "vss", "armed"])
+    o_channel.via(c, "armed")
+
     def output_half(own, other, side):
         size = GATES["sr_nor"]
-        x = c - 0.3 - logic_length(2, max(size[1], size[3]))
+        x = c - armed_half - 0.27 - logic_length(2, max(size[1], size[3]))
         strip(d, o_channel, rows, x, size, [own["buf"], other["out"]], ["vdd", None, own["out"]],
               [own["out"], "vss", own["out"]])
         size = GATES["latch_buffer"]
@@ -428,12 +443,12 @@ def senseamp(d, y0):
 
     # latch nfets, common centroid in two rows
     y_n1 = pn_channel.top + 0.54
-    latch_channel = Channel(d, y_n1 + w_latch + 0.1, ["setb", "di", "vss", "dib", "resetb"])
+    latch_channel = Channel(d, y_n1 + w_latch + 0.1, ["setb", "di", "vss", "dib", "resetb", "armed"])
     y_n2 = latch_channel.top + 0.1
     ni_channel = Channel(d, y_n2 + w_latch + 0.54, ["setb", "dl", "sae", "dlb", "resetb"])
 
     # the tail sits between the upper latch fingers with a substrate tap on each side
-    tail_length = mos_length(l_tail, 2)
+    tail_length = 0.3 + sum(length + 0.3 for length in tail_lengths)
     x_latch = c - tail_length / 2 - 0.9 - mos_length(l_latch)
     x_dummy = x_latch - 0.27 - mos_length(l_latch)
 
@@ -451,19 +466,25 @@ def senseamp(d, y0):
         for channel in (latch_channel, ni_channel):
             channel.via(c + SPINE["q"], own["q"])
         latch_channel.via(c + SPINE["d"], own["d"])
-        tap(d, "p", c - tail_length / 2 - 0.6, y_n2, c - tail_length / 2 - 0.3, y_n2 + w_tail / 2)
+        tap(d, "p", c - tail_length / 2 - 0.6, y_n2, c - tail_length / 2 - 0.3, y_n2 + w_tail)
 
     both(d, latch_half)
 
-    # tail, two fingers about the centre
-    tail = Mos(d, "n", c - tail_length / 2, y_n2, w_tail / 2, l_tail, 2, "top")
-    for column in (0, 2):
+    # tail, two tail fingers about the centre, each in series with a stop finger gated by armed
+    assert w_stop == w_tail
+    tail = Mos(d, "n", c - tail_length / 2, y_n2, w_tail, tail_lengths, 4,
+               gates=[([1, 2], "top"), ([0], "bottom"), ([3], "bottom")])
+    for finger in (0, 3):
+        latch_channel.li(tail.gx[finger], tail.gate_y[finger], "armed")
+    latch_channel.via(c, "armed")
+    spine(d, c, o_channel.y["armed"], latch_channel.y["armed"])
+    for column in (0, 4):
         latch_channel.drop(tail.sd[column], tail.mid, "vss")
         x_tap = c - tail_length / 2 - 0.45 if column == 0 else c + tail_length / 2 + 0.45
         d.box("li", min(x_tap, tail.sd[column]) - 0.085, tail.mid - 0.085, max(x_tap, tail.sd[column]) + 0.085, tail.mid + 0.085)
     for sign in (1, -1):
         latch_channel.via(c + sign * SPINE["vss"], "vss")
-    ni_channel.li(c, tail.gate_y[0], "sae")
+    ni_channel.li(c, tail.gate_y[1], "sae")
 
     # the tail's li crosses setb and dl below the sae track, so a stub crosses dlb and resetb above it; it sits
     # 0.1 um left of centre because the dl gate li beside it runs longer than the dlb one
@@ -496,7 +517,8 @@ def senseamp(d, y0):
         dummy(d, x_dummy, y_i1, w_in, l_in, "bottom")
         upper = Mos(d, "n", x_input, y_i2, w_in, l_in, 1, "top")
         input_channel.drop(upper.sd[0], upper.mid, own["d"])
-        it_channel.li(upper.gx[0], upper.gate_y[0], own["in"])
+        # the short channel brings the two upper gates within 0.5 um, so each leaves 0.1 um out from its centre
+        it_channel.li(upper.gx[0] - 0.1, upper.gate_y[0], own["in"])
         dummy(d, x_dummy, y_i2, w_in, l_in, "top")
         ni_channel.via(c + SPINE["in"], own["in"])
         it_channel.via(c + SPINE["in"], own["in"])
@@ -509,16 +531,16 @@ def senseamp(d, y0):
     stack(d, c, y_i1 + 0.3)
     spine(d, c, tail.mid, y_i1 + 0.3)
 
-    # trim banks, mirrored: the fixed bank on di at left, the switched bank on dib at right
+    # trim banks, mirrored: the di bank at left, the dib bank at right
     y_ta = it_channel.top + 0.54
     tt_channel = Channel(d, y_ta + w_trim + 0.1, [("di", "dib")])
     y_tb = tt_channel.top + 0.54
-    top_channel = Channel(d, y_tb + w_trim + 0.1, [("cal", "trim3"), ("vdd", "trim0"), ("vss", "trim1"), "trim2"])
+    islands = []
 
     def trim_half(own, other, side):
         free = {"a": c - 0.2, "b": c - 0.2}
-        for row, fingers, fixed, switched, riser in TRIM_ISLANDS:
-            net = fixed if side == "left" else switched
+        for row, fingers, left_net, right_net, riser in TRIM_ISLANDS:
+            net = left_net if side == "left" else right_net
             x = free[row] - mos_length(l_trim, fingers)
             free[row] = x - 0.27
             y = y_ta if row == "a" else y_tb
@@ -526,7 +548,8 @@ def senseamp(d, y0):
             for xc in island.sd:
                 mcon(d, xc, island.mid)
             d.box("met1", island.sd[0] - 0.145, island.mid - 0.13, island.sd[-1] + 0.145, island.mid + 0.13)
-            top_channel.drop(island.sd[riser], island.mid, net)
+            stack(d, island.sd[riser], island.mid)
+            islands.append((d.mx(island.sd[riser]), island.mid, net))
             channel = it_channel if row == "a" else tt_channel
             x_gate = island.gx[-1] - 0.1 if fingers < 4 else island.gx[fingers // 2]
             channel.li(x_gate, island.gate_y[0], own["d"])
@@ -534,33 +557,65 @@ def senseamp(d, y0):
         tt_channel.via(c + SPINE["d"], own["d"])
 
     both(d, trim_half)
-    for net in ("vss", "vdd"):
-        top_channel.via(c + SPINE[net], net)
-    for net, x in (("cal", c - 1.0), ("trim3", c + 7.6), ("trim0", c + 1.6), ("trim1", c + 2.6), ("trim2", c + 6.4)):
-        top_channel.mark(net, x)
-        ports[net] = ("met1", x, top_channel.y[net])
-    for channel in (pn_channel, latch_channel, ni_channel, input_channel, it_channel, tt_channel, top_channel):
+
+    # steering gates: di_trim = nand(trim3, trim), dib_trim = nand(trim3_b, trim_b)
+    y_steer = y_tb + w_trim + 0.47
+    rail(d, "p", 0.0, WIDTH, y_steer, 0.3, WIDTH - 0.3)
+    size = GATES["steer"]
+    steer_channel, steer_rows, y_far = logic_block(d, y_steer, False, size[0], size[2], STEER_TRACKS)
+    x = c - 0.3 - FINGER_LENGTH[nand_pair]
+    nand_pair(d, steer_channel, steer_rows, x, size, ("trim3", "trim0", "di_trim0"), ("trim3", "trim1", "di_trim1"))
+    x -= 0.27 + FINGER_LENGTH[nand]
+    nand(d, steer_channel, steer_rows, x, size, "trim3", "trim2", "di_trim2")
+    x -= 0.27 + FINGER_LENGTH[nand]
+    nand(d, steer_channel, steer_rows, x, size, "trim3_b", "trim2_b", "dib_trim2")
+    x = c + 0.3
+    for first, second in (("trim3", "trim0"), ("trim1", "trim2")):
+        strip(d, steer_channel, steer_rows, x, size, [first, second], [first + "_b", "vdd", second + "_b"],
+              [first + "_b", "vss", second + "_b"])
+        x += FINGER_LENGTH[nand] + 0.27
+    nand_pair(d, steer_channel, steer_rows, x, size, ("trim3_b", "trim0_b", "dib_trim0"),
+              ("trim3_b", "trim1_b", "dib_trim1"))
+
+    # island risers to their tracks; the dummy on dib goes to the far rail
+    for x_riser, y_riser, net in islands:
+        axis, d.axis = d.axis, None
+        if net == "vdd":
+            spine(d, x_riser, y_riser, y_far)
+            via1(d, x_riser, y_far, True)
+        else:
+            spine(d, x_riser, y_riser, steer_channel.y[net])
+            via1(d, x_riser, steer_channel.y[net], True)
+            steer_channel.mark(net, x_riser)
+        d.axis = axis
+    for net, x in (("cal", c - 0.8), ("trim0", c - 7.4), ("trim1", c - 7.4), ("trim2", c - 7.4), ("trim3", c - 7.4)):
+        steer_channel.mark(net, x)
+        ports[net] = ("met1", x, steer_channel.y[net])
+    for channel in (pn_channel, latch_channel, ni_channel, input_channel, it_channel, tt_channel, steer_channel):
         channel.draw()
+    top = y_far + 0.5
+    d.box("nwell", 0.0, y_far, WIDTH, top + 0.1)
 
     # spines
-    top = top_channel.top
     for sign in (1, -1):
-        spine(d, c + sign * SPINE["in"], min(ni_channel.y["dl"], ni_channel.y["dlb"]), top + 0.5)
+        spine(d, c + sign * SPINE["in"], min(ni_channel.y["dl"], ni_channel.y["dlb"]), top)
         spine(d, c + sign * SPINE["d"], pn_channel.y["di"], tt_channel.y["di"])
         spine(d, c + sign * SPINE["q"], o_channel.y["setb"], max(ni_channel.y["setb"], ni_channel.y["resetb"]))
 
     # sae and the supplies have a spine on each side, so that both latch nodes see the same neighbours
     for sign in (1, -1):
         spine(d, c + sign * SPINE["sae"], pn_channel.y["sae"], ni_channel.y["sae"])
-        spine(d, c + sign * SPINE["vss"], y_vss, top + 0.5)
-        spine(d, c + sign * SPINE["vdd"], y_vdd, top + 0.5)
+        spine(d, c + sign * SPINE["vss"], y_vss, top)
+        spine(d, c + sign * SPINE["vdd"], y_vdd, top)
         via1(d, c + sign * SPINE["vss"], y_vss, True)
         via1(d, c + sign * SPINE["vdd"], y_vdd, True)
-    ports["dl"] = ("met2", c + SPINE["in"], top + 0.4)
-    ports["dlb"] = ("met2", c - SPINE["in"], top + 0.4)
+        via1(d, c + sign * SPINE["vss"], y_steer, True)
+        via1(d, c + sign * SPINE["vdd"], y_far, True)
+    ports["dl"] = ("met2", c + SPINE["in"], top - 0.1)
+    ports["dlb"] = ("met2", c - SPINE["in"], top - 0.1)
     ports["vss"] = ("met1", 1.0, y_vss)
     ports["vdd"] = ("met1", 1.0, y_vdd)
-    return ports, top + 0.66
+    return ports, top
 
 
 # column periphery and write driver
@@ -655,6 +710,7 @@ def nand_pair(d, channel, rows, x, size, first, second):
 
 
 FINGERS = {inverter: 1, nand: 2, nand_pair: 4}
+FINGER_LENGTH = {gate: logic_length(count, 0.18) for gate, count in FINGERS.items()}
 
 
 def periphery(d, y0):

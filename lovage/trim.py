@@ -11,9 +11,8 @@ BITS = 4
 MID_CODE = 8
 TOP_CODE = 2 ** BITS - 1
 
-# cycle timing (s): a calibration cycle fires sae at once; a read releases the precharge and starts its pull
-# at the start, and sae reaches half swing at the slice about 0.41 ns later, the word line's time at tt
-SAE_CALIBRATION = 0.02e-9
+# cycle timing (s): reads and calibration cycles release the precharge at the start, and sae reaches half
+# swing at the slice about 0.41 ns later, the word line's time at tt; a read also starts its pull there
 SAE_READ = 0.31e-9
 EDGE = 50e-12
 SAE_EDGE = 80e-12
@@ -40,10 +39,9 @@ PREDICTION_HALF_WIDTH = 0.5e-3
 CURVATURE = 0.08
 MOST_TESTS = 12
 
-# dl - dlb at sae per unit of the commanded bitline split and of the calibration pull (V/A) on the extracted
-# slice at tt; READ_GAIN places only the chosen code's window, and the gain measured there places the rest
+# dl - dlb at sae per unit of the commanded bitline split on the extracted slice at tt; READ_GAIN places only
+# the chosen code's window, and the gain measured there places the rest
 READ_GAIN = 0.25
-CAL_TRANSFER = 650.0
 
 UNDECIDED = 0.25
 RESOLVED = 0.2
@@ -319,6 +317,45 @@ def seconds(value):
     return f"{value:.6g}"
 
 
+def common_drive(vdd):
+    lines = drive("wen", 0) + drive("din", 0) + drive("cal", vdd)
+    lines += ["vpre_b pre_b_src 0 pwl(0 0 1 0)", "xdpre_b pre_b_src pre_b vdd 0 bench_drive"]
+    lines += [f"vsae sae_src 0 pulse(0 {vdd} {seconds(SAE_READ)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n)",
+              "xdsae sae_src sae vdd 0 bench_drive"]
+    for bit in range(BITS):
+        lines += drive(f"trim{bit}", 0)
+    return lines
+
+
+def slice_by_column_select(vdd):
+    """Column 0 selected through csel, released with pre_b; the slice closes its mux as sae rises."""
+    lines = drive("csel0", vdd)
+    for column in (1, 2, 3):
+        lines += drive(f"csel{column}", 0)
+    lines += drive("rd", 0) + common_drive(vdd)
+    return lines + ["xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3 csel0 csel1 csel2 csel3",
+                    "+ rd pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice"]
+
+
+def slice_by_phases(vdd):
+    """Column 0 released with pre_b through its own phase, its mux on from the release to sae's rise."""
+    lines = ["xdpre_b0 pre_b_src pre_b0 vdd 0 bench_drive",
+             f"vsel_b0 sel_b0_src 0 pwl(0 {vdd} {seconds(EDGE)} 0 {seconds(SAE_READ)} 0"
+             f" {seconds(SAE_READ + SAE_EDGE)} {vdd})",
+             "xdsel_b0 sel_b0_src sel_b0 vdd 0 bench_drive"]
+    for column in range(4):
+        lines += drive(f"rdc{column}", 0)
+    for column in (1, 2, 3):
+        lines += drive(f"pre_b{column}", 0) + drive(f"sel_b{column}", vdd)
+    lines += common_drive(vdd)
+    return lines + ["xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3",
+                    "+ rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 sel_b0 sel_b1 sel_b2 sel_b3",
+                    "+ pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice"]
+
+
+SLICE_DRIVE = slice_by_column_select
+
+
 def set_code(vector, vdd):
     lines = []
     for bit in range(BITS):
@@ -360,16 +397,20 @@ def no_pull():
     return ["alter @ibl[pwl] = [ 0 0 1 0 ]", "alter @iblb[pwl] = [ 0 0 1 0 ]"]
 
 
-def read_state(vdd):
-    return ["alter vcal dc = 0", f"alter @vpre_b[pwl] = [ 0 0 {seconds(EDGE)} {vdd} ]",
+def released(vdd):
+    return [f"alter @vpre_b[pwl] = [ 0 0 {seconds(EDGE)} {vdd} ]",
             f"alter @vsae[pulse] = [ 0 {vdd} {seconds(SAE_READ)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n ]",
-            f"let tsae = tcal + {seconds(SAE_READ - SAE_CALIBRATION)}"]
+            "let tsae = tcal"]
+
+
+def read_state(vdd):
+    return ["alter vcal dc = 0"] + released(vdd)
 
 
 def calibration_state(vdd):
-    return [f"alter vcal dc = {vdd}", "alter @vpre_b[pwl] = [ 0 0 1 0 ]",
-            f"alter @vsae[pulse] = [ 0 {vdd} {seconds(SAE_CALIBRATION)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n ]",
-            "let tsae = tcal"]
+    # a read without a word line: precharge and equalize release at the read's time, so the data lines float
+    # and take the latch's kickback as they do in a read
+    return [f"alter vcal dc = {vdd}"] + released(vdd)
 
 
 def read_pull(vector):
@@ -385,13 +426,6 @@ def read_pull(vector):
     return [f"let amplitude = abs({vector}) * {BITLINE_CAPACITANCE:g} / {duration}",
             f"if {vector} gt 0", f"alter @iblb[pwl] = {pulse}", "alter @ibl[pwl] = [ 0 0 1 0 ]",
             "else", f"alter @ibl[pwl] = {pulse}", "alter @iblb[pwl] = [ 0 0 1 0 ]", "end"]
-
-
-def dc_pull(vector):
-    """Pull a steady current from one precharged bitline; positive pulls blb, which raises dl - dlb."""
-    return ["let size = abs(" + vector + ")",
-            f"if {vector} gt 0", "alter @iblb[pwl] = [ 0 $&size 1 $&size ]", "alter @ibl[pwl] = [ 0 0 1 0 ]",
-            "else", "alter @ibl[pwl] = [ 0 $&size 1 $&size ]", "alter @iblb[pwl] = [ 0 0 1 0 ]", "end"]
 
 
 def bisect(label, pull, gain, resolution, vdd):
@@ -467,20 +501,7 @@ def deck(env, flat=False):
         lines += [f"rbl{column} bl{column} vdd 1k", f"rblb{column} blb{column} vdd 1k"]
     for column in range(4):
         lines.append(f"cvc{column} vc{column} 0 30f")
-    lines += [""]
-    lines += drive("csel0", vdd)
-    for column in (1, 2, 3):
-        lines += drive(f"csel{column}", 0)
-    lines += drive("rd", 0) + drive("wen", 0) + drive("din", 0) + drive("cal", vdd)
-    lines += ["vpre_b pre_b_src 0 pwl(0 0 1 0)", "xdpre_b pre_b_src pre_b vdd 0 bench_drive"]
-    lines += [f"vsae sae_src 0 pulse(0 {vdd} {seconds(SAE_CALIBRATION)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n)",
-              "xdsae sae_src sae vdd 0 bench_drive"]
-    for bit in range(BITS):
-        lines += drive(f"trim{bit}", 0)
-    lines += ["",
-              "xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3 csel0 csel1 csel2 csel3",
-              "+ rd pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice",
-              "cdout dout 0 20f",
+    lines += [""] + SLICE_DRIVE(vdd) + ["cdout dout 0 20f",
               ".save v(dout) v(sae) v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(xslice.xsa.setb) v(xslice.xsa.resetb)",
               ""]
 
@@ -556,13 +577,13 @@ def deck(env, flat=False):
     control += ["end"]
 
     # calibration state at the chosen code: the search left it negative and the next code positive
-    control += calibration_state(vdd) + no_pull() + set_code("code", vdd)
+    control += calibration_state(vdd) + set_code("code", vdd)
     control += ["if code gt 0"]
-    control += window(f"-step / {CAL_TRANSFER:g}", "0", confirmed_upper="unpulled")
+    control += window("-step / gain", "0", confirmed_upper="unpulled")
     control += ["else"]
-    control += window(f"-step / {CAL_TRANSFER:g}", f"step / {CAL_TRANSFER:g}")
+    control += window("-step / gain", "step / gain")
     control += ["end"]
-    control += bisect("cal_chosen", dc_pull, f"{CAL_TRANSFER:g}", RESOLUTION["cal_chosen"], vdd)
+    control += bisect("cal_chosen", read_pull, "gain", RESOLUTION["cal_chosen"], vdd)
 
     control += ["quit", ".endc", ".end"]
     text = "\n".join(lines + control) + "\n"

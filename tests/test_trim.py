@@ -456,3 +456,26 @@ def test_flatness_comes_from_the_netlist():
     assert trim.netlist_is_flat(extracted)
     with pytest.raises(TrimError, match="no lovage_slice"):
         trim.netlist_is_flat(".subckt something a b\n.ends\n")
+
+
+def test_calibration_releases_the_precharge_as_a_read_does():
+    read = trim.read_state(1.8)
+    calibration = trim.calibration_state(1.8)
+    assert read[0] == "alter vcal dc = 0" and calibration[0] == "alter vcal dc = 1.8"
+    assert read[1:] == calibration[1:]
+    assert any(line.startswith("alter @vpre_b[pwl] = [ 0 0 ") and line.endswith(" 1.8 ]") for line in calibration)
+    assert not any(line == "alter @vpre_b[pwl] = [ 0 0 1 0 ]" for line in calibration)
+
+
+@pytest.mark.parametrize("drive, ports", [
+    (trim.slice_by_column_select, ["csel0", "rd", "pre_b", "sae", "cal", "trim3", "dout"]),
+    (trim.slice_by_phases, ["rdc0", "pre_b0", "sel_b0", "sel_b3", "pre_b", "sae", "cal", "trim3", "dout"]),
+])
+def test_both_slice_drives_keep_the_alterable_sources(drive, ports):
+    lines = drive(1.8)
+    names = {line.split()[0] for line in lines}
+    assert {"vpre_b", "vsae", "vcal", "vtrim0", "vtrim3"} <= names
+    instance = " ".join(line.lstrip("+ ") for line in lines if line.startswith(("xslice", "+")))
+    for port in ports:
+        assert f" {port} " in f" {instance} "
+    assert instance.split()[-1] == "lovage_slice"
