@@ -3,7 +3,7 @@ lovage sense amplifier: decision, delay, energy, offset and trim step
 .include spice/senseamp.spice
 
 * vin is dl - dlb for the first sense pulse, vin2 and vin3 for the second and third
-.param vin=0.08 vin2=0.08 vin3=-0.08 code=7 calon=0 tend=2.0n
+.param vin=0.08 vin2=0.08 vin3=-0.08 code=7 calon=0 tend=2.5n
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
 
@@ -12,19 +12,19 @@ vsa vsa 0 {vdd}
 
 * data lines: the pulled side drops while sae is low, both return to vdd after each pulse
 vpdl pdl 0 pwl(0 {vdd} 0.3n {vdd} 0.38n {vdd-max(0,-vin)} {tend+0.1n} {vdd-max(0,-vin)} {tend+0.18n} {vdd}
-+ 3.3n {vdd} 3.38n {vdd-max(0,-vin2)} 5.1n {vdd-max(0,-vin2)} 5.18n {vdd}
-+ 6.3n {vdd} 6.38n {vdd-max(0,-vin3)} 8.1n {vdd-max(0,-vin3)} 8.18n {vdd})
++ 3.3n {vdd} 3.38n {vdd-max(0,-vin2)} 5.6n {vdd-max(0,-vin2)} 5.68n {vdd}
++ 6.3n {vdd} 6.38n {vdd-max(0,-vin3)} 8.6n {vdd-max(0,-vin3)} 8.68n {vdd})
 vpdlb pdlb 0 pwl(0 {vdd} 0.3n {vdd} 0.38n {vdd-max(0,vin)} {tend+0.1n} {vdd-max(0,vin)} {tend+0.18n} {vdd}
-+ 3.3n {vdd} 3.38n {vdd-max(0,vin2)} 5.1n {vdd-max(0,vin2)} 5.18n {vdd}
-+ 6.3n {vdd} 6.38n {vdd-max(0,vin3)} 8.1n {vdd-max(0,vin3)} 8.18n {vdd})
++ 3.3n {vdd} 3.38n {vdd-max(0,vin2)} 5.6n {vdd-max(0,vin2)} 5.68n {vdd}
++ 6.3n {vdd} 6.38n {vdd-max(0,vin3)} 8.6n {vdd-max(0,vin3)} 8.68n {vdd})
 rdl pdl dl 1k
 rdlb pdlb dlb 1k
 cdl dl 0 40f
 cdlb dlb 0 40f
 
-* sense enable
+* sense enable, held 1.5 ns as the control holds it past the output latch's set
 vsaeb saeb 0 pwl(0 {vdd} 1.0n {vdd} 1.08n 0 {tend} 0 {tend+0.08n} {vdd}
-+ 4.0n {vdd} 4.08n 0 5.0n 0 5.08n {vdd} 7.0n {vdd} 7.08n 0 8.0n 0 8.08n {vdd})
++ 4.0n {vdd} 4.08n 0 5.5n 0 5.58n {vdd} 7.0n {vdd} 7.08n 0 8.5n 0 8.58n {vdd})
 xsaedrv saeb sae vdd 0 lovage_inv_2
 
 * static trim and cal levels through 2x inverters
@@ -48,15 +48,15 @@ cdout dout 0 15f
 .ic v(xsa.q)=0 v(xsa.qb)={vdd}
 
 .control
-save v(dout) v(sae) v(vdd) i(vsa)
+save v(dout) v(sae) v(vdd) i(vsa) v(xsa.q)
 let failures = 0
 
 * three reads at mid-code: 1 from 0, 1 again, then 0
 alterparam code = 7
 alterparam vin = 0.08
-alterparam tend = 2.0n
+alterparam tend = 2.5n
 reset
-tran 5p 9n
+tran 5p 9.5n
 let half = v(vdd)[0] / 2
 set half = "$&half"
 let rise_s = -1
@@ -67,9 +67,22 @@ let dout_last_v = -1
 meas tran rise_s trig v(sae) val=$half rise=1 targ v(dout) val=$half rise=1
 meas tran fall_s trig v(sae) val=$half rise=3 targ v(dout) val=$half fall=1
 meas tran charge_c integ i(vsa) from=3.9n to=6.9n
+let q_up = -1
+let q_down = -1
+let sae_down_first = -1
+let sae_down_last = -1
+meas tran q_up when v(xsa.q)=$half rise=1
+meas tran q_down when v(xsa.q)=$half fall=1
+meas tran sae_down_first when v(sae)=$half fall=1
+meas tran sae_down_last when v(sae)=$half fall=3
 meas tran dout_first_v find v(dout) at=3.5n
 meas tran dout_last_v find v(dout) at=8.9n
 let bad = (rise_s lt 0) + (fall_s lt 0) + (charge_c gt 0) + (dout_first_v lt -0.5) + (dout_last_v lt -0.5)
+let bad = bad + (q_up lt 0) + (q_down lt 0) + (sae_down_first lt 0) + (sae_down_last lt 0)
+let margin_up = sae_down_first - q_up
+let margin_down = sae_down_last - q_down
+let margin = 1e9 * ((margin_up + margin_down) / 2 - abs(margin_up - margin_down) / 2)
+set margin = "$&margin"
 let energy = -charge_c * v(vdd)[0] * 1e12
 let plus = dout_first_v gt half
 let minus = dout_last_v gt half
@@ -92,6 +105,7 @@ if $bad = 0
   echo "t_rise_ns = $&trise"
   echo "t_fall_ns = $&tfall"
   echo "energy_pj = $energy"
+  echo "q_set_to_sae_fall_ns = $margin"
 end
 
 * offset by bisection on dl - dlb; the first pulse stays on 2 ns so that

@@ -9,12 +9,13 @@ import klayout.db as db
 SIZES = {
     "tail": (0.8, 0.3),       # a finger; two, each in series with a stop finger
     "stop": (0.8, 0.15),
-    "input": (4.0, 0.2),      # a finger; two fingers a side
-    "latch_n": (2.0, 0.25),   # a finger; two fingers a side
+    "input": (2.0, 0.2),      # a finger; four fingers a side, two a row
+    "latch_n": (1.0, 0.25),   # a finger; four fingers a side, two a row
     "latch_p": (1.5, 0.15),
     "reset_d": (0.42, 0.15),
     "reset_s": (0.84, 0.5),
-    "trim": (0.42, 0.15),
+    "trim": (0.42, 0.22),     # a unit is two fingers
+    "cal": (0.42, 0.15),
     "precharge": (0.84, 0.15),
     "equalize": (0.42, 0.15),
     "read_mux": (1.0, 0.15),
@@ -315,14 +316,14 @@ CENTRE = 8.8
 OWN = {"in": "dl", "d": "di", "q": "setb", "buf": "s", "out": "qb"}
 OTHER = {"in": "dlb", "d": "dib", "q": "resetb", "buf": "r", "out": "q"}
 
-# trim islands from the centre outward, as (row, fingers, net on the di side, net on the dib side, riser column);
-# the riser columns keep clear of the dl, di and supply spines
+# trim islands from the centre outward, as (row, fingers, net on the di side, net on the dib side, riser column,
+# extra space before it); the riser columns keep clear of the dl, di and supply spines and of each other
 TRIM_ISLANDS = [
-    ("a", 1, "cal", "vdd", 0),
-    ("a", 1, "trim3_b", "trim3", 0),
-    ("a", 2, "di_trim0", "dib_trim0", 2),
-    ("a", 4, "di_trim1", "dib_trim1", 2),
-    ("b", 8, "di_trim2", "dib_trim2", 6),
+    ("a", 1, "cal", "vdd", 0, 0.0),
+    ("a", 1, "trim3_b", "trim3", 0, 0.0),
+    ("a", 2, "di_trim0", "dib_trim0", 0, 0.25),
+    ("a", 4, "di_trim1", "dib_trim1", 4, 0.0),
+    ("b", 8, "di_trim2", "dib_trim2", 8, 0.0),
 ]
 
 # tracks of the steering gates, with the nets of the left and right halves where they share one
@@ -330,7 +331,7 @@ STEER_TRACKS = ["trim3", "trim3_b", "trim0", "trim1", "trim2", ("cal", "trim0_b"
                 ("di_trim1", "dib_trim1"), ("di_trim2", "trim1_b"), "dib_trim2", "trim2_b"]
 
 # met2 spines of the left half, as offsets from the centre
-SPINE = {"in": -2.9, "d": -4.0, "q": -4.5, "sae": -5.0, "vss": -5.5, "vdd": -6.5}
+SPINE = {"in": -2.9, "d": -3.35, "q": -4.5, "sae": -5.0, "vss": -5.5, "vdd": -6.5}
 
 
 def both(d, draw):
@@ -428,7 +429,9 @@ def senseamp(d, y0):
         pn_channel.drop(reset_d.sd[1], reset_d.mid, own["d"])
         pn_channel.li(reset_d.gx[0], reset_d.gate_y[0], "sae")
         pn_channel.via(c + SPINE["q"], own["q"])
-        pn_channel.via(c + SPINE["d"], own["d"])
+
+        # the di spine overlaps the reset's own drop, which joins the track; a via of its own would merge
+        assert abs(reset_d.sd[1] - (c + SPINE["d"])) < 0.26
         edge["pfet"] = c - x
 
     both(d, pfet_half)
@@ -449,17 +452,19 @@ def senseamp(d, y0):
 
     # the tail sits between the upper latch fingers with a substrate tap on each side
     tail_length = 0.3 + sum(length + 0.3 for length in tail_lengths)
-    x_latch = c - tail_length / 2 - 0.9 - mos_length(l_latch)
+    x_latch = c - tail_length / 2 - 0.9 - mos_length(l_latch, 2)
     x_dummy = x_latch - 0.27 - mos_length(l_latch)
 
     def latch_half(own, other, side):
-        lower = Mos(d, "n", x_latch, y_n1, w_latch, l_latch, 1, "bottom")
+        lower = Mos(d, "n", x_latch, y_n1, w_latch, l_latch, 2, "bottom")
         pn_channel.li(lower.gx[0], lower.gate_y[0], own["q"])
-        latch_channel.li(lower.sd[0], lower.li_y[0][1], other["d"])
+        for column in (0, 2):
+            latch_channel.li(lower.sd[column], lower.li_y[column][1], other["d"])
         latch_channel.li(lower.sd[1], lower.li_y[1][1], other["q"])
         dummy(d, x_dummy, y_n1, w_latch, l_latch, "bottom")
-        upper = Mos(d, "n", x_latch, y_n2, w_latch, l_latch, 1, "top")
-        latch_channel.drop(upper.sd[0], upper.mid, own["d"])
+        upper = Mos(d, "n", x_latch, y_n2, w_latch, l_latch, 2, "top")
+        for column in (0, 2):
+            latch_channel.drop(upper.sd[column], upper.mid, own["d"])
         latch_channel.drop(upper.sd[1], upper.mid, own["q"])
         ni_channel.li(upper.gx[0], upper.gate_y[0], other["q"])
         dummy(d, x_dummy, y_n2, w_latch, l_latch, "top")
@@ -498,27 +503,26 @@ def senseamp(d, y0):
     y_i2 = input_channel.top + 0.1
     it_channel = Channel(d, y_i2 + w_in + 0.54, [("dl", "dlb"), ("di", "dib")])
 
-    # the two halves of a row share the tail column on the centre line
-    x_input = c + 0.15 - mos_length(l_in)
+    # the two halves of a row share the tail column on the centre line, and each half's two fingers share
+    # their drain
+    x_input = c + 0.15 - mos_length(l_in, 2)
     x_dummy = x_input - 0.27 - mos_length(l_in)
 
     def input_half(own, other, side):
-        lower = Mos(d, "n", x_input, y_i1, w_in, l_in, 1, "bottom")
-
-        # the lower gate leaves 0.25 um out from its centre, clear of the sae li on the centre line
-        x_gate = lower.gx[0] - 0.25
-        d.box("li", x_gate - 0.085, lower.gate_y[0] - 0.085, lower.gx[0], lower.gate_y[0] + 0.085)
+        lower = Mos(d, "n", x_input, y_i1, w_in, l_in, 2, "bottom")
+        x_gate = lower.gx[0]
         ni_channel.li(x_gate, lower.gate_y[0], other["in"])
 
         # the dl gate li crosses the sae track on its way down, so the dlb one runs as far past it
         if side == "left":
             li_to(d, x_gate, ni_channel.y[other["in"]], ni_channel.y["sae"] - 0.125)
-        input_channel.li(lower.sd[0], lower.li_y[0][1], other["d"])
+        input_channel.li(lower.sd[1], lower.li_y[1][1], other["d"])
+        input_channel.li(lower.sd[0], lower.li_y[0][1], "tail")
         dummy(d, x_dummy, y_i1, w_in, l_in, "bottom")
-        upper = Mos(d, "n", x_input, y_i2, w_in, l_in, 1, "top")
-        input_channel.drop(upper.sd[0], upper.mid, own["d"])
-        # the short channel brings the two upper gates within 0.5 um, so each leaves 0.1 um out from its centre
-        it_channel.li(upper.gx[0] - 0.1, upper.gate_y[0], own["in"])
+        upper = Mos(d, "n", x_input, y_i2, w_in, l_in, 2, "top")
+        input_channel.drop(upper.sd[1], upper.mid, own["d"])
+        input_channel.drop(upper.sd[0], upper.mid, "tail")
+        it_channel.li(upper.gx[0], upper.gate_y[0], own["in"])
         dummy(d, x_dummy, y_i2, w_in, l_in, "top")
         ni_channel.via(c + SPINE["in"], own["in"])
         it_channel.via(c + SPINE["in"], own["in"])
@@ -539,12 +543,13 @@ def senseamp(d, y0):
 
     def trim_half(own, other, side):
         free = {"a": c - 0.2, "b": c - 0.2}
-        for row, fingers, left_net, right_net, riser in TRIM_ISLANDS:
+        for row, fingers, left_net, right_net, riser, space in TRIM_ISLANDS:
             net = left_net if side == "left" else right_net
-            x = free[row] - mos_length(l_trim, fingers)
+            length = SIZES["cal"][1] if left_net == "cal" else l_trim
+            x = free[row] - space - mos_length(length, fingers)
             free[row] = x - 0.27
             y = y_ta if row == "a" else y_tb
-            island = Mos(d, "n", x, y, w_trim, l_trim, fingers, "bottom")
+            island = Mos(d, "n", x, y, w_trim, length, fingers, "bottom")
             for xc in island.sd:
                 mcon(d, xc, island.mid)
             d.box("met1", island.sd[0] - 0.145, island.mid - 0.13, island.sd[-1] + 0.145, island.mid + 0.13)

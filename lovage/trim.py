@@ -30,10 +30,9 @@ RESOLUTION = {"read_chosen": 0.25e-3, "read_far": 1.0e-3, "read_near": 1.0e-3, "
               "cal_chosen": 0.5e-3}
 CHOSEN_HALF_WIDTH = 2e-3
 # the far end's first window only; a threshold beyond it widens the window
-STEP_BOUNDS = (0.7e-3, 4e-3)
-# the step shrinks toward code 0, where more units load dib: on the extracted slice the mean step below the
-# chosen code is 0.93 of the one above it at tt and about 0.55 at ss, so the near end's window spans every
-# ratio from STEP_RATIO to 1 (or 1 to its inverse) of the step measured on the far side
+STEP_BOUNDS = (1.0e-3, 6.0e-3)
+# the step varies along the code, because the bank loads the integration nodes least at mid-code, so the near
+# end's window spans every ratio from STEP_RATIO to its inverse of the step measured on the far side
 STEP_RATIO = 0.45
 PREDICTION_HALF_WIDTH = 0.5e-3
 CURVATURE = 0.08
@@ -552,8 +551,7 @@ def deck(env, flat=False):
     # the near end from the step, then mid-code on the parabola through the three measured codes
     control += ["let farvalue = (above + below) / 2", "let nearvalue = estimate + (near - code) * step"]
     control += ["if near ne code", "let measured = near"] + set_code("measured", vdd)
-    control += [f"let bent = step * ({STEP_RATIO:g} * (near lt code) + (near gt code))",
-                f"let wide = step * ((near lt code) + (near gt code) / {STEP_RATIO:g})",
+    control += [f"let bent = step * {STEP_RATIO:g}", f"let wide = step / {STEP_RATIO:g}",
                 "let first = (near - code) * bent", "let second = (near - code) * wide",
                 f"let reach = abs(near - code) * step * {CURVATURE:g} + {PREDICTION_HALF_WIDTH:g}"]
     control += window("chosen + ((first + second - abs(first - second)) / 2 - reach) / gain",

@@ -440,13 +440,13 @@ def test_open_latch_closes_the_bisection_on_itself():
 
 
 def test_near_window_spans_the_step_ratio():
-    # a step below the chosen code from STEP_RATIO to 1 of the far side's, plus the margin
+    # a near-side step from STEP_RATIO to its inverse of the far side's, plus the margin
     assert trim.STEP_RATIO <= 0.55
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
            "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
     lines = trim.deck(env).splitlines()
-    assert f"let bent = step * ({trim.STEP_RATIO:g} * (near lt code) + (near gt code))" in lines
-    assert f"let wide = step * ((near lt code) + (near gt code) / {trim.STEP_RATIO:g})" in lines
+    assert f"let bent = step * {trim.STEP_RATIO:g}" in lines
+    assert f"let wide = step / {trim.STEP_RATIO:g}" in lines
 
 
 def test_flatness_comes_from_the_netlist():
