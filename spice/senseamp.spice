@@ -4,8 +4,8 @@
 * other state nodes: di and dib (input-pair drains), setb and resetb (latch outputs), s and r
 .subckt lovage_senseamp dl dlb sae cal trim0 trim1 trim2 trim3 dout vdd vss
 
-* tail, cut by the decision so that the losing integration node stops discharging
-* 1.6/0.3 in all sets the step: a weaker tail raises gm/ID and shrinks it, 1.2 left 2.24 mV at ss
+* tail, cut once the latch has decided; at tt both integration nodes are near 0.2 V by then
+* 1.6/0.3 in all sets the step with the bank below, and 1.2/0.3 left 2.24 mV at ss
 xtail0 tail sae foot0 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xstop0 foot0 armed vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xtail1 tail sae foot1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -61,8 +61,9 @@ xdp2b dib_trim2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 
 xdn2a dib_trim2 trim3_b dib_stack2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn2b dib_stack2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trim banks: a unit is two 0.42/0.22 channels, on while its drive is low; the extracted slice adds about
-* 12 fF of wire to each integration node, which left a step of 1.9 mV at tt with 0.15 um and 4.2 mV with 0.3 um
+* trim banks: a unit is two 0.42/0.22 channels, on while its drive is low
+* 0.22 um because the drawn slice adds about 12 fF of wire to each integration node, where 0.15 um gave a
+* step of 1.9 mV at tt and 0.3 um gave 4.2 mV
 * code 8 + k loads di with k + 0.5 units, code 7 - k loads dib with k + 0.5 units
 xa0_0 di_trim0 di di_trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa0_1 di_trim0 di di_trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
