@@ -293,6 +293,7 @@ def report(result):
             f"range_low_mv = {result.range_low * 1e3:.3f}",
             f"range_high_mv = {result.range_high * 1e3:.3f}",
             f"residue_steps = {result.residue_steps:.3f}",
+            f"residue_magnitude_steps = {abs(result.residue_steps):.3f}",
             f"shift_steps = {result.shift_steps:.3f}"]
 
 

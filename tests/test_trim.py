@@ -236,6 +236,7 @@ def test_report_prints_the_trimmed_magnitude_and_signed_figures(tmp_path):
     assert float(lines["offset_read_mv"]) < 0
     assert float(lines["split_trimmed_mv"]) < float(lines["offset_read_mv"])
     assert float(lines["residue_steps"]) < 0
+    assert float(lines["residue_magnitude_steps"]) == pytest.approx(-float(lines["residue_steps"]), abs=1e-3)
     assert float(lines["step_mv"]) == pytest.approx(3.2, rel=0.05)
 
 
