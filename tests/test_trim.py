@@ -236,6 +236,7 @@ def test_report_prints_the_trimmed_magnitude_and_signed_figures(tmp_path):
     assert float(lines["offset_read_mv"]) < 0
     assert float(lines["split_trimmed_mv"]) < float(lines["offset_read_mv"])
     assert float(lines["residue_steps"]) < 0
+    assert float(lines["residue_magnitude_steps"]) == pytest.approx(-float(lines["residue_steps"]), abs=1e-3)
     assert float(lines["step_mv"]) == pytest.approx(3.2, rel=0.05)
 
 
@@ -440,13 +441,13 @@ def test_open_latch_closes_the_bisection_on_itself():
 
 
 def test_near_window_spans_the_step_ratio():
-    # a step below the chosen code from STEP_RATIO to 1 of the far side's, plus the margin
+    # a near-side step from STEP_RATIO to its inverse of the far side's, plus the margin
     assert trim.STEP_RATIO <= 0.55
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
            "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
     lines = trim.deck(env).splitlines()
-    assert f"let bent = step * ({trim.STEP_RATIO:g} * (near lt code) + (near gt code))" in lines
-    assert f"let wide = step * ((near lt code) + (near gt code) / {trim.STEP_RATIO:g})" in lines
+    assert f"let bent = step * {trim.STEP_RATIO:g}" in lines
+    assert f"let wide = step / {trim.STEP_RATIO:g}" in lines
 
 
 def test_flatness_comes_from_the_netlist():
@@ -456,3 +457,26 @@ def test_flatness_comes_from_the_netlist():
     assert trim.netlist_is_flat(extracted)
     with pytest.raises(TrimError, match="no lovage_slice"):
         trim.netlist_is_flat(".subckt something a b\n.ends\n")
+
+
+def test_calibration_releases_the_precharge_as_a_read_does():
+    read = trim.read_state(1.8)
+    calibration = trim.calibration_state(1.8)
+    assert read[0] == "alter vcal dc = 0" and calibration[0] == "alter vcal dc = 1.8"
+    assert read[1:] == calibration[1:]
+    assert any(line.startswith("alter @vpre_b[pwl] = [ 0 0 ") and line.endswith(" 1.8 ]") for line in calibration)
+    assert not any(line == "alter @vpre_b[pwl] = [ 0 0 1 0 ]" for line in calibration)
+
+
+@pytest.mark.parametrize("drive, ports", [
+    (trim.slice_by_column_select, ["csel0", "rd", "pre_b", "sae", "cal", "trim3", "dout"]),
+    (trim.slice_by_phases, ["rdc0", "pre_b0", "sel_b0", "sel_b3", "pre_b", "sae", "cal", "trim3", "dout"]),
+])
+def test_both_slice_drives_keep_the_alterable_sources(drive, ports):
+    lines = drive(1.8)
+    names = {line.split()[0] for line in lines}
+    assert {"vpre_b", "vsae", "vcal", "vtrim0", "vtrim3"} <= names
+    instance = " ".join(line.lstrip("+ ") for line in lines if line.startswith(("xslice", "+")))
+    for port in ports:
+        assert f" {port} " in f" {instance} "
+    assert instance.split()[-1] == "lovage_slice"
