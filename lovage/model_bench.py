@@ -38,9 +38,13 @@ SECOND_SETTLED = 5.2e-9
 INTEGRATION_DROP = 0.25
 NOISE_START = 1e3
 NOISE_STOP = 1e12
-# the residue's step mismatch at mid-code, and the error rate that sets the needed integration
-MID_CODE_UNITS = 8
 TARGET_LOG10_BER = -12
+
+# amplifier instances: tail legs and their stops, steered trim channels and the half units at mid-code
+TAIL_LEG = re.compile(r"^xtail\d+$")
+STEERED_CHANNEL = re.compile(r"^x[ab]\d+_\d+$")
+UNIT_CHANNEL = re.compile(r"^xa0_\d+$")
+HALF_CHANNEL = re.compile(r"^x[ab]h\d*$")
 
 # array wire of one column (spice/array.spice), and of the three columns that stay precharged
 COLUMN_WIRE = ["cbl0 bl0 0 8.2f", "cblb0 blb0 0 8.2f", "ccs0 cs0 0 8.2f", "cvc0 vc0 0 8.2f",
@@ -206,11 +210,15 @@ def amplifier_lines():
 
 
 def amplifier_devices(lines):
-    """Tail, input pair and one trim channel of each bank of lovage_senseamp, as its netlist draws them."""
-    names = ("xtail", "xinl", "xinr", "xtrim0_0", "xfixoff0")
-    if not all(name in lines for name in names):
-        raise BenchError(f"{SENSEAMP} lacks the tail, the input pair or a trim unit")
-    return {name: lines[name] for name in names}
+    """Tail legs with their stops, input pair and one steered trim channel of lovage_senseamp."""
+    legs = sorted(name for name in lines if TAIL_LEG.match(name))
+    stops = ["xstop" + name[len("xtail"):] for name in legs]
+    names = ("xinl", "xinr", "xa0_0")
+    if not legs or not all(name in lines for name in (*stops, *names)):
+        raise BenchError(f"{SENSEAMP} lacks a tail leg with its stop, the input pair or a trim unit")
+    devices = {name: lines[name] for name in (*legs, *stops, *names)}
+    devices["tail_legs"] = list(zip(legs, stops))
+    return devices
 
 
 def device_size(words):
@@ -233,21 +241,28 @@ def noise_deck(env, devices):
     except OSError as error:
         raise BenchError(f"cannot read the header: {error.strerror}") from None
     vdd = float(env["SIGNOFF_VDD"])
-    tail, left, right, unit, ballast = (devices[name] for name in ("xtail", "xinl", "xinr", "xtrim0_0", "xfixoff0"))
-    options = " ".join(tail[6:])
+    left, right, unit = (devices[name] for name in ("xinl", "xinr", "xa0_0"))
+
+    # the stops are on through integration, so their gate goes to sae
+    nodes = {"vss": "0", "armed": "sae"}
+    tail = []
+    for leg, stop in devices["tail_legs"]:
+        for name in (leg, stop):
+            words = devices[name]
+            tail.append(" ".join([name, *(nodes.get(node.lower(), node) for node in words[1:5]), *words[5:]]))
     lines = ["model: input noise of the amplifier at its integration bias",
              f".include {env['SIGNOFF_HEADER']}", ".option num_threads=1", "",
              f"vsae sae 0 {vdd}", f"vdl dl 0 dc {vdd} ac 1", f"vdlb dlb 0 {vdd}",
              f"vbias bias 0 {vdd - INTEGRATION_DROP:g}",
              "* inductors hold the integration nodes at their bias and let them float above a few kHz",
              "lbias di bias 1", "lbiasb dib bias 1", "cdi di 0 30f", "cdib dib 0 30f",
-             f"xtail tail sae 0 0 {tail[5]} {options}",
+             *tail,
              f"xinl di dl tail 0 {left[5]} {' '.join(left[6:])}",
              f"xinr dib dlb tail 0 {right[5]} {' '.join(right[6:])}",
-             "* one trim channel on and one off, for the switched capacitance",
+             "* one trim channel with its drive low and one with it high, for the switched capacitance",
              "vzero zero 0 0", f"vgate gate_on 0 {vdd - INTEGRATION_DROP:g}", f"vhigh high 0 {vdd}",
              f"xon zero gate_on zero 0 {unit[5]} {' '.join(unit[6:])}",
-             f"xoff high gate_on high 0 {ballast[5]} {' '.join(ballast[6:])}",
+             f"xoff high gate_on high 0 {unit[5]} {' '.join(unit[6:])}",
              ".control", "op",
              "let gm = @m.xinl.msky130_fd_pr__nfet_01v8[gm]",
              "let id = @m.xinl.msky130_fd_pr__nfet_01v8[id]",
@@ -366,8 +381,8 @@ def fall(values, high, low, state):
             - (values[f"{high}_{state}_after"] - values[f"{low}_{state}_after"]))
 
 
-def count_devices(lines, prefix):
-    return sum(1 for name in lines if name.startswith(prefix))
+def count_devices(lines, pattern):
+    return sum(1 for name in lines if pattern.match(name))
 
 
 def main():
@@ -400,19 +415,23 @@ def main():
         latch_pair = model.pair_sigma(model.nfet_vt_sigma(*latch_size(lines, "xnl")))
         reset_pair = model.pair_sigma(model.pfet_vt_sigma(*latch_size(lines, "xrsetb")))
         gain = model.integration_gain(gm_over_id, noise["input_vth"])
-        unit_w, unit_l = device_size(devices["xtrim0_0"])
-        switched_channels = count_devices(lines, "xtrim")
-        load = model.load_offset(model.load_mismatch(switched_channels, unit_w, unit_l), gm_over_id)
+        unit_w, unit_l = device_size(devices["xa0_0"])
+        node_channels = (count_devices(lines, STEERED_CHANNEL) + count_devices(lines, HALF_CHANNEL)) / 2
+        load = model.load_offset(model.load_mismatch(node_channels, unit_w, unit_l), gm_over_id)
         offset = model.offset_sigma(input_pair, latch_pair, reset_pair, gain, load)
 
-        # trim residue
-        unit_channels = count_devices(lines, "xtrim0_")
+        # trim residue; at mid-code only a half unit is on, on either node
+        unit_channels = count_devices(lines, UNIT_CHANNEL)
+        half_channels = count_devices(lines, HALF_CHANNEL) / 2
+        if not unit_channels or not half_channels:
+            raise BenchError(f"{SENSEAMP} has no trim unit or no half unit")
         channel_on, channel_off = noise["channel_on_c"], noise["channel_off_c"]
         unit = unit_channels * (channel_on - channel_off)
-        node = measured["wire"] + switched_channels * (channel_on + channel_off) / 2
+        node = measured["wire"] + node_channels * channel_off + half_channels * (channel_on - channel_off)
         step = model.trim_step(unit, node, gm_over_id)
         unit_sigma = model.load_mismatch(unit_channels, unit_w, unit_l) / math.sqrt(2)
-        residue = model.residue_sigma(step, model.step_mismatch(step, unit_sigma, MID_CODE_UNITS))
+        mid_code_units = half_channels / unit_channels
+        residue = model.residue_sigma(step, model.step_mismatch(step, unit_sigma, mid_code_units))
 
         # noise and error rate
         frequencies, density = measured["spectrum"]
