@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from lovage import model
+from lovage import model, model_bench
 from lovage.model_bench import BenchError, figures, spectrum, wire_capacitance
 
 
@@ -210,3 +210,21 @@ def test_wire_capacitance_sums_every_capacitor_on_a_net():
     assert wire_capacitance(netlist, "xsa_dib") == pytest.approx(1.8e-15)
     with pytest.raises(BenchError):
         wire_capacitance("Cw1 dl xsa_dib 1.5f_garbled\n", "xsa_dib")
+
+
+# amplifier netlist
+
+def test_amplifier_netlist_gives_tail_legs_steered_units_and_half_units():
+    lines = model_bench.amplifier_lines()
+    devices = model_bench.amplifier_devices(lines)
+    assert devices["tail_legs"] and all(stop in devices for _, stop in devices["tail_legs"])
+    steered = model_bench.count_devices(lines, model_bench.STEERED_CHANNEL)
+    unit = model_bench.count_devices(lines, model_bench.UNIT_CHANNEL)
+    half = model_bench.count_devices(lines, model_bench.HALF_CHANNEL)
+    assert half == 2 and steered == 2 * 7 * unit
+
+
+def test_amplifier_without_a_stop_raises():
+    lines = {name: words for name, words in model_bench.amplifier_lines().items() if not name.startswith("xstop")}
+    with pytest.raises(BenchError):
+        model_bench.amplifier_devices(lines)
