@@ -9,13 +9,16 @@ import klayout.db as db
 SIZES = {
     "tail": (0.8, 0.3),       # a finger; two, each in series with a stop finger
     "stop": (0.8, 0.15),
-    "input": (2.0, 0.2),      # a finger; four fingers a side, two a row
-    "latch_n": (1.0, 0.25),   # a finger; four fingers a side, two a row
+    "input": (2.0, 0.2),      # a finger; four a side, all in one row
+    "latch_n": (2.0, 0.25),   # a finger; two a side, in one row with the tail
     "latch_p": (1.5, 0.15),
     "reset_d": (0.42, 0.15),
     "reset_s": (0.84, 0.5),
-    "trim": (0.42, 0.22),     # a unit is two fingers
-    "cal": (0.42, 0.15),
+    "trim": (0.42, 0.28),     # a unit
+    "trim_double": (0.42, 0.53),
+    "trim_half": (0.42, 0.15),
+    "cal": (0.42, 0.23),
+    "cal_b": (0.42, 0.16),
     "precharge": (0.84, 0.15),
     "equalize": (0.42, 0.15),
     "read_mux": (1.0, 0.15),
@@ -316,22 +319,23 @@ CENTRE = 8.8
 OWN = {"in": "dl", "d": "di", "q": "setb", "buf": "s", "out": "qb"}
 OTHER = {"in": "dlb", "d": "dib", "q": "resetb", "buf": "r", "out": "q"}
 
-# trim islands from the centre outward, as (row, fingers, net on the di side, net on the dib side, riser column,
-# extra space before it); the riser columns keep clear of the dl, di and supply spines and of each other
+# trim islands of the di bank from the latch or input pair outward, as (row, fingers, sizes on the di and dib
+# sides, net on the di side, net on the dib side, riser x); the risers keep clear of the supply spines, of the
+# slice's sae spine at the right edge and of each other
 TRIM_ISLANDS = [
-    ("a", 1, "cal", "vdd", 0, 0.0),
-    ("a", 1, "trim3_b", "trim3", 0, 0.0),
-    ("a", 2, "di_trim0", "dib_trim0", 0, 0.25),
-    ("a", 4, "di_trim1", "dib_trim1", 4, 0.0),
-    ("b", 8, "di_trim2", "dib_trim2", 8, 0.0),
+    ("latch", 1, ("trim", "trim"), "di_trim0", "dib_trim0", 2.8),
+    ("latch", 1, ("trim_half", "trim_half"), "trim3_b", "trim3", 1.85),
+    ("latch", 1, ("cal", "cal_b"), "cal", "cal", 0.9),
+    ("input", 2, ("trim_double", "trim_double"), "di_trim2", "dib_trim2", 4.2),
+    ("input", 1, ("trim_double", "trim_double"), "di_trim1", "dib_trim1", 1.35),
 ]
 
 # tracks of the steering gates, with the nets of the left and right halves where they share one
-STEER_TRACKS = ["trim3", "trim3_b", "trim0", "trim1", "trim2", ("cal", "trim0_b"), ("di_trim0", "dib_trim0"),
+STEER_TRACKS = ["trim3", "trim3_b", "trim0", "trim1", "trim2", "cal", "trim0_b", ("di_trim0", "dib_trim0"),
                 ("di_trim1", "dib_trim1"), ("di_trim2", "trim1_b"), "dib_trim2", "trim2_b"]
 
 # met2 spines of the left half, as offsets from the centre
-SPINE = {"in": -2.9, "d": -3.35, "q": -4.5, "sae": -5.0, "vss": -5.5, "vdd": -6.5}
+SPINE = {"in": -2.9, "q": -4.5, "vss": -5.5, "vdd": -6.5}
 
 
 def both(d, draw):
@@ -358,6 +362,17 @@ def li_to(d, x, y_from, y_to):
     d.box("li", x - 0.085, min(y_from, y_to) - 0.085, x + 0.085, max(y_from, y_to) + 0.085)
 
 
+def clear_of(pads, low, high, near):
+    """x of an li column between low and high that lies within a pad or keeps li spacing from each, nearest near"""
+    steps = int(round((high - low) / GRID))
+    for x in sorted((low + k * GRID for k in range(steps + 1)), key=lambda x: abs(x - near)):
+        left, right = x - 0.085, x + 0.085
+        if all((left >= pad_low - 1e-6 and right <= pad_high + 1e-6) or right + 0.17 <= pad_low + 1e-6
+               or left >= pad_high + 0.17 - 1e-6 for pad_low, pad_high in pads):
+            return snap(x)
+    raise AssertionError("no clear column for a trim gate")
+
+
 def senseamp(d, y0):
     c = CENTRE
     w_in, l_in = SIZES["input"]
@@ -365,7 +380,6 @@ def senseamp(d, y0):
     w_tail, l_tail = SIZES["tail"]
     w_stop, l_stop = SIZES["stop"]
     tail_lengths = (l_stop, l_tail, l_tail, l_stop)
-    w_trim, l_trim = SIZES["trim"]
     ports = {}
 
     # output stage
@@ -404,10 +418,16 @@ def senseamp(d, y0):
     ports["dout"] = ("met1", x_end + 0.3, o_channel.y["dout"])
     o_channel.draw()
 
-    # pfet latch and resets
+    # pfet latch and resets; the latch row, its channel and the input row sit just above them, so that the
+    # resets of di and dib reach the sense channel directly
     y_p = y_vdd + 0.45
     pfets = [SIZES[key] for key in ("latch_p", "reset_s", "reset_d")]
-    pn_channel = Channel(d, y_p + max(w for w, l in pfets) + 0.59, ["sae", ("di", "dib"), "setb", "resetb"])
+    # the latch outputs sit on either side of sae, so that its edges kick both alike
+    pn_channel = Channel(d, y_p + max(w for w, l in pfets) + 0.59, ["resetb", "sae", "setb", "spare", "armed"])
+    y_l = pn_channel.top + 0.54
+    sense = Channel(d, y_l + w_latch + 0.1, ["vss", "dib", "tail", "di"])
+    y_in = sense.top + 0.1
+    it_channel = Channel(d, y_in + w_in + 0.54, ["dl", "dlb"])
 
     def pfet_half(own, other, side):
         w, l = SIZES["latch_p"]
@@ -422,149 +442,119 @@ def senseamp(d, y0):
         li_to(d, reset_q.sd[0], reset_q.li_y[0][0], y_vdd)
         pn_channel.drop(reset_q.sd[1], reset_q.mid, own["q"])
         pn_channel.li(reset_q.gx[0], reset_q.gate_y[0], "sae")
+        # the integration node's reset keeps a micron from the latch drops, which carry the same net on both
+        # sides of the common-centroid row, so that it couples to neither latch output
         w, l = SIZES["reset_d"]
-        x -= 0.4 + mos_length(l)
+        x -= 1.2 + mos_length(l)
         reset_d = Mos(d, "p", x, y_p, w, l, 1, "top")
         li_to(d, reset_d.sd[0], reset_d.li_y[0][0], y_vdd)
-        pn_channel.drop(reset_d.sd[1], reset_d.mid, own["d"])
+        sense.drop(reset_d.sd[1], reset_d.mid, own["d"])
         pn_channel.li(reset_d.gx[0], reset_d.gate_y[0], "sae")
         pn_channel.via(c + SPINE["q"], own["q"])
-
-        # the di spine overlaps the reset's own drop, which joins the track; a via of its own would merge
-        assert abs(reset_d.sd[1] - (c + SPINE["d"])) < 0.26
         edge["pfet"] = c - x
 
     both(d, pfet_half)
     reach = max(edge.values()) + 0.4
     d.box("nwell", c - reach, y_op - 0.3, c + reach, y_p + max(w for w, l in pfets) + 0.3)
     rail(d, "n", 0.0, WIDTH, y_vdd, c - reach + 0.3, c + reach - 0.3)
-    for sign in (1, -1):
-        pn_channel.via(c + sign * SPINE["sae"], "sae")
     pn_channel.mark("sae", 0.2)
     pn_channel.mark("sae", WIDTH - 0.2)
     ports["sae"] = ("met1", 0.3, pn_channel.y["sae"])
 
-    # latch nfets, common centroid in two rows
-    y_n1 = pn_channel.top + 0.54
-    latch_channel = Channel(d, y_n1 + w_latch + 0.1, ["setb", "di", "vss", "dib", "resetb", "armed"])
-    y_n2 = latch_channel.top + 0.1
-    ni_channel = Channel(d, y_n2 + w_latch + 0.54, ["setb", "dl", "sae", "dlb", "resetb"])
-
-    # the tail sits between the upper latch fingers with a substrate tap on each side
+    # latch nfets and tail in one row: the di latch outside, the dib latch inside, the tail on the centre line;
+    # the latch outputs drop to the channel below, so that the sense channel carries only the integration nodes
     tail_length = 0.3 + sum(length + 0.3 for length in tail_lengths)
-    x_latch = c - tail_length / 2 - 0.9 - mos_length(l_latch, 2)
-    x_dummy = x_latch - 0.27 - mos_length(l_latch)
+    x_b = c - tail_length / 2 - 0.27 - mos_length(l_latch)
+    x_a = x_b - 0.27 - mos_length(l_latch)
+    x_dummy = x_a - 0.27 - mos_length(l_latch)
 
-    def latch_half(own, other, side):
-        lower = Mos(d, "n", x_latch, y_n1, w_latch, l_latch, 2, "bottom")
-        pn_channel.li(lower.gx[0], lower.gate_y[0], own["q"])
-        for column in (0, 2):
-            latch_channel.li(lower.sd[column], lower.li_y[column][1], other["d"])
-        latch_channel.li(lower.sd[1], lower.li_y[1][1], other["q"])
-        dummy(d, x_dummy, y_n1, w_latch, l_latch, "bottom")
-        upper = Mos(d, "n", x_latch, y_n2, w_latch, l_latch, 2, "top")
-        for column in (0, 2):
-            latch_channel.drop(upper.sd[column], upper.mid, own["d"])
-        latch_channel.drop(upper.sd[1], upper.mid, own["q"])
-        ni_channel.li(upper.gx[0], upper.gate_y[0], other["q"])
-        dummy(d, x_dummy, y_n2, w_latch, l_latch, "top")
-        for channel in (latch_channel, ni_channel):
-            channel.via(c + SPINE["q"], own["q"])
-        latch_channel.via(c + SPINE["d"], own["d"])
-        tap(d, "p", c - tail_length / 2 - 0.6, y_n2, c - tail_length / 2 - 0.3, y_n2 + w_tail)
+    def latch_half():
+        a = Mos(d, "n", x_a, y_l, w_latch, l_latch, 1, "bottom")
+        sense.li(a.sd[0], a.li_y[0][1], "di")
+        pn_channel.drop(a.sd[1], a.mid, "setb")
+        pn_channel.li(a.gx[0], a.gate_y[0], "resetb")
+        b = Mos(d, "n", x_b, y_l, w_latch, l_latch, 1, "bottom")
+        pn_channel.drop(b.sd[0], b.mid, "resetb")
+        sense.li(b.sd[1], b.li_y[1][1], "dib")
+        pn_channel.li(b.gx[0], b.gate_y[0], "setb")
+        dummy(d, x_dummy, y_l, w_latch, l_latch, "bottom")
 
-    both(d, latch_half)
+    # the pairs keep one centroid, so both halves carry the same nets
+    d.axis = None
+    latch_half()
+    d.axis = c
+    latch_half()
+    d.axis = None
 
     # tail, two tail fingers about the centre, each in series with a stop finger gated by armed
     assert w_stop == w_tail
-    tail = Mos(d, "n", c - tail_length / 2, y_n2, w_tail, tail_lengths, 4,
-               gates=[([1, 2], "top"), ([0], "bottom"), ([3], "bottom")])
+    tail = Mos(d, "n", c - tail_length / 2, y_l, w_tail, tail_lengths, 4,
+               gates=[([1, 2], "bottom"), ([0], "bottom"), ([3], "bottom")])
     for finger in (0, 3):
-        latch_channel.li(tail.gx[finger], tail.gate_y[finger], "armed")
-    latch_channel.via(c, "armed")
-    spine(d, c, o_channel.y["armed"], latch_channel.y["armed"])
+        pn_channel.li(tail.gx[finger], tail.gate_y[finger], "armed")
+    pn_channel.via(c, "armed")
+    spine(d, c, o_channel.y["armed"], pn_channel.y["armed"])
+    pn_channel.li(c, tail.gate_y[1], "sae")
     for column in (0, 4):
-        latch_channel.drop(tail.sd[column], tail.mid, "vss")
-        x_tap = c - tail_length / 2 - 0.45 if column == 0 else c + tail_length / 2 + 0.45
-        d.box("li", min(x_tap, tail.sd[column]) - 0.085, tail.mid - 0.085, max(x_tap, tail.sd[column]) + 0.085, tail.mid + 0.085)
+        sense.li(tail.sd[column], tail.li_y[column][1], "vss")
+    sense.li(tail.sd[2], tail.li_y[2][1], "tail")
     for sign in (1, -1):
-        latch_channel.via(c + sign * SPINE["vss"], "vss")
-    ni_channel.li(c, tail.gate_y[1], "sae")
+        sense.via(c + sign * SPINE["vss"], "vss")
 
-    # the tail's li crosses setb and dl below the sae track, so a stub crosses dlb and resetb above it; it sits
-    # 0.1 um left of centre because the dl gate li beside it runs longer than the dlb one
-    li_to(d, c - 0.1, ni_channel.y["sae"], ni_channel.y["resetb"] + 0.1)
-    for sign in (1, -1):
-        ni_channel.via(c + sign * SPINE["sae"], "sae")
+    # input pair in one row, the di fingers outside and the dib fingers inside, sharing the tail columns
+    fingers = 8
+    x_input = c - mos_length(l_in, fingers) / 2
+    pair = Mos(d, "n", x_input, y_in, w_in, l_in, fingers,
+               gates=[([2 * k, 2 * k + 1], "top") for k in range(4)])
+    for column, net in enumerate(["tail", "di", "tail", "dib", "tail", "dib", "tail", "di", "tail"]):
+        sense.li(pair.sd[column], pair.li_y[column][0], net)
+    for group, net in enumerate(["dl", "dlb", "dlb", "dl"]):
+        x_gate = (pair.gx[2 * group] + pair.gx[2 * group + 1]) / 2
+        it_channel.li(x_gate, pair.gate_y[2 * group], net)
+    x_pair_dummy = x_input - 0.27 - mos_length(l_in)
+    for axis in (None, c):
+        d.axis = axis
+        dummy(d, x_pair_dummy, y_in, w_in, l_in, "top")
+    d.axis = None
+    for sign, net in ((1, "dl"), (-1, "dlb")):
+        it_channel.via(c + sign * SPINE["in"], net)
+        it_channel.mark(net, c - sign * SPINE["in"])
 
-    # input pair, common centroid in two rows
-    y_i1 = ni_channel.top + 0.54
-    input_channel = Channel(d, y_i1 + w_in + 0.1, ["di", "tail", "dib"])
-    y_i2 = input_channel.top + 0.1
-    it_channel = Channel(d, y_i2 + w_in + 0.54, [("dl", "dlb"), ("di", "dib")])
-
-    # the two halves of a row share the tail column on the centre line, and each half's two fingers share
-    # their drain
-    x_input = c + 0.15 - mos_length(l_in, 2)
-    x_dummy = x_input - 0.27 - mos_length(l_in)
-
-    def input_half(own, other, side):
-        lower = Mos(d, "n", x_input, y_i1, w_in, l_in, 2, "bottom")
-        x_gate = lower.gx[0]
-        ni_channel.li(x_gate, lower.gate_y[0], other["in"])
-
-        # the dl gate li crosses the sae track on its way down, so the dlb one runs as far past it
-        if side == "left":
-            li_to(d, x_gate, ni_channel.y[other["in"]], ni_channel.y["sae"] - 0.125)
-        input_channel.li(lower.sd[1], lower.li_y[1][1], other["d"])
-        input_channel.li(lower.sd[0], lower.li_y[0][1], "tail")
-        dummy(d, x_dummy, y_i1, w_in, l_in, "bottom")
-        upper = Mos(d, "n", x_input, y_i2, w_in, l_in, 2, "top")
-        input_channel.drop(upper.sd[1], upper.mid, own["d"])
-        input_channel.drop(upper.sd[0], upper.mid, "tail")
-        it_channel.li(upper.gx[0], upper.gate_y[0], own["in"])
-        dummy(d, x_dummy, y_i2, w_in, l_in, "top")
-        ni_channel.via(c + SPINE["in"], own["in"])
-        it_channel.via(c + SPINE["in"], own["in"])
-        input_channel.via(c + SPINE["d"], own["d"])
-
-    both(d, input_half)
-    input_channel.li(c, y_i1 + w_in - 0.2, "tail")
-    input_channel.drop(c, y_i2 + 0.3, "tail")
-    stack(d, c, tail.mid)
-    stack(d, c, y_i1 + 0.3)
-    spine(d, c, tail.mid, y_i1 + 0.3)
-
-    # trim banks, mirrored: the di bank at left, the dib bank at right
-    y_ta = it_channel.top + 0.54
-    tt_channel = Channel(d, y_ta + w_trim + 0.1, [("di", "dib")])
-    y_tb = tt_channel.top + 0.54
+    # trim banks, mirrored: the di bank at left, the dib bank at right, their gates on the sense channel
     islands = []
+    latch_free = x_dummy - 0.6 - 0.27
+    input_free = x_pair_dummy - 0.6 - 0.27
 
     def trim_half(own, other, side):
-        free = {"a": c - 0.2, "b": c - 0.2}
-        for row, fingers, left_net, right_net, riser, space in TRIM_ISLANDS:
+        free = {"latch": latch_free, "input": input_free}
+        pads = []
+        for row, fingers, sizes, left_net, right_net, riser in sorted(TRIM_ISLANDS, key=lambda entry: entry[0] == "latch"):
             net = left_net if side == "left" else right_net
-            length = SIZES["cal"][1] if left_net == "cal" else l_trim
-            x = free[row] - space - mos_length(length, fingers)
+            width, length = SIZES[sizes[0] if side == "left" else sizes[1]]
+            x = free[row] - mos_length(length, fingers)
             free[row] = x - 0.27
-            y = y_ta if row == "a" else y_tb
-            island = Mos(d, "n", x, y, w_trim, length, fingers, "bottom")
+            assert x >= EDGE, f"the {left_net} island overruns the edge"
+            if row == "latch":
+                island = Mos(d, "n", x, y_l + w_latch - width, width, length, fingers, "top")
+            else:
+                island = Mos(d, "n", x, y_in, width, length, fingers, "bottom")
             for xc in island.sd:
                 mcon(d, xc, island.mid)
-            d.box("met1", island.sd[0] - 0.145, island.mid - 0.13, island.sd[-1] + 0.145, island.mid + 0.13)
-            stack(d, island.sd[riser], island.mid)
-            islands.append((d.mx(island.sd[riser]), island.mid, net))
-            channel = it_channel if row == "a" else tt_channel
+            d.box("met1", min(island.sd[0] - 0.145, riser - 0.16), island.mid - 0.13,
+                  max(island.sd[-1] + 0.145, riser + 0.16), island.mid + 0.13)
+            via1(d, riser, island.mid)
+            islands.append((d.mx(riser), island.mid, net))
             x_gate = island.gx[-1] - 0.1 if fingers < 4 else island.gx[fingers // 2]
-            channel.li(x_gate, island.gate_y[0], own["d"])
-        it_channel.via(c + SPINE["d"], own["d"])
-        tt_channel.via(c + SPINE["d"], own["d"])
+            if row == "input":
+                pads.append((island.gx[0] - 0.165, island.gx[-1] + 0.165))
+            else:
+                x_gate = clear_of(pads, island.gx[0] - 0.08, island.gx[0] + 0.08, island.gx[0])
+            sense.li(x_gate, island.gate_y[0], own["d"])
 
     both(d, trim_half)
 
     # steering gates: di_trim = nand(trim3, trim), dib_trim = nand(trim3_b, trim_b)
-    y_steer = y_tb + w_trim + 0.47
+    y_steer = it_channel.top + 0.3
     rail(d, "p", 0.0, WIDTH, y_steer, 0.3, WIDTH - 0.3)
     size = GATES["steer"]
     steer_channel, steer_rows, y_far = logic_block(d, y_steer, False, size[0], size[2], STEER_TRACKS)
@@ -596,20 +586,15 @@ def senseamp(d, y0):
     for net, x in (("cal", c - 0.8), ("trim0", c - 7.4), ("trim1", c - 7.4), ("trim2", c - 7.4), ("trim3", c - 7.4)):
         steer_channel.mark(net, x)
         ports[net] = ("met1", x, steer_channel.y[net])
-    for channel in (pn_channel, latch_channel, ni_channel, input_channel, it_channel, tt_channel, steer_channel):
+    for channel in (pn_channel, sense, it_channel, steer_channel):
         channel.draw()
     top = y_far + 0.5
     d.box("nwell", 0.0, y_far, WIDTH, top + 0.1)
 
-    # spines
-    for sign in (1, -1):
-        spine(d, c + sign * SPINE["in"], min(ni_channel.y["dl"], ni_channel.y["dlb"]), top)
-        spine(d, c + sign * SPINE["d"], pn_channel.y["di"], tt_channel.y["di"])
-        spine(d, c + sign * SPINE["q"], o_channel.y["setb"], max(ni_channel.y["setb"], ni_channel.y["resetb"]))
-
-    # sae and the supplies have a spine on each side, so that both latch nodes see the same neighbours
-    for sign in (1, -1):
-        spine(d, c + sign * SPINE["sae"], pn_channel.y["sae"], ni_channel.y["sae"])
+    # spines; the supplies have one on each side, so that both latch nodes see the same neighbours
+    for sign, net, q in ((1, "dl", "setb"), (-1, "dlb", "resetb")):
+        spine(d, c + sign * SPINE["in"], it_channel.y[net], top)
+        spine(d, c + sign * SPINE["q"], o_channel.y[q], max(pn_channel.y["setb"], pn_channel.y["resetb"]))
         spine(d, c + sign * SPINE["vss"], y_vss, top)
         spine(d, c + sign * SPINE["vdd"], y_vdd, top)
         via1(d, c + sign * SPINE["vss"], y_vss, True)

@@ -43,7 +43,6 @@ TARGET_LOG10_BER = -12
 # amplifier instances: tail legs and their stops, steered trim channels and the half units at mid-code
 TAIL_LEG = re.compile(r"^xtail\d+$")
 STEERED_CHANNEL = re.compile(r"^x[ab]\d+_\d+$")
-UNIT_CHANNEL = re.compile(r"^xa0_\d+$")
 HALF_CHANNEL = re.compile(r"^x[ab]h\d*$")
 
 # array wire of one column (spice/array.spice), and of the three columns that stay precharged
@@ -381,8 +380,14 @@ def fall(values, high, low, state):
             - (values[f"{high}_{state}_after"] - values[f"{low}_{state}_after"]))
 
 
-def count_devices(lines, pattern):
-    return sum(1 for name in lines if pattern.match(name))
+def gate_area(lines, pattern):
+    """Gate area of the devices whose names match (um2)."""
+    total = 0.0
+    for name, words in lines.items():
+        if pattern.match(name):
+            width, length = device_size(words)
+            total += width * length
+    return total
 
 
 def main():
@@ -416,21 +421,21 @@ def main():
         reset_pair = model.pair_sigma(model.pfet_vt_sigma(*latch_size(lines, "xrsetb")))
         gain = model.integration_gain(gm_over_id, noise["input_vth"])
         unit_w, unit_l = device_size(devices["xa0_0"])
-        node_channels = (count_devices(lines, STEERED_CHANNEL) + count_devices(lines, HALF_CHANNEL)) / 2
-        load = model.load_offset(model.load_mismatch(node_channels, unit_w, unit_l), gm_over_id)
+        node_units = (gate_area(lines, STEERED_CHANNEL) + gate_area(lines, HALF_CHANNEL)) / 2 / (unit_w * unit_l)
+        load = model.load_offset(model.load_mismatch(node_units, unit_w, unit_l), gm_over_id)
         offset = model.offset_sigma(input_pair, latch_pair, reset_pair, gain, load)
 
-        # trim residue; at mid-code only a half unit is on, on either node
-        unit_channels = count_devices(lines, UNIT_CHANNEL)
-        half_channels = count_devices(lines, HALF_CHANNEL) / 2
-        if not unit_channels or not half_channels:
-            raise BenchError(f"{SENSEAMP} has no trim unit or no half unit")
+        # trim residue; the channels scale with their gate area, and at mid-code only a half unit is on, on
+        # either node
+        half_units = gate_area(lines, HALF_CHANNEL) / 2 / (unit_w * unit_l)
+        if not half_units:
+            raise BenchError(f"{SENSEAMP} has no half unit")
         channel_on, channel_off = noise["channel_on_c"], noise["channel_off_c"]
-        unit = unit_channels * (channel_on - channel_off)
-        node = measured["wire"] + node_channels * channel_off + half_channels * (channel_on - channel_off)
+        unit = channel_on - channel_off
+        node = measured["wire"] + node_units * channel_off + half_units * unit
         step = model.trim_step(unit, node, gm_over_id)
-        unit_sigma = model.load_mismatch(unit_channels, unit_w, unit_l) / math.sqrt(2)
-        mid_code_units = half_channels / unit_channels
+        unit_sigma = model.load_mismatch(1, unit_w, unit_l) / math.sqrt(2)
+        mid_code_units = half_units
         residue = model.residue_sigma(step, model.step_mismatch(step, unit_sigma, mid_code_units))
 
         # noise and error rate

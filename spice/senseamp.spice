@@ -61,43 +61,24 @@ xdp2b dib_trim2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 
 xdn2a dib_trim2 trim3_b dib_stack2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn2b dib_stack2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trim banks: a unit is two 0.42/0.22 channels, on while its drive is low
-* 0.22 um because the drawn slice adds about 12 fF of wire to each integration node, where 0.15 um gave a
-* step of 1.9 mV at tt and 0.3 um gave 4.2 mV
-* code 8 + k loads di with k + 0.5 units, code 7 - k loads dib with k + 0.5 units
-xa0_0 di_trim0 di di_trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa0_1 di_trim0 di di_trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa1_0 di_trim1 di di_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa1_1 di_trim1 di di_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa1_2 di_trim1 di di_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa1_3 di_trim1 di di_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2_0 di_trim2 di di_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2_1 di_trim2 di di_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2_2 di_trim2 di di_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2_3 di_trim2 di di_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2_4 di_trim2 di di_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2_5 di_trim2 di di_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2_6 di_trim2 di di_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2_7 di_trim2 di di_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xah trim3_b di trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb0_0 dib_trim0 dib dib_trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb0_1 dib_trim0 dib dib_trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb1_0 dib_trim1 dib dib_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb1_1 dib_trim1 dib dib_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb1_2 dib_trim1 dib dib_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb1_3 dib_trim1 dib dib_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2_0 dib_trim2 dib dib_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2_1 dib_trim2 dib dib_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2_2 dib_trim2 dib dib_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2_3 dib_trim2 dib dib_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2_4 dib_trim2 dib dib_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2_5 dib_trim2 dib dib_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2_6 dib_trim2 dib dib_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2_7 dib_trim2 dib dib_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbh trim3 dib trim3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* cal quarter unit, on in reads; the dummy on dib matches its off state
-xcal cal di cal vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcaldummy vdd dib vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim banks: a unit is a 0.42/0.28 channel, on while its drive is low; the two higher banks use 0.53 um
+* channels of two units each, and the mid-code channel is 0.42/0.15, half a unit
+* the step scales with the length less about 0.026 um, and 0.27 um left 2.16 mV at ss on the compact layout
+* code 8 + k loads di with k units and the mid-code channel, code 7 - k loads dib likewise
+xa0_0 di_trim0 di di_trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa1_0 di_trim1 di di_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.53 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2_0 di_trim2 di di_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.53 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2_1 di_trim2 di di_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.53 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xah trim3_b di trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb0_0 dib_trim0 dib dib_trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb1_0 dib_trim1 dib dib_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.53 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb2_0 dib_trim2 dib dib_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.53 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb2_1 dib_trim2 dib dib_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.53 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbh trim3 dib trim3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cal channels, on in reads: the longer one on di moves a read's offset by about a quarter step against
+* the calibration, which centres the residue that the search leaves
+xcal cal di cal vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcalb cal dib cal vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffers
 * setb and resetb see only these inverters, so that the latch state does not load them

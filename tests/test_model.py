@@ -218,10 +218,11 @@ def test_amplifier_netlist_gives_tail_legs_steered_units_and_half_units():
     lines = model_bench.amplifier_lines()
     devices = model_bench.amplifier_devices(lines)
     assert devices["tail_legs"] and all(stop in devices for _, stop in devices["tail_legs"])
-    steered = model_bench.count_devices(lines, model_bench.STEERED_CHANNEL)
-    unit = model_bench.count_devices(lines, model_bench.UNIT_CHANNEL)
-    half = model_bench.count_devices(lines, model_bench.HALF_CHANNEL)
-    assert half == 2 and steered == 2 * 7 * unit
+    width, length = model_bench.device_size(devices["xa0_0"])
+    steered = model_bench.gate_area(lines, model_bench.STEERED_CHANNEL) / (width * length)
+    half = model_bench.gate_area(lines, model_bench.HALF_CHANNEL) / (width * length)
+    assert steered == pytest.approx(2 * 7, rel=0.06)
+    assert half == pytest.approx(2 * 0.5, rel=0.15)
 
 
 def test_amplifier_without_a_stop_raises():
