@@ -59,10 +59,13 @@ the cycle before a calibration cycle to the end of that cycle, so a search spend
 
 ## Trim
 
-The switched bank sits on the internal node of the `dlb` side, and a low trim bit turns its units on. The
-fixed bank on the `dl` side holds 7 units, a half unit switched by the registered `cal` (on in reads, off in
-calibration) and 7.5 units held off, so that the off-state parasitics match at mid-code. The read state
-balances at code 7.5 and the calibration state sits half a step lower.
+The bank is steered by the trim code's most significant bit. Each integration node carries seven units in
+binary groups of one, two and four units, and a half unit, and a unit loads its node while its drive is low.
+Codes 8 to 15 load `di` (the node of the `dl` side) with the half unit and code - 8 units, and codes 0 to 7
+load `dib` with the half unit and 7 - code units, so mid-code loads the nodes least. Both nodes also carry a
+cal channel, on in reads and off in calibration (the registered `cal`). The one on `di` is longer by about a
+quarter unit, so a read sits a fraction of a step above the calibration state and the residue that the
+search leaves is centred on zero.
 
 | quantity | convention |
 |---|---|
