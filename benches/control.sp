@@ -53,10 +53,12 @@ xbdin2 din2_s din2 drive 0 source
 vdin3 din3_s 0 pwl(0n 0 11n 0 11.06n {vdd} 21n {vdd} 21.06n 0 41n 0 41.06n {vdd})
 xbdin3 din3_s din3 drive 0 source
 
-xctl clk ce we cal a0 a1 a2 a3 a4 a5 din0 din1 din2 din3 ra2 ra3 ra4 ra5 ra2b ra3b ra4b ra5b rdin0 rdin1 rdin2 rdin3 calq csel0 csel1 csel2 csel3 cs0 cs1 cs2 cs3 pre_b wlen rd wen sae vdd 0 lovage_control
+xctl clk ce we cal a0 a1 a2 a3 a4 a5 din0 din1 din2 din3 ra2 ra3 ra4 ra5 ra2b ra3b ra4b ra5b rdin0 rdin1 rdin2 rdin3 calq
++ rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 sel_b0 sel_b1 sel_b2 sel_b3 cs0 cs1 cs2 cs3 pre_b wlen wen sae vdd 0 lovage_control
 xrow ra2 ra3 ra4 ra5 ra2b ra3b ra4b ra5b wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd 0 lovage_rowdec
 
-* loads: a cs line is about 89 fF, and every other control line carries about 40 fF of slice gates and wire
+* loads: a cs line is about 89 fF; a column group's rdc, pre_b and sel_b run across the four slices
+* (about 30 fF each with their gates), and the shared lines carry about 40 fF
 xl0 wlb0 vdd 0 rowload
 xl1 wlb1 vdd 0 rowload
 xl2 wlb2 vdd 0 rowload
@@ -77,12 +79,19 @@ ccs0 cs0 0 89f
 ccs1 cs1 0 89f
 ccs2 cs2 0 89f
 ccs3 cs3 0 89f
-ccsel0 csel0 0 40f
-ccsel1 csel1 0 40f
-ccsel2 csel2 0 40f
-ccsel3 csel3 0 40f
+crdc0 rdc0 0 30f
+crdc1 rdc1 0 30f
+crdc2 rdc2 0 30f
+crdc3 rdc3 0 30f
+cpre_b0 pre_b0 0 30f
+cpre_b1 pre_b1 0 30f
+cpre_b2 pre_b2 0 30f
+cpre_b3 pre_b3 0 30f
+csel_b0 sel_b0 0 30f
+csel_b1 sel_b1 0 30f
+csel_b2 sel_b2 0 30f
+csel_b3 sel_b3 0 30f
 cpre_b pre_b 0 40f
-crd rd 0 40f
 cwen wen 0 40f
 csae sae 0 40f
 cra2 ra2 0 5f
@@ -102,6 +111,7 @@ ccalq calq 0 10f
 * idle registers, q low
 .ic v(xctl.xfce.s)={vdd}
 .ic v(xctl.xfwe.s)={vdd}
+.ic v(xctl.xfrw.s)={vdd}
 .ic v(xctl.xfcal.s)={vdd}
 .ic v(xctl.xfrd.s)={vdd}
 .ic v(xctl.xfa0.s)={vdd}
@@ -114,9 +124,13 @@ ccalq calq 0 10f
 .ic v(xctl.xfd1.s)={vdd}
 .ic v(xctl.xfd2.s)={vdd}
 .ic v(xctl.xfd3.s)={vdd}
+.ic v(xctl.xrg0.l)=0
+.ic v(xctl.xrg1.l)=0
+.ic v(xctl.xrg2.l)=0
+.ic v(xctl.xrg3.l)=0
 
 .control
-save clk csel0 csel1 csel2 csel3 cs0 cs1 cs2 cs3 pre_b rd wen sae wlen ra2 ra3 ra4 ra5 xrow.hi1 xrow.hi2 rdin0 rdin1 rdin2 rdin3 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd vdd#branch
+save clk rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 sel_b0 sel_b1 sel_b2 sel_b3 cs0 cs1 cs2 cs3 pre_b wen sae wlen ra2 ra3 ra4 ra5 xrow.hi1 xrow.hi2 rdin0 rdin1 rdin2 rdin3 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd vdd#branch
 tran 10p 60n
 
 let half = v(vdd)[0] / 2
@@ -129,57 +143,77 @@ meas tran e4 when v(clk)=half rise=1 from=39n
 meas tran e5 when v(clk)=half rise=1 from=49n
 
 * read
-meas tran t_csel_at when v(csel2)=half rise=1 from=9.5n
-let t_csel = (t_csel_at - e1) * 1e9
-meas tran t_rd_at when v(rd)=half rise=1 from=9.5n
-let t_rd = (t_rd_at - e1) * 1e9
+meas tran t_rdc_at when v(rdc2)=half rise=1 from=9.5n
+let t_rdc = (t_rdc_at - e1) * 1e9
 meas tran t_cs_rise_at when v(cs2)=half rise=1 from=9.5n
 let t_cs_rise = (t_cs_rise_at - e1) * 1e9
-meas tran t_pre_rise_at when v(pre_b)=half rise=1 from=9.5n
+meas tran t_pre_rise_at when v(pre_b2)=half rise=1 from=9.5n
 let t_pre_rise = (t_pre_rise_at - e1) * 1e9
+meas tran t_sel_fall_at when v(sel_b2)=half fall=1 from=9.5n
+let t_sel_fall = (t_sel_fall_at - e1) * 1e9
 meas tran t_wlen_rise_at when v(wlen)=half rise=1 from=9.5n
 let t_wlen_rise = (t_wlen_rise_at - e1) * 1e9
 meas tran t_wlb_fall_at when v(wlb9)=half fall=1 from=9.5n
 let t_wlb_fall = (t_wlb_fall_at - e1) * 1e9
 meas tran t_sae_rise_at when v(sae)=half rise=1 from=9.5n
 let t_sae_rise = (t_sae_rise_at - e1) * 1e9
+meas tran t_sel_rise_at when v(sel_b2)=half rise=1 from=9.5n
+let t_sel_rise = (t_sel_rise_at - e1) * 1e9
+meas tran t_cs_fall_at when v(cs2)=half fall=1 from=9.5n
+let t_cs_fall = (t_cs_fall_at - e1) * 1e9
 meas tran t_wlen_fall_at when v(wlen)=half fall=1 from=9.5n
 let t_wlen_fall = (t_wlen_fall_at - e1) * 1e9
 meas tran t_wlb_rise_at when v(wlb9)=half rise=1 from=9.5n
 let t_wlb_rise = (t_wlb_rise_at - e1) * 1e9
+meas tran t_rdc_fall_at when v(rdc2)=half fall=1 from=9.5n
+let t_rdc_fall = (t_rdc_fall_at - e1) * 1e9
+meas tran t_pre_fall_at when v(pre_b2)=half fall=1 from=9.5n
+let t_pre_fall = (t_pre_fall_at - e1) * 1e9
 meas tran t_sae_fall_at when v(sae)=half fall=1 from=9.5n
 let t_sae_fall = (t_sae_fall_at - e1) * 1e9
-meas tran t_cs_fall_at when v(cs2)=half fall=1 from=9.5n
-let t_cs_fall = (t_cs_fall_at - e1) * 1e9
-meas tran t_rd_fall_at when v(rd)=half fall=1 from=9.5n
-let t_rd_fall = (t_rd_fall_at - e1) * 1e9
-meas tran t_pre_fall_at when v(pre_b)=half fall=1 from=9.5n
-let t_pre_fall = (t_pre_fall_at - e1) * 1e9
-let rd_to_cs = t_cs_rise - t_rd
 let split_window = t_sae_rise - t_wlb_fall
+let read_max_v = 0
+foreach node rdc0 rdc1 rdc3 cs0 cs1 cs3 pre_b0 pre_b1 pre_b3 wen
+  meas tran peak max v($node) from=10n to=20n
+  if peak > read_max_v
+    let read_max_v = peak
+  end
+end
+let read_min_v = 2
+foreach node sel_b0 sel_b1 sel_b3
+  meas tran dip min v($node) from=10n to=20n
+  if dip < read_min_v
+    let read_min_v = dip
+  end
+end
 
 * write
-meas tran tw_csel_at when v(csel1)=half rise=1 from=19.5n
-let tw_csel = (tw_csel_at - e2) * 1e9
 meas tran tw_cs_rise_at when v(cs1)=half rise=1 from=19.5n
 let tw_cs_rise = (tw_cs_rise_at - e2) * 1e9
-meas tran tw_pre_rise_at when v(pre_b)=half rise=1 from=19.5n
+meas tran tw_pre_rise_at when v(pre_b1)=half rise=1 from=19.5n
 let tw_pre_rise = (tw_pre_rise_at - e2) * 1e9
+meas tran tw_sel_fall_at when v(sel_b1)=half fall=1 from=19.5n
+let tw_sel_fall = (tw_sel_fall_at - e2) * 1e9
 meas tran tw_wen_rise_at when v(wen)=half rise=1 from=19.5n
 let tw_wen_rise = (tw_wen_rise_at - e2) * 1e9
 meas tran tw_wlen_rise_at when v(wlen)=half rise=1 from=19.5n
 let tw_wlen_rise = (tw_wlen_rise_at - e2) * 1e9
 meas tran tw_wlb_fall_at when v(wlb6)=half fall=1 from=19.5n
 let tw_wlb_fall = (tw_wlb_fall_at - e2) * 1e9
+meas tran tw_cs_fall_at when v(cs1)=half fall=1 from=19.5n
+let tw_cs_fall = (tw_cs_fall_at - e2) * 1e9
 meas tran tw_wlb_rise_at when v(wlb6)=half rise=1 from=19.5n
 let tw_wlb_rise = (tw_wlb_rise_at - e2) * 1e9
 meas tran tw_wen_fall_at when v(wen)=half fall=1 from=19.5n
 let tw_wen_fall = (tw_wen_fall_at - e2) * 1e9
-meas tran tw_cs_fall_at when v(cs1)=half fall=1 from=19.5n
-let tw_cs_fall = (tw_cs_fall_at - e2) * 1e9
-meas tran tw_pre_fall_at when v(pre_b)=half fall=1 from=19.5n
+meas tran tw_pre_fall_at when v(pre_b1)=half fall=1 from=19.5n
 let tw_pre_fall = (tw_pre_fall_at - e2) * 1e9
+meas tran tw_sel_rise_at when v(sel_b1)=half rise=1 from=19.5n
+let tw_sel_rise = (tw_sel_rise_at - e2) * 1e9
 let write_wl_width = tw_wlb_rise - tw_wlb_fall
+let wen_after_cs = tw_wen_fall - tw_cs_fall
+let wen_after_release = tw_wen_rise - tw_pre_rise
+meas tran tw_rdc_max max v(rdc1) from=20n to=30n
 
 * registered row address settles before wlen, every bit moves in the write cycle
 let t_addr_settle = 0
@@ -193,14 +227,18 @@ end
 let wlen_margin = tw_wlen_rise - t_addr_settle
 
 * calibration
-meas tran tc_csel_at when v(csel3)=half rise=1 from=29.5n
-let tc_csel = (tc_csel_at - e3) * 1e9
+meas tran tc_pre_rise_at when v(pre_b3)=half rise=1 from=29.5n
+let tc_pre_rise = (tc_pre_rise_at - e3) * 1e9
+meas tran tc_sel_fall_at when v(sel_b3)=half fall=1 from=29.5n
+let tc_sel_fall = (tc_sel_fall_at - e3) * 1e9
 meas tran tc_sae_rise_at when v(sae)=half rise=1 from=29.5n
 let tc_sae_rise = (tc_sae_rise_at - e3) * 1e9
+meas tran tc_sel_rise_at when v(sel_b3)=half rise=1 from=29.5n
+let tc_sel_rise = (tc_sel_rise_at - e3) * 1e9
 meas tran tc_sae_fall_at when v(sae)=half fall=1 from=29.5n
 let tc_sae_fall = (tc_sae_fall_at - e3) * 1e9
 let cal_max_v = 0
-foreach node pre_b rd wen wlen cs0 cs1 cs2 cs3
+foreach node rdc0 rdc1 rdc2 rdc3 wen wlen cs0 cs1 cs2 cs3
   meas tran peak max v($node) from=30n to=40n
   if peak > cal_max_v
     let cal_max_v = peak
@@ -209,7 +247,14 @@ end
 
 * ce low
 let idle_max_v = 0
-foreach node csel0 csel1 csel2 csel3 cs0 cs1 cs2 cs3 pre_b rd wen wlen sae
+let idle_min_v = 2
+foreach node sel_b0 sel_b1 sel_b2 sel_b3
+  meas tran dip min v($node) from=41n to=50n
+  if dip < idle_min_v
+    let idle_min_v = dip
+  end
+end
+foreach node rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 cs0 cs1 cs2 cs3 pre_b wen wlen sae
   meas tran peak max v($node) from=41n to=50n
   if peak > idle_max_v
     let idle_max_v = peak
@@ -221,7 +266,7 @@ meas tran t5_wlb_fall_at when v(wlb0)=half fall=1 from=49.5n
 let t5_wlb_fall = (t5_wlb_fall_at - e5) * 1e9
 meas tran t5_sae_rise_at when v(sae)=half rise=1 from=49.5n
 let t5_sae_rise = (t5_sae_rise_at - e5) * 1e9
-meas tran t5_pre_fall_at when v(pre_b)=half fall=1 from=49.5n
+meas tran t5_pre_fall_at when v(pre_b0)=half fall=1 from=49.5n
 let t5_pre_fall = (t5_pre_fall_at - e5) * 1e9
 
 * energy drawn from vdd in each kind of cycle, loads included
@@ -234,8 +279,11 @@ let e_cal = -q_e_cal * 2 * half * 1e12
 meas tran q_e_idle integ vdd#branch from=39.8n to=49.8n
 let e_idle = -q_e_idle * 2 * half * 1e12
 
-* last event of a cycle, before the falling edge at 5 ns
+* last event of a cycle; the phases end with the chain after the falling edge at 5 ns
 let t_last = t_pre_fall
+if t_sae_fall > t_last
+  let t_last = t_sae_fall
+end
 if tw_pre_fall > t_last
   let t_last = tw_pre_fall
 end
@@ -401,39 +449,48 @@ if low15 < half
   let glitches = glitches + 1
 end
 
-echo "t_csel = $&t_csel"
-echo "t_rd = $&t_rd"
+echo "t_rdc = $&t_rdc"
 echo "t_cs_rise = $&t_cs_rise"
 echo "t_pre_rise = $&t_pre_rise"
+echo "t_sel_fall = $&t_sel_fall"
 echo "t_wlen_rise = $&t_wlen_rise"
 echo "t_wlb_fall = $&t_wlb_fall"
 echo "t_sae_rise = $&t_sae_rise"
+echo "t_sel_rise = $&t_sel_rise"
+echo "t_cs_fall = $&t_cs_fall"
 echo "t_wlen_fall = $&t_wlen_fall"
 echo "t_wlb_rise = $&t_wlb_rise"
-echo "t_sae_fall = $&t_sae_fall"
-echo "t_cs_fall = $&t_cs_fall"
-echo "t_rd_fall = $&t_rd_fall"
+echo "t_rdc_fall = $&t_rdc_fall"
 echo "t_pre_fall = $&t_pre_fall"
-echo "rd_to_cs = $&rd_to_cs"
+echo "t_sae_fall = $&t_sae_fall"
 echo "split_window = $&split_window"
-echo "tw_csel = $&tw_csel"
+echo "read_max_v = $&read_max_v"
+echo "read_min_v = $&read_min_v"
 echo "tw_cs_rise = $&tw_cs_rise"
 echo "tw_pre_rise = $&tw_pre_rise"
+echo "tw_sel_fall = $&tw_sel_fall"
 echo "tw_wen_rise = $&tw_wen_rise"
 echo "tw_wlen_rise = $&tw_wlen_rise"
 echo "tw_wlb_fall = $&tw_wlb_fall"
+echo "tw_cs_fall = $&tw_cs_fall"
 echo "tw_wlb_rise = $&tw_wlb_rise"
 echo "tw_wen_fall = $&tw_wen_fall"
-echo "tw_cs_fall = $&tw_cs_fall"
 echo "tw_pre_fall = $&tw_pre_fall"
+echo "tw_sel_rise = $&tw_sel_rise"
 echo "write_wl_width = $&write_wl_width"
+echo "wen_after_cs = $&wen_after_cs"
+echo "wen_after_release = $&wen_after_release"
+echo "tw_rdc_max = $&tw_rdc_max"
 echo "t_addr_settle = $&t_addr_settle"
 echo "wlen_margin = $&wlen_margin"
-echo "tc_csel = $&tc_csel"
+echo "tc_pre_rise = $&tc_pre_rise"
+echo "tc_sel_fall = $&tc_sel_fall"
 echo "tc_sae_rise = $&tc_sae_rise"
+echo "tc_sel_rise = $&tc_sel_rise"
 echo "tc_sae_fall = $&tc_sae_fall"
 echo "cal_max_v = $&cal_max_v"
 echo "idle_max_v = $&idle_max_v"
+echo "idle_min_v = $&idle_min_v"
 echo "t5_wlb_fall = $&t5_wlb_fall"
 echo "t5_sae_rise = $&t5_sae_rise"
 echo "t5_pre_fall = $&t5_pre_fall"

@@ -17,20 +17,23 @@ vdrive drive 0 {vdd}
 
 * three reads of column 0: row 1 (0), row 0 (1), row 1 (0); the first sets the output latch, so each of
 * the other two must move dout
-vcsel csel_s 0 pulse(0 {vdd} 0.3n 60p 60p 2.6n {period})
-vrd rd_s 0 pulse(0 {vdd} 0.3n 60p 60p 2.3n {period})
-vcs cs_s 0 pulse(0 {vdd} 0.5n 60p 60p 2.0n {period})
+* the header turns at the cycle start, cs rises at the first tap, precharge and mux release at the second
+* with the word line, and sae's tap closes the mux and drops cs
+vrdc rdc_s 0 pulse(0 {vdd} 0.1n 60p 60p 2.6n {period})
+vcs cs_s 0 pulse(0 {vdd} 0.5n 60p 60p {0.5n + tsplit} {period})
 vpre pre_s 0 pulse(0 {vdd} 0.9n 60p 60p 1.9n {period})
+vsel sel_s 0 pulse({vdd} 0 0.9n 60p 60p {0.1n + tsplit} {period})
 vsae sae_s 0 pulse(0 {vdd} {1.0n + tsplit} 60p 60p 1.2n {period})
 vwl0 wl0_s 0 pwl(0 0 {period + 1.0n} 0 {period + 1.06n} {vdd} {period + 1.0n + tsplit} {vdd}
 + {period + 1.06n + tsplit} 0)
 vwl1 wl1_s 0 pwl(0 0 1.0n 0 1.06n {vdd} {1.0n + tsplit} {vdd} {1.06n + tsplit} 0
 + {2 * period + 1.0n} 0 {2 * period + 1.06n} {vdd} {2 * period + 1.0n + tsplit} {vdd}
 + {2 * period + 1.06n + tsplit} 0)
-xdcsel csel_s csel0 drive 0 pin_drive
-xdrd rd_s rd drive 0 pin_drive
+xdrdc rdc_s rdc0 drive 0 pin_drive
 xdcs cs_s cs0 drive 0 pin_drive
+xdpre0 pre_s pre_b0 drive 0 pin_drive
 xdpre pre_s pre_b drive 0 pin_drive
+xdsel sel_s sel_b0 drive 0 pin_drive
 xdsae sae_s sae drive 0 pin_drive
 
 * word lines are active low: the driver pair inverts twice, so the source pulses high to select
@@ -52,9 +55,15 @@ vlow low 0 0
 vcal cal 0 0
 vwen wen 0 0
 vdin din 0 0
-vcsel1 csel1 0 0
-vcsel2 csel2 0 0
-vcsel3 csel3 0 0
+vrdc1 rdc1 0 0
+vrdc2 rdc2 0 0
+vrdc3 rdc3 0 0
+vpre1 pre_b1 0 0
+vpre2 pre_b2 0 0
+vpre3 pre_b3 0 0
+vsel1 sel_b1 0 {vdd}
+vsel2 sel_b2 0 {vdd}
+vsel3 sel_b3 0 {vdd}
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
@@ -95,8 +104,9 @@ cvc3 vc3 0 30f
 cwl0 wlb0 0 14f
 cwl1 wlb1 0 14f
 
-xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3 csel0 csel1 csel2 csel3
-+ rd pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice
+xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3
++ rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 sel_b0 sel_b1 sel_b2 sel_b3
++ pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice
 
 * next stage of dout: a 4x inverter and 15 fF
 xln dnext dout 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -148,6 +158,12 @@ cdout dout 0 15f
 .meas tran dout_fall trig v(sae) val={vdd / 2} rise=3 targ v(dout) val={vdd / 2} fall=1
 .meas tran sae_to_dout_ps param='max(dout_rise, dout_fall) * 1e12'
 
-.save v(dout) v(sae) v(bl0) v(blb0)
+* vc against vdd as the local word line of row 1 rises, and the split at the amplifier's inputs
+.meas tran vc_gap_mv find par('(v(vdd) - v(vc0)) * 1000') when v(xr1.lwl)={vdd / 2} rise=1
+.meas tran dl_split2 find par('v(xslice.dl) - v(xslice.dlb)') when v(sae)={vdd / 2} rise=2
+.meas tran dl_split3 find par('v(xslice.dlb) - v(xslice.dl)') when v(sae)={vdd / 2} rise=3
+.meas tran dl_split_min_mv param='min(dl_split2, dl_split3) * 1000'
+
+.save v(dout) v(sae) v(bl0) v(blb0) v(vc0) v(vdd) v(xr1.lwl) v(xslice.dl) v(xslice.dlb)
 .tran 10p {3 * period} 0 50p
 .end

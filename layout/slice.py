@@ -18,8 +18,8 @@ SIZES = {
     "equalize": (0.42, 0.15),
     "read_mux": (1.0, 0.15),
     "write_mux": (1.26, 0.15),
-    "read_header": (1.0, 0.25),
-    "hold_header": (1.0, 0.15),
+    "read_header": (2.0, 0.25),   # a finger; two fingers
+    "hold_header": (2.0, 0.15),
     "pull_down": (2.52, 0.15),
     "data_precharge": (0.84, 0.15),
     "data_equalize": (0.42, 0.15),
@@ -30,17 +30,12 @@ GATES = {
     "latch_buffer": (0.42, 0.15, 0.42, 0.18),
     "sr_nor": (0.42, 0.15, 0.84, 0.18),
     "dout_inv": (1.0, 0.15, 2.0, 0.2),
-    "header_nand": (0.42, 0.15, 0.42, 0.18),
-    "sel_b_nand": (0.42, 0.15, 0.42, 0.18),
+    "header_nand": (0.84, 0.15, 0.84, 0.18),
     "sel_inv": (0.42, 0.15, 0.84, 0.18),
-    "rdsel_b_nand": (0.42, 0.15, 0.42, 0.18),
-    "rdsel_inv": (0.42, 0.15, 0.84, 0.18),
-    "release_b_nand": (0.42, 0.15, 0.42, 0.18),
-    "release_inv": (0.42, 0.15, 0.84, 0.18),
+    "rdc_inv": (0.42, 0.15, 0.84, 0.18),
     "data_nand": (0.42, 0.15, 0.42, 0.18),
     "data_inv": (0.84, 0.15, 1.26, 0.18),
     "din_inv": (0.42, 0.15, 0.84, 0.18),
-    "sae_b_inv": (0.42, 0.15, 0.84, 0.18),
 }
 
 LAYERS = {
@@ -573,12 +568,10 @@ LOGIC_SPACE = 0.53
 LOGIC_END = LOGIC_SPACE / 2 + 0.15
 # column-local x of the met2 verticals
 # the nets beside bl and blb stop below the mux rows, so that the bitlines run up clear of switching lines
-VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "rdsel": 1.05, "read_g": 1.5, "release": 1.95,
-            "sel_b": 2.4, "hold_g": 2.85, "sel": 3.3, "rdsel_b": 0.6, "csel": 3.8}
-STRAP = {"vdd": 8.8, "pre_b": 0.45}
+VERTICAL = {"bl": 0.6, "blb": 3.8, "vc": 2.2, "rdc": 0.6, "rdc_b": 1.05, "read_g": 1.5,
+            "sel_b": 2.4, "hold_g": 2.85, "sel": 3.3}
+STRAP = {"vdd": 8.8}
 DATA_X = {"dl": 4.4, "dlb": 13.2}
-# sae and sae_b keep to the right edge, near their inverter and clear of the data line risers
-SENSE_X = {"sae": WIDTH - 0.45, "sae_b": 16.6}
 # diffusion keeps this far from a column edge, so that implants clear those of the next column or slice
 EDGE = 0.32
 
@@ -665,8 +658,8 @@ def periphery(d, y0):
     rail(d, "n", 0.0, WIDTH, y_vdd_w, 0.3, WIDTH - 0.3)
 
     # write driver
-    w_nets = ["pre_b", ("dl", "dlb"), "wen", "din", "din_b", ("zero_b", "one_b"), ("zero", "one"), "sae", "sae_b"]
-    w_gates = [GATES[key] for key in ("din_inv", "data_nand", "data_inv", "sae_b_inv")]
+    w_nets = ["pre_b", ("dl", "dlb"), "wen", "din", "din_b", ("zero_b", "one_b"), ("zero", "one")]
+    w_gates = [GATES[key] for key in ("din_inv", "data_nand", "data_inv")]
     wn = max([size[0] for size in w_gates] + [SIZES["pull_down"][0]])
     wp = max([size[2] for size in w_gates] + [SIZES["data_precharge"][0], SIZES["data_equalize"][0]])
     w_channel, w_rows, y = logic_block(d, y_vdd_w, True, wn, wp, w_nets)
@@ -675,13 +668,8 @@ def periphery(d, y0):
     x = nand(d, w_channel, w_rows, x, GATES["data_nand"], "din_b", "wen", "zero_b") + 0.27
     x = inverter(d, w_channel, w_rows, x, GATES["data_inv"], "zero_b", "zero") + 0.27
 
-    # the sae_b inverter sits at the right edge, in the gap the din inverter leaves on the left, so that sae
-    # and sae_b stay short and keep away from the dlb riser, where they would couple to dlb alone
-    size = GATES["sae_b_inv"]
-    x_right = WIDTH - 0.5 - logic_length(1, max(size[1], size[3]))
-    inverter(d, w_channel, w_rows, x_right, size, "sae", "sae_b")
     size = GATES["data_nand"]
-    x_right -= 0.27 + logic_length(2, max(size[1], size[3]))
+    x_right = WIDTH - 0.5 - logic_length(2, max(size[1], size[3]))
     nand(d, w_channel, w_rows, x_right, size, "din", "wen", "one_b")
     size = GATES["data_inv"]
     x_right -= 0.27 + logic_length(1, max(size[1], size[3]))
@@ -717,8 +705,6 @@ def periphery(d, y0):
         w_channel.li(pre.gx[0], pre.gate_y[0], "pre_b")
 
     both(d, precharge_half)
-    w_channel.via(SENSE_X["sae"], "sae")
-    w_channel.via(SENSE_X["sae_b"], "sae_b")
     for net in ("dl", "dlb"):
         stack_m3(d, DATA_X[net], w_channel.y[net])
         w_channel.mark(net, DATA_X[net])
@@ -727,63 +713,46 @@ def periphery(d, y0):
     for net in ("wen", "din", "pre_b"):
         w_channel.mark(net, 0.2)
         w_channel.mark(net, WIDTH - 0.2)
-    w_channel.via(STRAP["pre_b"], "pre_b")
-    ports["wen"] = ("met1", 0.3, w_channel.y["wen"])
-    ports["din"] = ("met1", 0.3, w_channel.y["din"])
+        ports[net] = ("met1", 0.3, w_channel.y[net])
     y_vss_w = y
 
-    # column logic, four blocks
+    # column logic: the mux gate and header select inverters, then the break-before-make header gates
     blocks = [
-        ("select", False, [per_column("csel"), "sae_b", per_column("sel_b"), per_column("sel")]),
-        # the short release_b tracks keep pre_b off the full-width selects
-        ("release", True, ["pre_b", per_column("release_b")] + [f"csel{c}" for c in columns] + [per_column("release")]),
-        ("read", False, ["rd", per_column("csel"), per_column("rdsel_b"), per_column("rdsel")]),
-        ("header", True, [per_column("read_g"), per_column("hold_g"), per_column("rdsel"), per_column("rdsel_b")]),
+        ("select", False, [f"sel_b{c}" for c in columns]
+         + [per_column("sel"), per_column("rdc"), per_column("rdc_b")]),
+        ("header", True, [f"rdc{c}" for c in columns]
+         + [per_column("rdc_b"), per_column("read_g"), per_column("hold_g")]),
     ]
     channels = {"write": w_channel}
     rails = {"vdd": [y_vdd_w], "vss": [y_vss_w]}
-    column_gates = [GATES[key] for key in ("sel_b_nand", "sel_inv", "release_b_nand", "release_inv", "rdsel_b_nand",
-                                           "rdsel_inv", "header_nand")]
-    wn = max(size[0] for size in column_gates)
-    wp = max(size[2] for size in column_gates)
     for name, flipped, nets in blocks:
-        channel, rows, y_far = logic_block(d, y, flipped, wn, wp, nets)
+        gates = {
+            "select": lambda c: [(inverter, "sel_inv", (f"sel_b{c}", f"sel{c}")),
+                                 (inverter, "rdc_inv", (f"rdc{c}", f"rdc_b{c}"))],
+            "header": lambda c: [(nand_pair, "header_nand", ((f"rdc{c}", f"hold_g{c}", f"read_g{c}"),
+                                                             (f"rdc_b{c}", f"read_g{c}", f"hold_g{c}")))],
+        }[name]
+        sizes = [GATES[key] for function, key, args in gates(0)]
+        channel, rows, y_far = logic_block(d, y, flipped, max(size[0] for size in sizes),
+                                           max(size[2] for size in sizes), nets)
         channels[name] = channel
         rails["vss" if flipped else "vdd"].append(y_far)
         for c in columns:
-            gates = {
-                "select": [(nand, "sel_b_nand", (f"csel{c}", "sae_b", f"sel_b{c}")),
-                           (inverter, "sel_inv", (f"sel_b{c}", f"sel{c}"))],
-                "release": [(nand, "release_b_nand", ("pre_b", f"csel{c}", f"release_b{c}")),
-                            (inverter, "release_inv", (f"release_b{c}", f"release{c}"))],
-                "read": [(nand, "rdsel_b_nand", ("rd", f"csel{c}", f"rdsel_b{c}")),
-                         (inverter, "rdsel_inv", (f"rdsel_b{c}", f"rdsel{c}"))],
-                "header": [(nand_pair, "header_nand", ((f"rdsel{c}", f"hold_g{c}", f"read_g{c}"),
-                                                       (f"rdsel_b{c}", f"read_g{c}", f"hold_g{c}")))],
-            }[name]
             width = sum(logic_length(FINGERS[function], max(GATES[key][1], GATES[key][3]))
-                        for function, key, args in gates) + 0.27 * (len(gates) - 1)
+                        for function, key, args in gates(c)) + 0.27 * (len(gates(c)) - 1)
 
             # long gates give up some of the edge margin, down to the well's enclosure
             margin = min(EDGE, (PITCH - width) / 2)
             assert margin >= 0.18, f"the {name} gates of column {c} overrun the pitch"
             x = c * PITCH + margin
-            for function, key, args in gates:
+            for function, key, args in gates(c):
                 x = function(d, channel, rows, x, GATES[key], *args) + 0.27
         y = y_far
     for c in columns:
-        channels["release"].mark(f"csel{c}", 0.2)
-        channels["release"].mark(f"csel{c}", WIDTH - 0.2)
-        ports[f"csel{c}"] = ("met1", 0.3, channels["release"].y[f"csel{c}"])
-    channels["release"].mark("pre_b", 0.2)
-    channels["release"].mark("pre_b", WIDTH - 0.2)
-    channels["release"].via(STRAP["pre_b"], "pre_b")
-    ports["pre_b"] = ("met1", 0.3, channels["release"].y["pre_b"])
-    channels["select"].via(SENSE_X["sae_b"], "sae_b")
-    spine(d, SENSE_X["sae_b"], w_channel.y["sae_b"], channels["select"].y["sae_b"])
-    channels["read"].mark("rd", 0.2)
-    channels["read"].mark("rd", WIDTH - 0.2)
-    ports["rd"] = ("met1", 0.3, channels["read"].y["rd"])
+        for name, net in (("select", f"sel_b{c}"), ("header", f"rdc{c}")):
+            channels[name].mark(net, 0.2)
+            channels[name].mark(net, WIDTH - 0.2)
+            ports[net] = ("met1", 0.3, channels[name].y[net])
     y_vss_top = y
 
     # write mux (nfets), read mux and precharge (pfets), headers
@@ -793,8 +762,8 @@ def periphery(d, y0):
     bit_channel = Channel(d, y_b + width_b + 0.1, [per_column("bl"), "dl", "dlb", per_column("blb")])
     y_a2 = bit_channel.top + 0.1
     width_a2 = SIZES["read_mux"][0]
-    gate_channel = Channel(d, y_a2 + width_a2 + 0.59, [per_column("release"), per_column("sel_b"),
-                                                        per_column("hold_g"), per_column("read_g")])
+    gate_channel = Channel(d, y_a2 + width_a2 + 0.59, [f"pre_b{c}" for c in columns]
+                           + [per_column("sel_b"), per_column("hold_g"), per_column("read_g")])
     y_a1 = gate_channel.top + 0.59
     height_a1 = max(SIZES["precharge"][0], SIZES["read_header"][0], SIZES["hold_header"][0])
     top_channel = Channel(d, y_a1 + height_a1 + 0.1, [per_column("bl"), per_column("blb"), per_column("vc"), "vddc"])
@@ -827,25 +796,26 @@ def periphery(d, y0):
         assert equalize.x >= left.x + left.length + 0.27, "the equalizer does not fit between the read muxes"
         bit_channel.li(equalize.sd[0], equalize.li_y[0][0], bl)
         bit_channel.li(equalize.sd[1], equalize.li_y[1][0], blb)
-        gate_channel.li(equalize.gx[0], equalize.gate_y[0], f"release{c}")
+        gate_channel.li(equalize.gx[0], equalize.gate_y[0], f"pre_b{c}")
 
         # precharge and headers
         width, length = SIZES["precharge"]
         pre = Mos(d, "p", x0 + EDGE, y_a1, width, length, 2, "bottom")
+        # two read fingers about a shared vdd column, then the hold finger
         width = SIZES["read_header"][0]
-        length = (SIZES["read_header"][1], SIZES["hold_header"][1])
-        header = Mos(d, "p", pre.x + pre.length + 0.27, y_a1, width, length, 2,
-                     gates=[([0], "bottom"), ([1], "bottom")], space=0.36)
+        length = (SIZES["read_header"][1], SIZES["read_header"][1], SIZES["hold_header"][1])
+        header = Mos(d, "p", pre.x + pre.length + 0.27, y_a1, width, length, 3,
+                     gates=[([0, 1], "bottom"), ([2], "bottom")], space=0.36)
         assert header.x + header.length <= x0 + PITCH - EDGE, "the precharge and headers overrun the pitch"
-        for device, nets in ((pre, (bl, "vdd", blb)), (header, ("vdd", vc, "vddc"))):
+        for device, nets in ((pre, (bl, "vdd", blb)), (header, (vc, "vdd", vc, "vddc"))):
             for column, net in enumerate(nets):
                 if net == "vdd":
                     li_to(d, device.sd[column], device.li_y[column][1], y_vdd_top)
                 else:
                     top_channel.li(device.sd[column], device.li_y[column][1], net)
-        gate_channel.li(pre.gx[1], pre.gate_y[1], f"release{c}")
+        gate_channel.li(pre.gx[1], pre.gate_y[1], f"pre_b{c}")
         gate_channel.li(header.gx[0], header.gate_y[0], f"read_g{c}")
-        gate_channel.li(header.gx[1], header.gate_y[1], f"hold_g{c}")
+        gate_channel.li(header.gx[2], header.gate_y[2], f"hold_g{c}")
 
         # bitline and column supply pins
         for net in ("bl", "blb", "vc"):
@@ -859,14 +829,12 @@ def periphery(d, y0):
 
         # verticals between blocks
         links = {
-            "release": [(channels["release"], "release"), (gate_channel, "release")],
+            "rdc": [(channels["select"], "rdc"), (channels["header"], "rdc")],
+            "rdc_b": [(channels["select"], "rdc_b"), (channels["header"], "rdc_b")],
             "read_g": [(channels["header"], "read_g"), (gate_channel, "read_g")],
             "hold_g": [(channels["header"], "hold_g"), (gate_channel, "hold_g")],
             "sel_b": [(channels["select"], "sel_b"), (gate_channel, "sel_b")],
             "sel": [(channels["select"], "sel"), (select_channel, "sel")],
-            "rdsel": [(channels["read"], "rdsel"), (channels["header"], "rdsel")],
-            "rdsel_b": [(channels["read"], "rdsel_b"), (channels["header"], "rdsel_b")],
-            "csel": [(channels["select"], "csel"), (channels["release"], "csel"), (channels["read"], "csel")],
         }
         for net, ends in links.items():
             x = x0 + VERTICAL[net]
@@ -886,6 +854,10 @@ def periphery(d, y0):
     top_channel.mark("vddc", 0.2)
     top_channel.mark("vddc", WIDTH - 0.2)
     ports["vddc"] = ("met1", 0.3, top_channel.y["vddc"])
+    for c in columns:
+        gate_channel.mark(f"pre_b{c}", 0.2)
+        gate_channel.mark(f"pre_b{c}", WIDTH - 0.2)
+        ports[f"pre_b{c}"] = ("met1", 0.3, gate_channel.y[f"pre_b{c}"])
     for channel in list(channels.values()) + [select_channel, bit_channel, gate_channel, top_channel]:
         channel.draw()
 
@@ -899,8 +871,7 @@ def periphery(d, y0):
         for y in rails["vss"]:
             via1(d, x, y, True)
         spine(d, x, min(rails["vss"]), max(rails["vss"]))
-    spine(d, STRAP["pre_b"], w_channel.y["pre_b"], channels["release"].y["pre_b"])
-    joins = {"vdd": y_vdd_w, "vss": y_vss_w, "dl": w_channel.y["dl"], "dlb": w_channel.y["dlb"], "sae": w_channel.y["sae"]}
+    joins = {"vdd": y_vdd_w, "vss": y_vss_w, "dl": w_channel.y["dl"], "dlb": w_channel.y["dlb"]}
     return ports, joins, top
 
 
@@ -941,8 +912,6 @@ def main():
             x = CENTRE + sign * SPINE[key]
             spine(d, x, sa_top - 0.8, joins[net])
             via1(d, x, joins[net], True)
-        spine(d, SENSE_X["sae"], ports["sae"][2], joins["sae"])
-        via1(d, SENSE_X["sae"], ports["sae"][2], True)
         ports["vdd"] = ("met1", 0.3, joins["vdd"])
         ports["vss"] = ("met1", 0.3, joins["vss"])
     for net, (layer, x, y) in ports.items():

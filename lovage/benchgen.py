@@ -19,7 +19,9 @@ INPUTS = ["clk", "ce", "we", "cal"] + [f"addr{k}" for k in range(6)] + [f"din{k}
 INCLUDES = ["gates", "rowdec", "control", "array", "macro"]
 MACRO_PORTS = (["clk", "ce", "we", "cal"] + [f"addr{k}" for k in range(6)] + [f"din{k}" for k in range(4)]
                + [f"trim{k}" for k in range(16)] + [f"dout{k}" for k in range(4)] + ["vdd", "vddc", "vss"])
-FLOPS = ["xfce", "xfrd", "xfwe", "xfcal"] + [f"xfa{k}" for k in range(6)] + [f"xfd{k}" for k in range(4)]
+FLOPS = ["xfce", "xfrd", "xfwe", "xfrw", "xfcal"] + [f"xfa{k}" for k in range(6)] + [f"xfd{k}" for k in range(4)]
+# latches of the clock gates, closed
+GATE_LATCHES = ["xicg"] + [f"xrg{column}" for column in range(4)]
 SLICES = [f"xs{bit}" for bit in range(4)]
 
 # the extracted slice is flat, so a node below a slice instance joins its path with underscores
@@ -161,7 +163,8 @@ def state_ic(dout_start):
         # one node a line: ngspice misreads a substituted value followed by another node
         lines += [f".ic v({node('xcontrol', flop, 'm')})=0", f".ic v({node('xcontrol', flop, 'mb')})={{vdd}}",
                   f".ic v({node('xcontrol', flop, 's')})={{vdd}}"]
-    lines += [f".ic v({node('xcontrol', 'xicg', 'l')})=0", f".ic v({node('xcontrol', 'xicg', 'lb')})={{vdd}}"]
+    for gate in GATE_LATCHES:
+        lines += [f".ic v({node('xcontrol', gate, 'l')})=0", f".ic v({node('xcontrol', gate, 'lb')})={{vdd}}"]
     for bit in range(4):
         q, qb = ("{vdd}", "0") if (dout_start >> bit) & 1 else ("0", "{vdd}")
         lines += [f".ic v({latch_node(bit, 'q')})={q}", f".ic v({latch_node(bit, 'qb')})={qb}"]

@@ -2,7 +2,7 @@
 
 * delay segments, two long-channel inverters and a fast buffer that gives both senses
 * with sharp edges, so each segment's delay is set by its own channel length
-* at tt with one gate of load: 0.27 ns at l=0.3, 0.42 at 0.5;
+* at tt with one gate of load: 0.27 ns at l=0.3, 0.42 at 0.5, about 0.5 at 0.6;
 * about 1.55 times that at ss and 0.75 times at ff
 
 .subckt lovage_delay_30 a y yb vdd vss
@@ -23,9 +23,30 @@ x3 n2 yb vdd vss lovage_inv_1
 x4 yb y vdd vss lovage_inv_1
 .ends
 
+.subckt lovage_delay_60 a y yb vdd vss
+xp1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x3 n2 yb vdd vss lovage_inv_1
+x4 yb y vdd vss lovage_inv_1
+.ends
+
+* read-column clock gate
+* en is latched while ck is low, y = ck and en; the four gates share one inverted clock
+.subckt lovage_read_gate ck ckb en y vdd vss
+xin en l ckb ck vdd vss lovage_tgate
+xl l lb vdd vss lovage_inv_1
+xlf lb lf vdd vss lovage_inv_weak
+xlk lf l ck ckb vdd vss lovage_tgate
+xg ck l yb vdd vss lovage_nand2_2
+xo yb y vdd vss lovage_inv_3
+.ends
+
 .subckt lovage_control clk ce we cal a0 a1 a2 a3 a4 a5 din0 din1 din2 din3
 + ra2 ra3 ra4 ra5 ra2b ra3b ra4b ra5b rdin0 rdin1 rdin2 rdin3 calq
-+ csel0 csel1 csel2 csel3 cs0 cs1 cs2 cs3 pre_b wlen rd wen sae vdd vss
++ rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 sel_b0 sel_b1 sel_b2 sel_b3
++ cs0 cs1 cs2 cs3 pre_b wlen wen sae vdd vss
 
 * clock buffer
 xcb1 clk clkb vdd vss lovage_inv_1
@@ -39,6 +60,8 @@ xird ce web calb rdnextb vdd vss lovage_nand3_2
 xirdi rdnextb rdnext vdd vss lovage_inv_1
 xiwr ce we calb wrnextb vdd vss lovage_nand3_2
 xiwri wrnextb wrnext vdd vss lovage_inv_1
+xirw ce calb rwnextb vdd vss lovage_nand2_1
+xirwi rwnextb rwnext vdd vss lovage_inv_1
 
 * cycle clock
 * gck runs only in cycles with ce high, so the registers and the delay chain stay still when idle
@@ -50,6 +73,7 @@ xfce ce ck ceq ceqb vdd vss lovage_dff
 xfcal cal gck calq calqb vdd vss lovage_dff
 xfrd rdnext gck rdm rdmb vdd vss lovage_dff
 xfwe wrnext gck wrm wrmb vdd vss lovage_dff
+xfrw rwnext gck rwm rwmb vdd vss lovage_dff
 xfa0 a0 gck ca0 ca0b vdd vss lovage_dff
 xfa1 a1 gck ca1 ca1b vdd vss lovage_dff
 xfa2 a2 gck ra2 ra2b vdd vss lovage_dff
@@ -64,75 +88,108 @@ xfd1 din1 gckd rdin1 rdin1b vdd vss lovage_dff
 xfd2 din2 gckd rdin2 rdin2b vdd vss lovage_dff
 xfd3 din3 gckd rdin3 rdin3b vdd vss lovage_dff
 
-xsnm ceqb wrm snm vdd vss lovage_nor2_1
+* read supply of each column group
+* the header must turn at the edge, before the registers settle, so its column is decoded from the pins
+* and latched while gck is low; rdc is then gck and that latch, and falls with the falling clock edge
+xia0 a0 a0b vdd vss lovage_inv_1
+xia1 a1 a1b vdd vss lovage_inv_1
+xer0 rdnext a1b a0b renb0 vdd vss lovage_nand3_2
+xer1 rdnext a1b a0 renb1 vdd vss lovage_nand3_2
+xer2 rdnext a1 a0b renb2 vdd vss lovage_nand3_2
+xer3 rdnext a1 a0 renb3 vdd vss lovage_nand3_2
+xei0 renb0 ren0 vdd vss lovage_inv_1
+xei1 renb1 ren1 vdd vss lovage_inv_1
+xei2 renb2 ren2 vdd vss lovage_inv_1
+xei3 renb3 ren3 vdd vss lovage_inv_1
+xgckb gck gckb vdd vss lovage_inv_1
+xrg0 gck gckb ren0 rdc0 vdd vss lovage_read_gate
+xrg1 gck gckb ren1 rdc1 vdd vss lovage_read_gate
+xrg2 gck gckb ren2 rdc2 vdd vss lovage_read_gate
+xrg3 gck gckb ren3 rdc3 vdd vss lovage_read_gate
 
 * column decode
 xc0 ceq ca1b ca0b cselb0 vdd vss lovage_nand3_2
 xc1 ceq ca1b ca0 cselb1 vdd vss lovage_nand3_2
 xc2 ceq ca1 ca0b cselb2 vdd vss lovage_nand3_2
 xc3 ceq ca1 ca0 cselb3 vdd vss lovage_nand3_2
-xcd0 cselb0 csel0 vdd vss lovage_inv_2
-xcd1 cselb1 csel1 vdd vss lovage_inv_2
-xcd2 cselb2 csel2 vdd vss lovage_inv_2
-xcd3 cselb3 csel3 vdd vss lovage_inv_2
+xcd0 cselb0 csel0 vdd vss lovage_inv_1
+xcd1 cselb1 csel1 vdd vss lovage_inv_1
+xcd2 cselb2 csel2 vdd vss lovage_inv_1
+xcd3 cselb3 csel3 vdd vss lovage_inv_1
 
-* delay chain from the cycle clock
+* delay chain from the cycle clock, three taps
 * rdm, wrm and csel still hold the last cycle for one register delay after the edge,
 * so ta must follow them by a margin at every corner
-xdstart gck ta tab vdd vss lovage_delay_30
-xdsupply ta tb tbb vdd vss lovage_delay_30
-xdsense tb tc tcb vdd vss lovage_delay_50
-xdselect tc td tdb vdd vss lovage_delay_30
-xdend td te teb vdd vss lovage_delay_50
-* the last two segments serve writes only, so a read stops the chain at te
-xwgate te wrm tewb vdd vss lovage_nand2_1
-xdwrite tewb tfb tf vdd vss lovage_delay_30
-xdrelease tf tg tgb vdd vss lovage_delay_50
+xdsupply gck ta tab vdd vss lovage_delay_30
+xdrelease ta tb tbb vdd vss lovage_delay_30
+xdsense tb tc tcb vdd vss lovage_delay_60
 
-* read: rd and cs rise at ta, precharge is released and the word line pulsed at tb, sae
-* rises at tc, 0.1 ns after the word line opens, cs falls at td, then rd, sae and
-* precharge at te
-* write: cs rises at ta, precharge is released, wen and the word line rise at tb, the word
-* line falls at te and cs at tf, then wen and precharge at tg; the cs path is about
-* 0.3 ns slower than that of wen, and wen must stay on while cs falls so that the written
-* bitline is still driven
-xrdw rdm ta teb rdb vdd vss lovage_nand3_2
-xrdd rdb rd vdd vss lovage_inv_2
+* the chain resets from the falling edge of gck in the same order, so each phase ends one tap after the
+* one before it: the release window runs from tb rising to tc falling
+xwin tbb tcb window vdd vss lovage_nand2_2
 
-* column supply select
-xcer rdm tdb csrb vdd vss lovage_nand2_1
-xcew wrm tfb cswb vdd vss lovage_nand2_1
-xcen csrb cswb csen vdd vss lovage_nand2_2
-xcn0 csel0 ta csen csb0 vdd vss lovage_nand3_2
-xcn1 csel1 ta csen csb1 vdd vss lovage_nand3_2
-xcn2 csel2 ta csen csb2 vdd vss lovage_nand3_2
-xcn3 csel3 ta csen csb3 vdd vss lovage_nand3_2
-xcs0 csb0 cs0 vdd vss lovage_inv_4
-xcs1 csb1 cs1 vdd vss lovage_inv_4
-xcs2 csb2 cs2 vdd vss lovage_inv_4
-xcs3 csb3 cs3 vdd vss lovage_inv_4
+* column select
+* read: ta to tc, so the local word line drops as sae rises; write: ta until ta falls, one tap before wen;
+* never in calibration. The mode and column are decoded ahead of ta, so tc reaches cs through two gates;
+* rwm has a register of its own, since a mode taken from rdm and wrm settled after ta and let cs glitch
+xcr0 rwm ca1b ca0b csrb0 vdd vss lovage_nand3_2
+xcr1 rwm ca1b ca0 csrb1 vdd vss lovage_nand3_2
+xcr2 rwm ca1 ca0b csrb2 vdd vss lovage_nand3_2
+xcr3 rwm ca1 ca0 csrb3 vdd vss lovage_nand3_2
+xci0 csrb0 csr0 vdd vss lovage_inv_1
+xci1 csrb1 csr1 vdd vss lovage_inv_1
+xci2 csrb2 csr2 vdd vss lovage_inv_1
+xci3 csrb3 csr3 vdd vss lovage_inv_1
+xcen tc wrmb csen vdd vss lovage_nand2_3
+xcn0 csr0 ta csen csb0 vdd vss lovage_nand3_2
+xcn1 csr1 ta csen csb1 vdd vss lovage_nand3_2
+xcn2 csr2 ta csen csb2 vdd vss lovage_nand3_2
+xcn3 csr3 ta csen csb3 vdd vss lovage_nand3_2
+xcs0 csb0 cs0 vdd vss lovage_inv_6
+xcs1 csb1 cs1 vdd vss lovage_inv_6
+xcs2 csb2 cs2 vdd vss lovage_inv_6
+xcs3 csb3 cs3 vdd vss lovage_inv_6
 
-* precharge release
-xprr rdm tb teb prrb vdd vss lovage_nand3_2
-xprw wrm tb tgb prwb vdd vss lovage_nand3_2
-xpre prrb prwb pre_b vdd vss lovage_nand2_3
+* bitline precharge release, the whole window in every access
+xprn0 csel0 window prb0 vdd vss lovage_nand2_1
+xprn1 csel1 window prb1 vdd vss lovage_nand2_1
+xprn2 csel2 window prb2 vdd vss lovage_nand2_1
+xprn3 csel3 window prb3 vdd vss lovage_nand2_1
+xpr0 prb0 pre_b0 vdd vss lovage_inv_2
+xpr1 prb1 pre_b1 vdd vss lovage_inv_2
+xpr2 prb2 pre_b2 vdd vss lovage_inv_2
+xpr3 prb3 pre_b3 vdd vss lovage_inv_2
+
+* read mux, low from tb until sae's tap in reads and calibration, through the window in a write
+* it stays off after tc, so it does not reopen when sae falls
+xmse wrmb tc muxen vdd vss lovage_nand2_3
+xsb0 csel0 window muxen sel_b0 vdd vss lovage_nand3_4
+xsb1 csel1 window muxen sel_b1 vdd vss lovage_nand3_4
+xsb2 csel2 window muxen sel_b2 vdd vss lovage_nand3_4
+xsb3 csel3 window muxen sel_b3 vdd vss lovage_nand3_4
+
+* data-line precharge release
+xpd1 window windowb vdd vss lovage_inv_1
+xpd2 windowb pre_b vdd vss lovage_inv_2
 
 * write enable
-xwen wrm tb tgb wenb vdd vss lovage_nand3_2
+* one gate slower than the column's release, since the write driver adds two more before its pull-down;
+* it falls with the window, one tap after cs, so no written bitline floats while cs falls
+xwen wrm window wenb vdd vss lovage_nand2_1
 xwed wenb wen vdd vss lovage_inv_2
 
 * word-line enable
 * tb also waits for the registered row address and the predecoders; a read holds wlen only
-* from tb to tc, because a bitline moves about 3 V/ns at tt, and a pulse much shorter than
-* that segment does not reach wlb through the row decoder
+* from tb to tc, because a pulse much shorter than that segment does not reach wlb through the
+* row decoder; a write holds it until tb falls, after cs and before the precharge returns
 xwlr rdm tb tcb wlrb vdd vss lovage_nand3_2
-xwlw wrm tb teb wlwb vdd vss lovage_nand3_2
+xwlw wrm tb wlwb vdd vss lovage_nand2_1
 xwl wlrb wlwb wlen vdd vss lovage_nand2_3
 
-* sense enable
-* two inverters drive sae because each drawn slice adds about 19 fF of wire to it; one alone
+* sense enable, tc in reads and calibration
+* two inverters drive sae because each drawn slice adds wire to it; one alone
 * left sae at 1.4 V in its pulse at ss and the latch never set
-xsan snm tc teb saeb vdd vss lovage_nand3_4
+xsan tc wrmb saeb vdd vss lovage_nand2_2
 xsad saeb sae vdd vss lovage_inv_4
 xsad2 saeb sae vdd vss lovage_inv_4
 .ends

@@ -39,10 +39,16 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
 
-* column-select and sense-enable drivers, a cs line is about 89 fF and sae 63 fF
+* sense-enable driver, sae is about 63 fF
 .subckt lovage_inv_4 a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends
+
+* column-select driver, a cs line is about 89 fF and falls at sae's tap
+.subckt lovage_inv_6 a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 .ends
 
 * minimum, one or two gates of load
