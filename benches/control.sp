@@ -57,8 +57,8 @@ xctl clk ce we cal a0 a1 a2 a3 a4 a5 din0 din1 din2 din3 ra2 ra3 ra4 ra5 ra2b ra
 + rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 sel_b0 sel_b1 sel_b2 sel_b3 cs0 cs1 cs2 cs3 pre_b wlen wen sae vdd 0 lovage_control
 xrow ra2 ra3 ra4 ra5 ra2b ra3b ra4b ra5b wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd 0 lovage_rowdec
 
-* loads: a cs line is about 89 fF; a column group's rdc, pre_b and sel_b run across the four slices
-* (about 30 fF each with their gates), and the shared lines carry about 40 fF
+* loads: a cs line is about 89 fF; the others as measured on the extracted slice at tt (four slices and
+* 2 fF of route): rdc 53 fF, pre_b of a column group 31, sel_b 61, pre_b 27, wen 39, sae 91
 xl0 wlb0 vdd 0 rowload
 xl1 wlb1 vdd 0 rowload
 xl2 wlb2 vdd 0 rowload
@@ -79,21 +79,21 @@ ccs0 cs0 0 89f
 ccs1 cs1 0 89f
 ccs2 cs2 0 89f
 ccs3 cs3 0 89f
-crdc0 rdc0 0 30f
-crdc1 rdc1 0 30f
-crdc2 rdc2 0 30f
-crdc3 rdc3 0 30f
-cpre_b0 pre_b0 0 30f
-cpre_b1 pre_b1 0 30f
-cpre_b2 pre_b2 0 30f
-cpre_b3 pre_b3 0 30f
-csel_b0 sel_b0 0 30f
-csel_b1 sel_b1 0 30f
-csel_b2 sel_b2 0 30f
-csel_b3 sel_b3 0 30f
-cpre_b pre_b 0 40f
-cwen wen 0 40f
-csae sae 0 40f
+crdc0 rdc0 0 53f
+crdc1 rdc1 0 53f
+crdc2 rdc2 0 53f
+crdc3 rdc3 0 53f
+cpre_b0 pre_b0 0 31f
+cpre_b1 pre_b1 0 31f
+cpre_b2 pre_b2 0 31f
+cpre_b3 pre_b3 0 31f
+csel_b0 sel_b0 0 61f
+csel_b1 sel_b1 0 61f
+csel_b2 sel_b2 0 61f
+csel_b3 sel_b3 0 61f
+cpre_b pre_b 0 27f
+cwen wen 0 39f
+csae sae 0 91f
 cra2 ra2 0 5f
 cra3 ra3 0 5f
 cra4 ra4 0 5f

@@ -12,10 +12,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SENSEAMP = os.path.join(ROOT, "spice", "senseamp.spice")
 BITCELL = os.path.join(ROOT, "spice", "bitcell.spice")
 
-# read timing (s): column select and headers first, precharge released, then the word line of row 1 and sae.
-# The read header takes about 3 ns to bring vc within 20 mV of VDD, so rd rises that long before the word line,
-# where the cell supply must be at VDD.
-CSEL = 0.1e-9
+# read timing (s): the header first, precharge released with the read mux, then the word line of row 1 and sae,
+# which closes the mux. The header turns well before the word line, where the cell supply must be at VDD.
+HEADER = 0.1e-9
 CS = 2.6e-9
 RELEASE = 3.0e-9
 WORD_LINE = 3.1e-9
@@ -24,7 +23,7 @@ EDGE = 60e-12
 STOP = 5.0e-9
 
 # charge taken from bl0 with the word lines off, about a read's split: first with the read mux open, then
-# with sae high, which closes it and leaves the bitline alone
+# with the mux closed at sae, which leaves the bitline alone
 PULL_START = 3.1e-9
 PULL_TIME = 0.2e-9
 PULL_CURRENT = 50e-6
@@ -116,7 +115,7 @@ def pulse(vdd, start):
     return f"pulse(0 {vdd} {seconds(start)} {seconds(EDGE)} {seconds(EDGE)} {seconds(2 * STOP)} {seconds(4 * STOP)})"
 
 
-def column_and_slice(env, word_line, sae):
+def column_and_slice(env, word_line, sae_start):
     vdd = env["SIGNOFF_VDD"]
     lines = [*BENCH_DRIVE, "",
              ".subckt word_line_invert in out vdd vss",
@@ -126,23 +125,30 @@ def column_and_slice(env, word_line, sae):
              f"vdd vdd 0 {vdd}", f"vddc vddc 0 {env['SIGNOFF_VDDC']}", f"vdrive drive 0 {vdd}", ""]
 
     # timing sources through inverter pairs
-    for name, start in (("csel0", CSEL), ("rd", CSEL), ("cs0", CS), ("pre_b", RELEASE)):
+    for name, start in (("rdc0", HEADER), ("cs0", CS), ("pre_b0", RELEASE), ("pre_b", RELEASE),
+                        ("sae", sae_start)):
         lines += [f"v{name} {name}_src 0 {pulse(vdd, start)}", f"xd{name} {name}_src {name} drive 0 bench_drive"]
-    lines += [f"vsae sae_src 0 {sae}", "xdsae sae_src sae drive 0 bench_drive",
+    select = [f"0 {vdd}", f"{seconds(RELEASE)} {vdd}", f"{seconds(RELEASE + EDGE)} 0", f"{seconds(sae_start)} 0",
+              f"{seconds(sae_start + EDGE)} {vdd}"]
+    lines += [f"vsel_b0 sel_b0_src 0 pwl({' '.join(select)})", "xdsel_b0 sel_b0_src sel_b0 drive 0 bench_drive",
               f"vwl wl_src 0 {word_line}", "xdwl wl_src wl drive 0 bench_drive",
               "xiwl wl wlb_read vdd 0 word_line_invert",
               "vwlr wlr_src 0 0", "xdwlr wlr_src wlr drive 0 bench_drive",
               "xiwlr wlr wlb_rest vdd 0 word_line_invert", ""]
-    lines += ["vwen wen 0 0", "vdin din 0 0", "vcal cal 0 0", "vcsel1 csel1 0 0", "vcsel2 csel2 0 0",
-              "vcsel3 csel3 0 0", "vt0 trim0 0 0", "vt1 trim1 0 0", "vt2 trim2 0 0", f"vt3 trim3 0 {vdd}", ""]
+    lines += ["vwen wen 0 0", "vdin din 0 0", "vcal cal 0 0", "vt0 trim0 0 0", "vt1 trim1 0 0", "vt2 trim2 0 0",
+              f"vt3 trim3 0 {vdd}"]
+    for column in (1, 2, 3):
+        lines += [f"vrdc{column} rdc{column} 0 0", f"vpre_b{column} pre_b{column} 0 0", f"vsel_b{column} sel_b{column} 0 {vdd}"]
+    lines.append("")
 
     # column 0 with its sixteen cells, row 1 holding 0 so that bl0 falls
     for row in range(ROWS):
         wlb = "wlb_read" if row == READ_ROW else "wlb_rest"
         lines.append(f"xr{row} bl0 blb0 {wlb} cs0 vc0 vdd 0 lovage_bitcell")
     lines += COLUMN_WIRE + IDLE_COLUMNS
-    lines += ["xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3 csel0 csel1 csel2 csel3",
-              "+ rd pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice",
+    lines += ["xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3",
+              "+ rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 sel_b0 sel_b1 sel_b2 sel_b3",
+              "+ pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice",
               "xln dnext dout 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
               "xlp dnext dout vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3",
               "cdout dout 0 15f", ""]
@@ -158,7 +164,7 @@ def column_and_slice(env, word_line, sae):
 def charge_deck(env, netlist):
     vdd = env["SIGNOFF_VDD"]
     lines = head("model: capacitance of the bitline and the data line", env, netlist)
-    lines += column_and_slice(env, "0", pulse(vdd, SAE_CLOSE))
+    lines += column_and_slice(env, "0", SAE_CLOSE)
     pulls = []
     for start in (PULL_START, SECOND_PULL):
         end = start + PULL_TIME
@@ -180,7 +186,7 @@ def read_deck(env, netlist):
     vdd = env["SIGNOFF_VDD"]
     lines = head("model: one read of the slice with its column", env, netlist)
     stop = WORD_LINE + SAE_DELAY + 0.3e-9
-    lines += column_and_slice(env, pulse(vdd, WORD_LINE), pulse(vdd, WORD_LINE + SAE_DELAY))
+    lines += column_and_slice(env, pulse(vdd, WORD_LINE), WORD_LINE + SAE_DELAY)
     half = float(vdd) / 2
     lines += [f".meas tran word_line_rise when v(xr{READ_ROW}.lwl)={half:g} rise=1",
               f".meas tran sense_enable_rise when v(sae)={half:g} rise=1"]

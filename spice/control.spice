@@ -68,25 +68,28 @@ xirwi rwnextb rwnext vdd vss lovage_inv_1
 xicgce ck ce gck vdd vss lovage_icg
 
 * input registers
+* the registers on gck and the read gates share one inverted clock
+xgckb gck gckb vdd vss lovage_inv_3
 * ce is clocked every cycle so that csel falls in an idle cycle
 xfce ce ck ceq ceqb vdd vss lovage_dff
-xfcal cal gck calq calqb vdd vss lovage_dff
-xfrd rdnext gck rdm rdmb vdd vss lovage_dff
-xfwe wrnext gck wrm wrmb vdd vss lovage_dff
-xfrw rwnext gck rwm rwmb vdd vss lovage_dff
-xfa0 a0 gck ca0 ca0b vdd vss lovage_dff
-xfa1 a1 gck ca1 ca1b vdd vss lovage_dff
-xfa2 a2 gck ra2 ra2b vdd vss lovage_dff
-xfa3 a3 gck ra3 ra3b vdd vss lovage_dff
-xfa4 a4 gck ra4 ra4b vdd vss lovage_dff
-xfa5 a5 gck ra5 ra5b vdd vss lovage_dff
+xfcal cal gck gckb calq calqb vdd vss lovage_dff_pair
+xfrd rdnext gck gckb rdm rdmb vdd vss lovage_dff_pair
+xfwe wrnext gck gckb wrm wrmb vdd vss lovage_dff_pair
+xfrw rwnext gck gckb rwm rwmb vdd vss lovage_dff_pair
+xfa0 a0 gck gckb ca0 ca0b vdd vss lovage_dff_pair
+xfa1 a1 gck gckb ca1 ca1b vdd vss lovage_dff_pair
+xfa2 a2 gck gckb ra2 ra2b vdd vss lovage_dff_pair
+xfa3 a3 gck gckb ra3 ra3b vdd vss lovage_dff_pair
+xfa4 a4 gck gckb ra4 ra4b vdd vss lovage_dff_pair
+xfa5 a5 gck gckb ra5 ra5b vdd vss lovage_dff_pair
 
 * write data, clocked in write cycles only
 xicg ck wrnext gckd vdd vss lovage_icg
-xfd0 din0 gckd rdin0 rdin0b vdd vss lovage_dff
-xfd1 din1 gckd rdin1 rdin1b vdd vss lovage_dff
-xfd2 din2 gckd rdin2 rdin2b vdd vss lovage_dff
-xfd3 din3 gckd rdin3 rdin3b vdd vss lovage_dff
+xgckdb gckd gckdb vdd vss lovage_inv_2
+xfd0 din0 gckd gckdb rdin0 rdin0b vdd vss lovage_dff_pair
+xfd1 din1 gckd gckdb rdin1 rdin1b vdd vss lovage_dff_pair
+xfd2 din2 gckd gckdb rdin2 rdin2b vdd vss lovage_dff_pair
+xfd3 din3 gckd gckdb rdin3 rdin3b vdd vss lovage_dff_pair
 
 * read supply of each column group
 * the header must turn at the edge, before the registers settle, so its column is decoded from the pins
@@ -101,7 +104,6 @@ xei0 renb0 ren0 vdd vss lovage_inv_1
 xei1 renb1 ren1 vdd vss lovage_inv_1
 xei2 renb2 ren2 vdd vss lovage_inv_1
 xei3 renb3 ren3 vdd vss lovage_inv_1
-xgckb gck gckb vdd vss lovage_inv_1
 xrg0 gck gckb ren0 rdc0 vdd vss lovage_read_gate
 xrg1 gck gckb ren1 rdc1 vdd vss lovage_read_gate
 xrg2 gck gckb ren2 rdc2 vdd vss lovage_read_gate
@@ -122,11 +124,11 @@ xcd3 cselb3 csel3 vdd vss lovage_inv_1
 * so ta must follow them by a margin at every corner
 xdsupply gck ta tab vdd vss lovage_delay_30
 xdrelease ta tb tbb vdd vss lovage_delay_30
-xdsense tb tc tcb vdd vss lovage_delay_60
+xdsense tb tc tcb vdd vss lovage_delay_30
 
 * the chain resets from the falling edge of gck in the same order, so each phase ends one tap after the
 * one before it: the release window runs from tb rising to tc falling
-xwin tbb tcb window vdd vss lovage_nand2_2
+xwin tbb tcb window vdd vss lovage_nand2_3
 
 * column select
 * read: ta to tc, so the local word line drops as sae rises; write: ta until ta falls, one tap before wen;
@@ -141,10 +143,11 @@ xci1 csrb1 csr1 vdd vss lovage_inv_1
 xci2 csrb2 csr2 vdd vss lovage_inv_1
 xci3 csrb3 csr3 vdd vss lovage_inv_1
 xcen tc wrmb csen vdd vss lovage_nand2_3
-xcn0 csr0 ta csen csb0 vdd vss lovage_nand3_2
-xcn1 csr1 ta csen csb1 vdd vss lovage_nand3_2
-xcn2 csr2 ta csen csb2 vdd vss lovage_nand3_2
-xcn3 csr3 ta csen csb3 vdd vss lovage_nand3_2
+xtas tab tas vdd vss lovage_inv_2
+xcn0 csr0 tas csen csb0 vdd vss lovage_nand3_4
+xcn1 csr1 tas csen csb1 vdd vss lovage_nand3_4
+xcn2 csr2 tas csen csb2 vdd vss lovage_nand3_4
+xcn3 csr3 tas csen csb3 vdd vss lovage_nand3_4
 xcs0 csb0 cs0 vdd vss lovage_inv_6
 xcs1 csb1 cs1 vdd vss lovage_inv_6
 xcs2 csb2 cs2 vdd vss lovage_inv_6
@@ -162,11 +165,20 @@ xpr3 prb3 pre_b3 vdd vss lovage_inv_2
 
 * read mux, low from tb until sae's tap in reads and calibration, through the window in a write
 * it stays off after tc, so it does not reopen when sae falls
+* each line carries about 61 fF, so a buffer drives it
 xmse wrmb tc muxen vdd vss lovage_nand2_3
-xsb0 csel0 window muxen sel_b0 vdd vss lovage_nand3_4
-xsb1 csel1 window muxen sel_b1 vdd vss lovage_nand3_4
-xsb2 csel2 window muxen sel_b2 vdd vss lovage_nand3_4
-xsb3 csel3 window muxen sel_b3 vdd vss lovage_nand3_4
+xsn0 csel0 window muxen seln0 vdd vss lovage_nand3_4
+xsn1 csel1 window muxen seln1 vdd vss lovage_nand3_4
+xsn2 csel2 window muxen seln2 vdd vss lovage_nand3_4
+xsn3 csel3 window muxen seln3 vdd vss lovage_nand3_4
+xsi0 seln0 sel0 vdd vss lovage_inv_2
+xsi1 seln1 sel1 vdd vss lovage_inv_2
+xsi2 seln2 sel2 vdd vss lovage_inv_2
+xsi3 seln3 sel3 vdd vss lovage_inv_2
+xsb0 sel0 sel_b0 vdd vss lovage_inv_4
+xsb1 sel1 sel_b1 vdd vss lovage_inv_4
+xsb2 sel2 sel_b2 vdd vss lovage_inv_4
+xsb3 sel3 sel_b3 vdd vss lovage_inv_4
 
 * data-line precharge release
 xpd1 window windowb vdd vss lovage_inv_1
@@ -181,15 +193,22 @@ xwed wenb wen vdd vss lovage_inv_2
 * word-line enable
 * tb also waits for the registered row address and the predecoders; a read holds wlen only
 * from tb to tc, because a pulse much shorter than that segment does not reach wlb through the
-* row decoder; a write holds it until tb falls, after cs and before the precharge returns
+* row decoder; a write holds it from tb until ta falls, so that wlb is up a tap before the precharge
+* returns even at ss, where the decoder takes about 0.5 ns
 xwlr rdm tb tcb wlrb vdd vss lovage_nand3_2
-xwlw wrm tb wlwb vdd vss lovage_nand2_1
+xwlw wrm tb ta wlwb vdd vss lovage_nand3_2
 xwl wlrb wlwb wlen vdd vss lovage_nand2_3
 
 * sense enable, tc in reads and calibration
-* two inverters drive sae because each drawn slice adds wire to it; one alone
-* left sae at 1.4 V in its pulse at ss and the latch never set
-xsan tc wrmb saeb vdd vss lovage_nand2_2
+* four gates slower than cs and the mux, which leave from the same tap, so the mux is shut and the
+* local word line falling as the latch fires
+* two inverters drive sae, about 91 fF over the four slices; one alone left sae at 1.4 V in its pulse
+* at ss in the first drawn slice and the latch never set
+xsan tc wrmb saen vdd vss lovage_nand2_1
+xsa1 saen sae1 vdd vss lovage_inv_1
+xsa2 sae1 sae2 vdd vss lovage_inv_1
+xsa3 sae2 sae3 vdd vss lovage_inv_1
+xsab sae3 saeb vdd vss lovage_inv_2
 xsad saeb sae vdd vss lovage_inv_4
 xsad2 saeb sae vdd vss lovage_inv_4
 .ends

@@ -133,6 +133,19 @@ xqb q qb vdd vss lovage_inv_1
 xsk qb s ckb clk vdd vss lovage_tgate
 .ends
 
+* the same flip-flop on a clock pair that the registers of one clock share
+.subckt lovage_dff_pair d clk ckb q qb vdd vss
+xin d m ckb clk vdd vss lovage_tgate
+xm m mb vdd vss lovage_inv_1
+xmf mb mf vdd vss lovage_inv_weak
+xmk mf m clk ckb vdd vss lovage_tgate
+
+xsl mb s clk ckb vdd vss lovage_tgate
+xq s q vdd vss lovage_inv_2
+xqb q qb vdd vss lovage_inv_1
+xsk qb s ckb clk vdd vss lovage_tgate
+.ends
+
 * clock gate: en is latched while clk is low, gclk = clk and en
 * state: l (follows en while clk is low) and lb
 .subckt lovage_icg clk en gclk vdd vss
