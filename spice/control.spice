@@ -14,6 +14,15 @@ x3 n2 yb vdd vss lovage_inv_1
 x4 yb y vdd vss lovage_inv_1
 .ends
 
+.subckt lovage_delay_40 a y yb vdd vss
+xp1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x3 n2 yb vdd vss lovage_inv_1
+x4 yb y vdd vss lovage_inv_1
+.ends
+
 .subckt lovage_delay_50 a y yb vdd vss
 xp1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -124,7 +133,7 @@ xcd3 cselb3 csel3 vdd vss lovage_inv_1
 * so ta must follow them by a margin at every corner
 xdsupply gck ta tab vdd vss lovage_delay_30
 xdrelease ta tb tbb vdd vss lovage_delay_30
-xdsense tb tc tcb vdd vss lovage_delay_30
+xdsense tb tc tcb vdd vss lovage_delay_40
 
 * the chain resets from the falling edge of gck in the same order, so each phase ends one tap after the
 * one before it: the release window runs from tb rising to tc falling
@@ -142,7 +151,13 @@ xci0 csrb0 csr0 vdd vss lovage_inv_1
 xci1 csrb1 csr1 vdd vss lovage_inv_1
 xci2 csrb2 csr2 vdd vss lovage_inv_1
 xci3 csrb3 csr3 vdd vss lovage_inv_1
-xcen tc wrmb csen vdd vss lovage_nand2_3
+* cs falls four gates after the mux has shut: its fall couples into bl alone, and with the mux still
+* open that charge reached the amplifier and cancelled the split of a stored 1 (access bench, tt and ss)
+xcen tc wrmb csen0 vdd vss lovage_nand2_1
+xcd4 csen0 csen1 vdd vss lovage_inv_1
+xcd5 csen1 csen2 vdd vss lovage_inv_1
+xcd6 csen2 csen3 vdd vss lovage_inv_1
+xcd7 csen3 csen vdd vss lovage_inv_2
 xtas tab tas vdd vss lovage_inv_2
 xcn0 csr0 tas csen csb0 vdd vss lovage_nand3_4
 xcn1 csr1 tas csen csb1 vdd vss lovage_nand3_4
