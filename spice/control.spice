@@ -2,7 +2,7 @@
 
 * delay segments, two long-channel inverters and a fast buffer that gives both senses
 * with sharp edges, so each segment's delay is set by its own channel length
-* at tt with one gate of load: 0.27 ns at l=0.3, 0.42 at 0.5, about 0.5 at 0.6;
+* at tt with one gate of load: 0.27 ns at l=0.3, about 0.32 at 0.4, 0.42 at 0.5, about 0.5 at 0.6;
 * about 1.55 times that at ss and 0.75 times at ff
 
 .subckt lovage_delay_30 a y yb vdd vss
@@ -140,8 +140,7 @@ xdsense tb tc tcb vdd vss lovage_delay_40
 xwin tbb tcb window vdd vss lovage_nand2_3
 
 * column select
-* read: ta to tc, so the local word line drops as sae rises; write: ta until ta falls, one tap before wen;
-* never in calibration. The mode and column are decoded ahead of ta, so tc reaches cs through two gates;
+* read: ta until just after sae's tap; write: ta until ta falls, one tap before wen; never in calibration.
 * rwm has a register of its own, since a mode taken from rdm and wrm settled after ta and let cs glitch
 xcr0 rwm ca1b ca0b csrb0 vdd vss lovage_nand3_2
 xcr1 rwm ca1b ca0 csrb1 vdd vss lovage_nand3_2
@@ -158,6 +157,7 @@ xcd4 csen0 csen1 vdd vss lovage_inv_1
 xcd5 csen1 csen2 vdd vss lovage_inv_1
 xcd6 csen2 csen3 vdd vss lovage_inv_1
 xcd7 csen3 csen vdd vss lovage_inv_2
+* ta buffered for the four cs gates
 xtas tab tas vdd vss lovage_inv_2
 xcn0 csr0 tas csen csb0 vdd vss lovage_nand3_4
 xcn1 csr1 tas csen csb1 vdd vss lovage_nand3_4
@@ -215,8 +215,7 @@ xwlw wrm tb ta wlwb vdd vss lovage_nand3_2
 xwl wlrb wlwb wlen vdd vss lovage_nand2_3
 
 * sense enable, tc in reads and calibration
-* four gates slower than cs and the mux, which leave from the same tap, so the mux is shut and the
-* local word line falling as the latch fires
+* as many gates from tc as the mux select, so the mux shuts as the latch fires
 * two inverters drive sae, about 91 fF over the four slices; one alone left sae at 1.4 V in its pulse
 * at ss in the first drawn slice and the latch never set
 xsan tc wrmb saen vdd vss lovage_nand2_1
