@@ -150,13 +150,11 @@ xci0 csrb0 csr0 vdd vss lovage_inv_1
 xci1 csrb1 csr1 vdd vss lovage_inv_1
 xci2 csrb2 csr2 vdd vss lovage_inv_1
 xci3 csrb3 csr3 vdd vss lovage_inv_1
-* cs falls four gates after the mux has shut: its fall couples into bl alone, and with the mux still
+* cs falls two gates after the mux has shut: its fall couples into bl alone, and with the mux still
 * open that charge reached the amplifier and cancelled the split of a stored 1 (access bench, tt and ss)
 xcen tc wrmb csen0 vdd vss lovage_nand2_1
 xcd4 csen0 csen1 vdd vss lovage_inv_1
-xcd5 csen1 csen2 vdd vss lovage_inv_1
-xcd6 csen2 csen3 vdd vss lovage_inv_1
-xcd7 csen3 csen vdd vss lovage_inv_2
+xcd5 csen1 csen vdd vss lovage_inv_2
 * ta buffered for the four cs gates
 xtas tab tas vdd vss lovage_inv_2
 xcn0 csr0 tas csen csb0 vdd vss lovage_nand3_4
