@@ -327,16 +327,6 @@ def common_drive(vdd):
     return lines
 
 
-def slice_by_column_select(vdd):
-    """Column 0 selected through csel, released with pre_b; the slice closes its mux as sae rises."""
-    lines = drive("csel0", vdd)
-    for column in (1, 2, 3):
-        lines += drive(f"csel{column}", 0)
-    lines += drive("rd", 0) + common_drive(vdd)
-    return lines + ["xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3 csel0 csel1 csel2 csel3",
-                    "+ rd pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice"]
-
-
 def slice_by_phases(vdd):
     """Column 0 released with pre_b through its own phase, its mux on from the release to sae's rise."""
     lines = ["xdpre_b0 pre_b_src pre_b0 vdd 0 bench_drive",
@@ -351,9 +341,6 @@ def slice_by_phases(vdd):
     return lines + ["xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3",
                     "+ rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 sel_b0 sel_b1 sel_b2 sel_b3",
                     "+ pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice"]
-
-
-SLICE_DRIVE = slice_by_column_select
 
 
 def set_code(vector, vdd):
@@ -501,7 +488,7 @@ def deck(env, flat=False):
         lines += [f"rbl{column} bl{column} vdd 1k", f"rblb{column} blb{column} vdd 1k"]
     for column in range(4):
         lines.append(f"cvc{column} vc{column} 0 30f")
-    lines += [""] + SLICE_DRIVE(vdd) + ["cdout dout 0 20f",
+    lines += [""] + slice_by_phases(vdd) + ["cdout dout 0 20f",
               ".save v(dout) v(sae) v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(xslice.xsa.setb) v(xslice.xsa.resetb)",
               ""]
 

@@ -39,10 +39,16 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
 
-* column-select and sense-enable drivers, a cs line is about 89 fF and sae 63 fF
+* sense-enable and read-mux drivers, sae about 91 fF and sel_b 61 fF
 .subckt lovage_inv_4 a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends
+
+* column-select driver, a cs line is about 89 fF and falls at sae's tap
+.subckt lovage_inv_6 a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 .ends
 
 * minimum, one or two gates of load
@@ -116,6 +122,19 @@ xp a enb y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42
 .subckt lovage_dff d clk q qb vdd vss
 xck clk ckb vdd vss lovage_inv_1
 
+xin d m ckb clk vdd vss lovage_tgate
+xm m mb vdd vss lovage_inv_1
+xmf mb mf vdd vss lovage_inv_weak
+xmk mf m clk ckb vdd vss lovage_tgate
+
+xsl mb s clk ckb vdd vss lovage_tgate
+xq s q vdd vss lovage_inv_2
+xqb q qb vdd vss lovage_inv_1
+xsk qb s ckb clk vdd vss lovage_tgate
+.ends
+
+* the same flip-flop on a clock pair that the registers of one clock share
+.subckt lovage_dff_pair d clk ckb q qb vdd vss
 xin d m ckb clk vdd vss lovage_tgate
 xm m mb vdd vss lovage_inv_1
 xmf mb mf vdd vss lovage_inv_weak

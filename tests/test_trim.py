@@ -468,12 +468,9 @@ def test_calibration_releases_the_precharge_as_a_read_does():
     assert not any(line == "alter @vpre_b[pwl] = [ 0 0 1 0 ]" for line in calibration)
 
 
-@pytest.mark.parametrize("drive, ports", [
-    (trim.slice_by_column_select, ["csel0", "rd", "pre_b", "sae", "cal", "trim3", "dout"]),
-    (trim.slice_by_phases, ["rdc0", "pre_b0", "sel_b0", "sel_b3", "pre_b", "sae", "cal", "trim3", "dout"]),
-])
-def test_both_slice_drives_keep_the_alterable_sources(drive, ports):
-    lines = drive(1.8)
+def test_slice_drive_keeps_the_alterable_sources():
+    ports = ["rdc0", "pre_b0", "sel_b0", "sel_b3", "pre_b", "sae", "cal", "trim3", "dout"]
+    lines = trim.slice_by_phases(1.8)
     names = {line.split()[0] for line in lines}
     assert {"vpre_b", "vsae", "vcal", "vtrim0", "vtrim3"} <= names
     instance = " ".join(line.lstrip("+ ") for line in lines if line.startswith(("xslice", "+")))
