@@ -34,13 +34,13 @@ DEVICE_CAPACITANCE = {
 # pattern names the nets of the landed slice and of the slice with a read phase for each column group, and a
 # net that no pattern names stops the budget
 CONTROL_CLOCK = (r"xcontrol\.((clkb|ck|gck|gckb|gckd|web|calb|(rd|wr|rw)nextb?|ceqb?|calqb|(rd|wr|rw)mb?|ca\db?"
-                 r"|rdin\db|snm|t[a-g](b|bb|wb)?)"
+                 r"|rdin\db|gckdb|snm|t[a-g](b|bb|wb)?)"
                  r"|x(cb\d|i(we|cal|rd|rdi|wr|wri|rw|rwi)|icg|icgce|f\w+|d(start|supply|sense|select|end|write|release)"
                  r"|wgate|gckb|snm)\.[\w.]+)")
 CONTROL_PHASES = (r"xcontrol\.((cselb?\d|csr?b\d?|csr\d|cswb|csen|csb\d|rdb|prrb|prwb|prb\d|wenb|wlrb|wlwb|sae[a-z]+"
-                  r"|windowb?|muxen|renb?\d|a\db)"
+                  r"|windowb?|muxen|renb?\d|a\db|csen\d|sae\d|seln?\d|tas)"
                   r"|x(c\d|cd\d|cn\d|cs\d|cr\d|ci\d|cer|cew|cen|rdw|rdd|prr|prw|pre|prn\d|pr\d|pd\d|wen|wed|wlr|wlw|wl"
-                  r"|sa[a-z]\d?|mse|sb\d|er\d|ei\d|rg\d|ia\d|win)\.[\w.]+)")
+                  r"|sa[a-z]\d?|mse|sb\d|sn\d|er\d|ei\d|rg\d|ia\d|win)\.[\w.]+)")
 SLICE = r"xs\d+\."
 AMPLIFIER = SLICE + r"xsa[._]"
 PARTS = [
@@ -54,7 +54,7 @@ PARTS = [
      r"|x(sb|pn|rn|r|s|p|saeb)\d*[._][\w.]+|xh\d+[._][\w.]+)|vc\d+|xarray\.xr\d+c\d+\.(q|qb))$"),
     ("bitlines", "bitlines and data lines", 0.1, rf"^xm\.(blb?\d+|{SLICE}(dl|dlb))$"),
     ("amplifiers", "four amplifiers with their trim banks and integration nodes", 0.5,
-     rf"^xm\.{AMPLIFIER}(di|dib|setb|resetb|tail)$"),
+     rf"^xm\.{AMPLIFIER}(di|dib|setb|resetb|tail|armed|armstack|foot\d|dib?_(stack|trim)\d|trim\d_b)$"),
     ("output", "output latches, dout drivers and their loads", 0.35,
      rf"^(xm\.{AMPLIFIER}(s|r|q|qb|qstack|qbstack)|dout\d+)$"),
     ("write", "write drivers, which hold still in a read", 0.0, rf"^xm\.{SLICE}xw[._][\w.]+$"),
