@@ -518,6 +518,289 @@ cycle 0.34 pJ at tt, and the access at ss is 4.28 ns with a split of 154 mV (``s
 ground once the latch has decided, and a slice whose data lines and integration nodes carry less wire. Both
 are a redesign of the drawn slice, so the row stays in ``signoff/pending`` with this figure.
 
+Read energy by net
+------------------
+
+The read energy missed its limit by more than twice after three attempts on the landed slice (6.45 pJ at
+tt against 3 pJ, see "Read energy on the extracted slice" above), so the redesign began with a budget of
+the read, net by net, that names where the energy goes.
+
+The energy of a read is the charge that the macro's supplies put on each net that switches. The budget
+takes every net under the macro instance and the four ``dout`` pins, adds its capacitance, and charges it
+at VDD for each volt that the net rises in a read. The rises are averaged over the eight read cycles of the
+energy bench, so the budget and the bench see the same cycles and the same deck.
+
+Capacitance of a net
+~~~~~~~~~~~~~~~~~~~~
+
+A net's capacitance is the sum of three parts:
+
+* wire, from the capacitors of the extracted slice and the estimated wire loads of the schematic blocks;
+* gate, from the width and length on every kit device line;
+* junction, from ``ad``, ``as``, ``pd`` and ``ps`` on every kit device line, with the overlap of the gate.
+
+The device figures are charge over a 1.8 V ramp of one kit device at tt and 27 C through the sign-off
+header, so each one is an average over the whole swing.
+
+======================================  ===============  ===============
+Figure                                  nfet_01v8        pfet_01v8
+======================================  ===============  ===============
+gate, per um2 of channel                6.17 fF          4.33 fF
+gate overlap, per um of width           0.347 fF         0.406 fF
+gate of an off unit, per um2            1.44 fF          1.49 fF
+gate overlap of an off unit, per um     0.559 fF         0.335 fF
+junction, per um2 of diffusion          0.982 fF         0.565 fF
+junction sidewall, per um               0.0367 fF        0.080 fF
+drain overlap, per um of width          0.396 fF         0.228 fF
+======================================  ===============  ===============
+
+The kit's models count the edge under the gate in ``pd`` and ``ps``, so the sidewall is the perimeter less
+the width. A capacitor unit whose channel sits at the rail that keeps it from inverting (an nfet with
+source and drain high, such as the fixed off units and the trim units of a high bit) counts at its off
+value. Its level is read from the run itself.
+
+Swing and toggles
+~~~~~~~~~~~~~~~~~
+
+A net's rise in a read is the sum of its upward moves, where a reversal of less than 20 mV counts as
+ripple and not as a move. A rise of at least a fifth of VDD counts as a toggle in the table of nets.
+Energy is capacitance times VDD times the rise, so a bitline that falls by its split and is restored
+costs C VDD times the split, and a full-swing phase costs C VDD squared for each time it rises.
+
+Parts
+~~~~~
+
+Every switching net belongs to one part of the read budget by its name. The table holds the names
+of the landed slice and of the slice with a read phase for each column group (``rdc``, ``pre_b`` and
+``sel_b`` for each column group, and ``rdc_b`` and ``sel`` inside the slice). A net that no part names stops
+the budget with its name, so a renamed or new net is added to a part and never dropped.
+
+========================================================  ==========================================================
+Part                                                      Nets
+========================================================  ==========================================================
+clock, registers and the delay chain                      clock buffer, cycle clock and its gates, flip-flops and
+                                                          their outputs (``ra``, ``calq``, ``rdin``), delay taps
+decode and the global phases                              column decode, ``csel``, ``cs``, ``rd``, ``pre_b``,
+                                                          ``sae``, ``wlen``, ``wen``, ``rdc``, ``sel_b`` and
+                                                          ``pre_b`` of each column group, row decoder, ``wlb``,
+                                                          local word lines
+column gating and headers in the slices                   ``sae_b``, ``sel``, ``sel_b``, ``rdsel``, ``release``
+                                                          and ``rdc_b`` in the slices, header gates, ``vc``, the
+                                                          cells' storage nodes that follow ``vc``
+bitlines and data lines                                   ``bl``, ``blb``, ``dl``, ``dlb``
+amplifiers                                                ``di``, ``dib``, ``setb``, ``resetb``, ``tail``
+output latches and ``dout``                               ``s``, ``r``, ``q``, ``qb`` and their stacks, ``dout``
+                                                          with the bench's load
+write drivers                                             the write driver's own nodes, still in a read
+========================================================  ==========================================================
+
+Budget of the landed macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The landed macro at commit eda8e50 (extracted slice, tt, 1.8 V, 27 C) gives the table below. The run is
+``signoff sim signoff/lovage.toml energy_breakdown --corner tt``, whose deck is the energy bench's on a
+supply for each function. Its measured figure is 6.4512 pJ a read, and the energy bench's own run at tt gives
+6.4513 pJ (0.3378 pJ an idle cycle in both), so splitting the supplies leaves the circuit as it was.
+
+========================================================  ===========  ===========
+Part                                                      Budget (pJ)  By net (pJ)
+========================================================  ===========  ===========
+clock, registers and the delay chain                      0.50         0.80
+decode and the global phases                              0.80         2.01
+column gating and headers in the slices                   0.35         1.62
+bitlines and data lines                                   0.10         0.70
+amplifiers                                                0.50         1.46
+output latches and ``dout``, all four bits toggling       0.35         0.30
+write drivers                                             0            0.00
+total                                                     2.60         6.89
+energy bench                                                           6.45
+========================================================  ===========  ===========
+
+The sum by net is 6.9% above the bench. A capacitor between two nets that both switch counts whole on
+each of them, as if the other held still, and 1.61 pJ of the sum goes through such capacitors. Where the
+two nets move the same way (``dl`` and ``dlb`` while they are restored, a bitline and its data line) the
+true charge is smaller, and where they move apart (``sel`` and ``sel_b`` of one column) it is larger.
+Crowbar current in the gates is in the bench's figure and not in the sum, so it works the other way.
+
+The dearest nets in each part:
+
+========================================================  ==============================================
+Part                                                      Nets (pJ a read)
+========================================================  ==============================================
+clock, registers and the delay chain                      taps ``ta`` to ``tg`` 0.24, flip-flops' inner
+                                                          nodes 0.17, ``gck`` 0.12, delay segments'
+                                                          inner nodes 0.09, clock gates 0.05
+decode and the global phases                              ``sae`` 0.35 (109 fF), four ``cs`` 0.35, four
+                                                          ``csel`` 0.25, ``pre_b`` 0.24 (82 fF), ``rd``
+                                                          0.15, row decoder 0.13, ``wlb`` 0.11
+column gating and headers in the slices                   ``sel_b`` 0.36 and ``sel`` 0.26 (each toggles
+                                                          twice, since the mux reopens when ``sae``
+                                                          falls), ``sae_b`` 0.18, ``release`` 0.20,
+                                                          ``rdsel`` 0.20, header gates 0.23, cells and
+                                                          ``vc`` 0.16
+bitlines and data lines                                   ``dl`` and ``dlb`` 0.45 (49 fF each, 0.63 V
+                                                          swing), bitlines 0.24
+amplifiers                                                ``di`` and ``dib`` 0.92 (38 fF each, 15 fF of
+                                                          it wire), ``setb`` and ``resetb`` 0.44, tails
+                                                          0.11
+output latches and ``dout``                               ``dout`` 0.16, ``q`` and ``qb`` 0.09
+========================================================  ==============================================
+
+The same run splits the supply current by function. The parts below add up to the bench's figure
+exactly, because the charge that flows back into a supply, which the energy bench does not credit, is a
+part of its own.
+
+================================================  ===========
+Supply                                            pJ a read
+================================================  ===========
+control                                           2.55
+row decoder                                       0.25
+slice column gating                               1.20
+column headers                                    0.43
+bitline precharge and mux                         0.12
+write driver and data-line precharge              0.17
+sense amplifiers                                  1.29
+output latches and ``dout`` drivers               0.33
+VDDC                                              -0.16
+charge returned into VDD, not credited            0.10
+charge returned into VDDC, not credited           0.16
+total                                             6.45
+================================================  ===========
+
+Budget of the redesigned read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The redesign took the changes that the landed budget named, part by part: integration nodes without the
+always-on ballast units and a trim bank steered by its most significant bit (``di`` and ``dib`` from 38 fF
+to 17 fF), a tail cut once the latch has decided, one read phase for each column group from the control in
+place of ``pre_b``, ``rd`` and ``sae_b`` re-gated in every column, a mux that stays off from ``sae`` to the
+next precharge, a delay chain of three taps, registers on one clock pair, ``cs`` falling on ``sae``'s tap
+and a compact redrawn slice. The same bench on the redesigned macro (``signoff sim signoff/lovage.toml
+energy_breakdown --corner tt``, commit ``0b2b7f2`` with the budget's names of commit ``b0c4085``, extracted
+slice) gives 5.4213 pJ a read in the bench and 5.827 pJ by net, 7.5% above it:
+
+========================================================  ===========  ===========  ===========
+Part                                                      Budget (pJ)  Landed (pJ)  Now (pJ)
+========================================================  ===========  ===========  ===========
+clock, registers and the delay chain                      0.50         0.80         0.69
+decode and the global phases                              0.80         2.01         2.35
+column gating and headers in the slices                   0.35         1.62         0.78
+bitlines and data lines                                   0.10         0.70         0.59
+amplifiers                                                0.50         1.46         1.06
+output latches and ``dout``, all four bits toggling       0.35         0.30         0.34
+write drivers                                             0            0.00         0.00
+total by net                                              2.60         6.89         5.83
+energy bench                                                           6.45         5.42
+========================================================  ===========  ===========  ===========
+
+What each change bought, from the two tables: the amplifiers' smaller integration nodes and the cut tail
+took 0.40 pJ (``di`` and ``dib`` now 0.054 pJ each in a slice, ``setb`` and ``resetb`` 0.05 each); moving the
+read phases from the slices to one driver for each column group took 0.84 pJ out of the slices' gating and
+put 0.34 pJ into the global phases, 0.50 pJ net; the shorter chain and the shared clock pair took 0.11 pJ;
+``cs`` falling two gates after the mux shuts on ``sae``'s tap cut the bitline swing by about 0.3 V (to 0.88
+to 1.11 V at tt, access bench, same commit), and the bitlines and data lines 0.11 pJ. The bench fell by 1.03 pJ.
+
+The read still costs 2.4 pJ more than its limit, and the budget names where: the global phases are 1.55 pJ
+over their share. Their dearest nets are the four ``cs`` lines (80 fF each, 0.30 pJ), the four ``sel_b``
+lines (about 62 fF each, 0.24 pJ), ``sae`` (65 fF, 0.22 pJ), the four ``rdc`` lines (about 52 fF, 0.18 pJ),
+the four ``pre_b`` lines (about 35 fF, 0.13 pJ), ``wlb15`` (0.11 pJ) and the control's own phase nets
+``window``, ``muxen``, ``tas``, ``wlen`` and ``csen`` (18 to 25 fF each, full swing, 0.33 pJ together). Then
+come the amplifiers (0.56 pJ over), the bitlines and data lines (0.49 pJ over, most of it ``dl`` and ``dlb``
+at 37 fF with a 0.55 V swing) and the slices' gating (0.43 pJ over). Meeting 3 pJ needs the global phase
+lines shortened or swung below the rail, and a data line that does not discharge by half a volt; these are
+changes of the array and the column plan, not of one device, so ``read_energy`` stays in
+``signoff/pending`` with 5.42 pJ.
+
+The same run splits the supply current by function, and those parts add up to the bench's figure:
+control 2.77 pJ, row decoder 0.24, column headers 0.60, slice column gating 0.21, bitline precharge and mux
+0.14, write driver and data-line precharge 0.04, sense amplifiers 0.94, output latches and ``dout`` drivers
+0.37, VDDC -0.19, and the charge returned into VDD and VDDC, which the bench does not credit, 0.10 and 0.20.
+
+The extracted slice leaves the tail's two stop nodes (the schematic's ``foot0`` and ``foot1``) under Magic's
+names, which the budget first stopped on; the amplifiers' part now names them by their drawn place, so a
+redrawn amplifier stops the budget again until its names are added.
+
+The budget runs as one command on whatever the netlists hold::
+
+    signoff sim signoff/lovage.toml energy_breakdown --corner tt --out build/breakdown
+
+It prints each supply part, the bench's figure (``pj_per_read``), each part of the budget by net, their sum
+and its difference from the bench (``budget_error_pct``), and writes the two tables with the 80 dearest nets
+to ``budget.rst`` in the run folder. No row reads the bench, so the sign-off does not run it. It took 4.5
+CPU minutes at tt (``/usr/bin/time``, same run).
+
+Failures met in the redesign of the read
+----------------------------------------
+
+``cs`` against the bitline. ``cs`` couples into ``bl`` of its column alone (the local word line's pfet
+source sits on it). With ``cs`` falling on ``sae``'s tap while the read mux was still open, that charge
+reached the amplifier and cancelled the split of a stored 1 (access bench, tt and ss, schematic of the
+control with the extracted slice). ``cs`` now falls after the mux has shut: first four gates behind it,
+then two, which still reads every word and cut the bitline swing by about 0.3 V at tt and ss.
+
+``cs`` too soon. A first cut of the control in which ``cs`` fell too soon gave a local word line of about
+0.1 ns and no split at all. ``cs`` now falls from the sense tap ``tc`` through a gate and two inverters
+(``csen``), so the local word line stays open from ``tb`` until just after ``sae`` rises.
+
+Thresholds above VDD/2. The bench's clock driver kicks the clock pin about 0.1 V over its rail for 20 ps at
+each falling edge (1.925 V at tt), and the macro figures first took half of the clock's peak as VDD/2. That
+put every access and word threshold 60 mV high, and made the cell supply's shortfall at the local word
+line's rise read 373 mV against 248 mV on the header of that time. The figures now take VDD from the supply
+node (access bench, tt and ss, extracted slice).
+
+Transient run twice. A deck with ``.meas`` lines and a ``.control`` block ran its transient a second time
+after the control block: the energy bench at tt took 614 s of CPU with two analyses and 320 s with one, with
+the same 6.4513 pJ a read. The energy and leakage decks now quit at the end of their control blocks.
+
+Trim step on the compact amplifier. With the amplifier redrawn compact, the integration nodes fell to about
+17 fF and the step moved with them. A tail of 1.2/0.3 left a step of 2.24 mV at ss, under the plan's 2.3 mV,
+and so did a trim unit of 0.27 um (2.16 mV at ss); the tail is 1.6/0.3 in two fingers and the unit 0.42/0.28
+(trim bench at ss, 30 samples, extracted slice). The step is now 3.43 to 3.54 mV at tt (``signoff sim trim
+--corner tt``, commit ``0b2b7f2``).
+
+Residue after the calibration state changed. With calibration taken as a read without a word line, the
+worst residue at tt was 0.68 step while the trim bench drove the column select from its own sources, and
+0.83 step once it drove the slice's own phases from the control's timing (same bench, 30 samples, commits
+before and at ``0b2b7f2``). The shift between calibration and read is 0.29 to 0.51 step at tt; how much of
+the worst residue it makes, and how much the search's own half step, is not separated yet. The row's aim of 0.75 step is missed at tt and stands in ``signoff/pending``; the
+trimmed offset row is met (2.90 mV at worst, same run).
+
+Step settings of the pattern benches on the redesigned read
+-----------------------------------------------------------
+
+The eight pattern runs were 169 of the 227 CPU minutes of the clean-clone run at commit ``eda8e50``. A
+pattern bench may run at the coarsest settings whose words, split at the amplifier's inputs at ``sae``
+(within 10%) and decision margin match a fine reference. ``python3 -m lovage.steps`` cuts a pattern deck that
+``signoff sim`` left to writes and reads of eight words of the last two rows, keeping its netlist, models and
+initial state, and runs each setting once under ``/usr/bin/time`` on one thread. The reference has
+``reltol`` 1e-4, ``chgtol`` 1e-15, ngspice's default bypass and a 50 ps step ceiling; every other setting has a 0.5 ns ceiling,
+except the last, which has 1 ns. The deck is the checkerboard at tt of commit ``0b2b7f2`` (extracted slice),
+and the split is that of bit 3:
+
+=============================================  ======  ===========  ==================  ==============  ================
+Setting                                        CPU s   Words right  Split at sae (mV)   Latch margin    Largest ``dout``
+                                                                    and worst change    (ns, worst)     edge shift (ps)
+=============================================  ======  ===========  ==================  ==============  ================
+reference                                      727     8 of 8       107 to 122, 0.0%    4.085           0
+``bypass=1`` (the old pattern setting)         125     8 of 8       120 to 147, 24.9%   3.954           163
+``bypass=1 chgtol=1e-15`` (the access bench)   217     8 of 8       106 to 124, 4.4%    4.073           36
+no bypass                                      137     8 of 8       120 to 147, 25.0%   3.955           163
+``reltol=2e-3``                                97      8 of 8       54 to 145, 49.5%    3.641           229
+``reltol=2e-3 chgtol=1e-15``                   138     8 of 8       109 to 125, 6.6%    4.085           78
+``chgtol=3e-15``                               167     8 of 8       112 to 126, 9.3%    4.084           60
+``chgtol=5e-15``                               148     8 of 8       114 to 131, 15.5%   4.108           67
+``chgtol=5e-15 method=gear``                   190     8 of 8       107 to 124, 4.7%    4.085           44
+``chgtol=2e-15 trtol=14``                      140     8 of 8       110 to 128, 15.1%   4.091           129
+``reltol=2e-3 chgtol=1e-15``, 1 ns ceiling     157     8 of 8       109 to 125, 5.1%    4.098           70
+=============================================  ======  ===========  ==================  ==============  ================
+
+Every setting read the eight words, but the old pattern setting put the split a quarter above the
+reference's and the decision margin 0.13 ns short, so it was too coarse for the redesigned read. The
+cheapest setting within 10% is ``reltol`` 2e-3 with ``chgtol`` 1e-15 at 0.5 ns, 10% dearer than the old one,
+and the pattern benches now run at it. The whole checkerboard pair at tt (tt and the 1.5 V row) took 27.1
+CPU minutes at the old setting (``signoff sim checkerboard --corner tt``, ``/usr/bin/time``, same commit).
+The study was run at tt on the checkerboard deck only; the other corners and patterns were not cut.
+
 Sign-off CPU time on the extracted slice
 ----------------------------------------
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work began, by reading and hand calculation. A second reading of the
 plan added three cases (C1 to C3). The first whole macro was then reviewed from its own runs (F1 to F6), and
-the revised plan once more (G1 to G5). Each finding is listed with the case that fails, its severity, the fix
+the revised plan once more (G1 to G5), and the drawn macro from its runs and netlists (H1 to H7, with the
+lesser items after them). Each finding is listed with the case that fails, its severity, the fix
 that the design carries and the test or run that covers it. Where the covering part is not built yet, the
 row names the part and the finding stands in ``signoff/pending``.
 
@@ -21,8 +22,9 @@ row names the part and the finding stands in ``signoff/pending``.
        three geometry factors, which gives 55 mV at 0.42/0.15. A near-minimum cell then misses read SNM and
        write trip at mean minus 3 sigma.
      - serious
-     - Access devices 0.84/0.15 and pull-downs 1.0/0.15 in the cell. Sense-amplifier input pair and latch sized
-       by the same expressions.
+     - Pull-downs 1.0/0.15 in the cell; access devices first 0.84/0.15, now 0.42/0.30, which has about the
+       same threshold sigma at half the read current. Sense-amplifier input pair and latch sized by the same
+       expressions.
      - ``read_snm``, ``write_trip`` and ``half_select_snm`` with 30 samples at five corners.
    * - R2
      - One minimum trim unit on a 10 fF node moves the offset by 5 to 16 mV, and a sign-driven search leaves up
@@ -184,3 +186,75 @@ row names the part and the finding stands in ``signoff/pending``.
      - The README's run-time table. The SystemVerilog search is built and checked by its own Icarus bench
        (``trim_rtl``), but the trim bench does not drive the slice from it or replay its decisions yet, as
        listed in ``signoff/pending``.
+   * - H1
+     - A read cost 6.45 pJ at tt against 3 pJ (energy bench, extracted slice), and three recorded attempts
+       had taken only 0.23 pJ off it: the cost was in the architecture (ballast trim units on 38 fF
+       integration nodes, phases re-gated in every column, a mux that reopened, a long delay chain).
+     - serious
+     - A budget of the read net by net whose sum is checked against the bench, then the redesign that it
+       names: integration nodes without ballast units and a steered bank, a tail cut by the decision, one read
+       phase for each column group, a chain of three taps and a compact redrawn slice. A read now costs
+       5.42 pJ at tt (``signoff sim energy --corner tt``, commit ``0b2b7f2``, extracted slice), still over the
+       limit, so ``read_energy`` stands in ``signoff/pending``.
+     - ``read_energy`` row, and the ``energy_breakdown`` bench, whose parts add up to it; the budget table in
+       the design notes (read energy by net).
+   * - H2
+     - The cell was read near VDDC: vc stood at 1.53 V at tt and 1.35 V at ss when the local word line rose,
+       because the header turned on six gates after ``rd`` and was sized for 40 fF of a 75 fF column.
+     - serious
+     - The header turns from the registered read mode and column select at the clock edge, with its
+       break-before-make, and is 4/0.25. vc is 12.5 mV below VDD at tt and 8.7 mV at ss when the local word
+       line rises (access bench, ``signoff sim`` at commit ``0b2b7f2``, extracted slice).
+     - The access bench prints ``vc_below_vdd_at_word_line_mv`` at every corner; ``read_snm`` row.
+   * - H3
+     - Calibration held the precharge on through integration, a state that no read presents, which left up
+       to 2.63 steps of residue at ss.
+     - serious
+     - A calibration cycle is a read without a word line: precharge and equalize release at the read's tap
+       with the lines at VDD, and ``rd``, ``cs`` and ``wlen`` stay low; the trim bench's calibration state
+       releases in the same way; the half unit is resized. The worst residue is now 0.83 step at tt
+       (trim bench, 30 samples, ``signoff sim`` at commit ``0b2b7f2``).
+     - ``trim`` bench: each sample's residue and shift in steps and each corner's worst residue;
+       ``offset_trimmed`` row. A corner whose worst residue exceeds 0.75 step stands in ``signoff/pending``.
+   * - H4
+     - The model bench measured a data-line capacitance that the precharge was still feeding, and took the
+       bitline's split as the data line's, so ``model_split`` missed at sf and fs.
+     - serious
+     - Not yet mended: the release before the pull and the data line behind the mux are the work of the next
+       issue.
+     - ``model_split`` row, which stands in ``signoff/pending``.
+   * - H5
+     - The word line stayed open 0.35 ns after ``sae``, so the cell pulled the bitline far past the split that
+       sensing used.
+     - serious
+     - ``cs`` falls two gates after the read mux shuts on ``sae``'s tap, so the local word line drops at once.
+       Letting it fall first cancelled a stored 1 by coupling into the bitline (design notes, cs against the
+       bitline).
+     - The access bench prints ``bitline_swing_min_mv`` and ``bitline_swing_max_mv`` beside the split at ``sae`` at every corner;
+       ``read_energy`` row.
+   * - H6
+     - The output latch set 0.1 to 0.2 ns after ``sae`` fell at ss and ff, a race that the patterns passed by
+       timing alone.
+     - serious
+     - ``sae`` is held until the output latch has set: its fall follows the decision, and the tail is cut by
+       the decision.
+     - The access bench prints ``latch_set_to_sae_fall_min_ps``, which must be positive at every corner (4069 ps
+       at tt and 3526 ps at ss, ``signoff sim`` at commit ``0b2b7f2``); ``access`` row.
+   * - H7
+     - The access bench reported the bitline's split (153 mV at ss) while the amplifier saw 41 to 46 mV.
+     - serious
+     - A smaller input pair and data line, and the plan's 80 mV floor applied at the amplifier's inputs.
+       The README names which split each figure is.
+     - The access bench prints ``split_amplifier_min_mv`` (dl - dlb at ``sae``) beside the bitline's ``split_min_mv`` at
+       every corner: 109.6 to 120.6 mV at tt and 108 to 120 mV at ss (``signoff sim`` at commit ``0b2b7f2``).
+   * - H8
+     - Lesser items of the same review: the energy bench reads every word on row 15 with all four bits
+       toggling; ``wen`` turned on about 80 ps before the column's release and fought the precharge; a read
+       returned about 90 fC into VDDC; the model's trim step left out about 9 fF of devices on the
+       integration nodes; R1 still named access devices of 0.84/0.15.
+     - minor
+     - The energy bench's reads are a worst case, and the datasheet says so. ``wen`` now turns on with the
+       column's release (both one gate behind the window). A read now draws 0.006 pJ from VDDC at tt
+       (energy bench, ``signoff sim`` at commit ``0b2b7f2``). R1 names the present cell. The model's trim
+       step waits for the next issue.
+     - ``read_energy``, ``write`` pattern and ``energy`` benches; the datasheet's read-energy row.

@@ -39,8 +39,11 @@ STATE = "macro_state.inc"
 # On the whole macro (17 cycles at tt) the default run's dout edges sat 85 to 110 ps from that reference, and
 # chgtol 1e-15 brought them within 10 ps at twice the cost, so only the access bench, which measures an
 # edge, pays for it.
+# On the redesigned read the pattern benches' default tolerances put the split at sae 25% from a fine
+# reference on a short cut of the checkerboard deck; reltol 2e-3 with chgtol 1e-15 is the cheapest setting
+# within 10% with the same words and decision margin (lovage/steps.py, design notes)
 PATTERN_STEP = 0.5
-PATTERN_OPTIONS = [".option bypass=1"]
+PATTERN_OPTIONS = [".option bypass=1 reltol=2e-3 chgtol=1e-15"]
 ACCESS_STEP = 0.5
 ACCESS_OPTIONS = [".option bypass=1 chgtol=1e-15"]
 ENERGY_STEP = 0.05

@@ -53,8 +53,11 @@ PARTS = [
      rf"^xm\.({SLICE}(sae_b|sel\d+|sel_b\d+|rdsel(_b)?\d+|release(_b)?\d+|rdc_b\d+"
      r"|x(sb|pn|rn|r|s|p|saeb)\d*[._][\w.]+|xh\d+[._][\w.]+)|vc\d+|xarray\.xr\d+c\d+\.(q|qb))$"),
     ("bitlines", "bitlines and data lines", 0.1, rf"^xm\.(blb?\d+|{SLICE}(dl|dlb))$"),
+    # the extracted slice leaves the tail's two stop nodes (the schematic's foot0 and foot1, which the match
+    # cannot tell apart) under Magic's names, which give their drawn place; a redrawn amplifier stops the budget
     ("amplifiers", "four amplifiers with their trim banks and integration nodes", 0.5,
-     rf"^xm\.{AMPLIFIER}(di|dib|setb|resetb|tail|armed|armstack|foot\d|dib?_(stack|trim)\d|trim\d_b)$"),
+     rf"^xm\.({AMPLIFIER}(di|dib|setb|resetb|tail|armed|armstack|foot\d|dib?_(stack|trim)\d|trim\d_b)"
+     rf"|{SLICE}net_(8_05|9_25)_13_065)$"),
     ("output", "output latches, dout drivers and their loads", 0.35,
      rf"^(xm\.{AMPLIFIER}(s|r|q|qb|qstack|qbstack)|dout\d+)$"),
     ("write", "write drivers, which hold still in a read", 0.0, rf"^xm\.{SLICE}xw[._][\w.]+$"),
