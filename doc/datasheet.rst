@@ -62,31 +62,38 @@ It must be stable from the end of the cycle before a calibration cycle to the en
 Operation
 ---------
 
-A read cycle registers the address and raises ``rd`` and the selected ``cs`` one delay segment after the
-edge, which switches the selected column's header from VDDC to VDD. A segment later the precharge is
-released and the word line is pulsed for one segment, and ``sae`` rises as the word line closes. The read
-mux closes as ``sae`` rises, so the latch's kickback stays off the bitlines. ``dout`` holds the decision
-until the next read or calibration cycle. A write drives the data lines through the write mux while the word
-line is high, and ``wen`` stays on until after ``cs`` has fallen, so no written bitline floats.
+A read cycle turns the selected column group's headers from VDDC to VDD at the clock edge, from the read
+mode and column address latched from the pins while the clock is low, so the cell supply ``vc`` is at VDD
+before the word line opens; the headers keep their break-before-make. A delay chain of three taps times the
+rest of the cycle. At the first tap (``ta``) the selected ``cs`` rises. At the second (``tb``) the precharge and
+equalizer of the selected column group release, the read mux opens and the word line opens. At the third
+(``tc``) ``sae`` rises and the read mux shuts in the same number of gates, so the latch's kickback stays off
+the bitlines, and ``cs`` falls two gates after the mux has shut, which drops the local word line so the cell
+stops pulling. The mux stays shut until the next precharge. ``sae`` is held until the clock's falling edge,
+long after the output latch has set, and the amplifier's tail is cut once its latch has decided. ``dout``
+holds the decision until the next read or calibration cycle. A write drives the data lines through the
+write mux while the word line is high; ``wen`` turns on with the column's release, and stays on until after
+``cs`` has fallen, so no written bitline floats.
 
-A calibration cycle (``cal`` high) fires the sense amplifiers with the selected bitlines equalized and no word
-line. The trim search in ``rtl/lovage_trim_search.sv`` sets each amplifier's code from the MSB, two cycles a
-bit: one cycle presents the trial code, and the calibration cycle's ``dout`` keeps the bit when it is 1. A
-higher code raises the amplifier's offset by one step, and ``dout`` = 1 in calibration means a negative
-offset at the present code.
+A calibration cycle (``cal`` high) is a read without a word line: the precharge and equalizer release at the
+read's tap with the bitlines equalized at VDD, the headers stay at VDDC, ``cs`` and the word line stay low,
+and the sense amplifiers fire at the read's ``sae``. The trim search in ``rtl/lovage_trim_search.sv`` sets
+each amplifier's code from the MSB, two cycles a bit: one cycle presents the trial code, and the calibration
+cycle's ``dout`` keeps the bit when it is 1. A higher code raises the amplifier's offset by one step, and
+``dout`` = 1 in calibration means a negative offset at the present code.
 
 .. figure:: timing.png
 
    A read of address 63 (data F) at 30 ns, a read of address 0 at 40 ns and a write of 0 to address 63 at
-   50 ns, at tt on the extracted slice (``timing`` bench, ``signoff sim`` at commit ``fc38bc6``'s netlists).
-   ``wlb15`` is the active-low word line of row 15, ``cs3`` the column select and ``vc15``, ``bl15`` and
-   ``blb15`` the cell supply and bitlines of physical column 15, which holds bit 3.
+   50 ns, at tt on the extracted slice (``timing`` bench, ``signoff sim timing --corner tt`` at commit
+   ``1f9fd03``). ``wlb15`` is the active-low word line of row 15, ``cs3`` the column select and ``vc15``,
+   ``bl15`` and ``blb15`` the cell supply and bitlines of physical column 15, which holds bit 3.
 
-In that read the word line opens 1.62 ns after the edge with ``vc15`` at 1.53 V, and ``sae`` rises at
-1.80 ns with ``vc15`` at 1.59 V. The cell supply reaches VDD only 3.1 ns after the edge, after the read, so
-the accessed cell is read close to VDDC and not at VDD as the cell supply scheme intends. The read SNM row,
-which is taken at a cell supply of 1.62 V, therefore does not describe these reads, and the point stands in
-``signoff/pending``.
+In the read of address 63, ``vc15`` has risen with the clock edge and stands at 1.784 V when ``wlb15`` crosses
+VDD/2 falling, 1.51 ns after the edge; ``sae`` crosses VDD/2 at 1.71 ns and ``dout3`` at 2.53 ns. ``cs3`` falls
+just after ``sae`` and drops the local word line, and the bitlines then hold until the precharge returns at
+the falling clock edge (their fall while ``cs3`` falls is mostly its coupling). The header returns the column
+to VDDC at the falling edge.
 
 Operating conditions
 --------------------
@@ -106,11 +113,11 @@ Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (1.62 V, -4
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one clean-clone run of ``.ci/run`` at commit ``2072e59`` (``signoff run
-signoff/lovage.toml``), on 2026-12-24. Mismatch rows use 30 fixed-seed samples at each corner and give mean
+Every figure below comes from one clean-clone run of ``.ci/run`` at commit ``1f9fd03`` (``signoff run
+signoff/lovage.toml``), on 2026-12-25. Mismatch rows use 30 fixed-seed samples at each corner and give mean
 minus 3 sigma (or the worst sample where stated). The source column says whether the figure comes from the
 schematic, the extracted slice (the macro with the drawn slice extracted and the rest on its schematic) or
-the model.
+the model. Rows marked 'plan' hold the plan's budgets, not the specification's limits.
 
 .. list-table::
    :header-rows: 1
@@ -125,19 +132,51 @@ the model.
      - Source
    * - Read access, clock to valid data (ns)
      - at most 5.0
-     - 2.75
-     - 4.28
-     - 2.03
-     - 3.84
-     - 3.38
+     - 2.69
+     - 4.18
+     - 1.96
+     - 3.72
+     - 3.32
      - extracted slice
-   * - Data-line split at ``sae`` (mV)
+   * - Split at the amplifier's inputs, ``dl`` - ``dlb`` at ``sae`` (mV)
+     - at least 80 (plan)
+     - 110 to 121
+     - 108 to 120
+     - 112 to 121
+     - 93 to 102
+     - 100 to 108
+     - extracted slice
+   * - Bitline split, ``bl`` - ``blb`` at ``sae`` (mV)
      -
-     - 145 to 146
-     - 154
-     - 154 to 159
-     - 220 to 230
-     - 91
+     - 391 to 431
+     - 516 to 564
+     - 368 to 404
+     - 533 to 580
+     - 298 to 321
+     - extracted slice
+   * - Bitline swing in a read (mV)
+     -
+     - 882 to 1111
+     - 1092 to 1216
+     - 841 to 1109
+     - 1335 to 1361
+     - 615 to 809
+     - extracted slice
+   * - Cell supply below VDD at the local word line's rise (mV)
+     - at most 20 (plan)
+     - 12.5
+     - 8.7
+     - 16.9
+     - 9.9
+     - 11.5
+     - extracted slice
+   * - Output latch set to ``sae`` fall, least (ns)
+     - positive (plan)
+     - 4.07
+     - 3.53
+     - 4.34
+     - 3.69
+     - 3.83
      - extracted slice
    * - Half-selected SNM, VDDC 1.32 V (mV)
      - at least 250
@@ -165,39 +204,47 @@ the model.
      - schematic
    * - Offset after trim, worst sample (mV)
      - at most 5
-     - 2.24
-     - 3.34
-     - 2.23
-     - 3.25
-     - 2.67
+     - 2.90
+     - 3.35
+     - 3.53
+     - 2.64
+     - 2.83
      - extracted slice
    * - Offset sigma before trim (mV)
      - at most 10 (stretch)
-     - 4.80
-     - 4.96
-     - 5.04
-     - 4.52
-     - 5.11
+     - 6.28
+     - 6.08
+     - 6.57
+     - 6.21
+     - 6.07
      - extracted slice
    * - Trim step (mV)
      - 2.3 to 4 (plan)
-     - 1.85 to 1.95
-     - 1.22 to 1.47
-     - 2.41 to 2.51
-     - 1.50 to 1.62
-     - 1.39 to 1.62
+     - 3.43 to 3.54
+     - 2.53 to 2.62
+     - 4.16 to 4.31, above
+     - 3.12 to 3.23
+     - 2.67 to 2.78
+     - extracted slice
+   * - Worst residue after the search (steps)
+     - at most 0.75 (plan)
+     - 0.83, above
+     - 1.30, above
+     - 0.83, above
+     - 0.84, above
+     - 1.05, above
      - extracted slice
    * - Standby leakage at 1.98 V, 85 C (nA per bit)
      - at most 5
      -
      -
-     - 1.23
+     - 1.37
      -
      -
      - extracted slice
    * - Read energy at 1.8 V, 27 C (pJ)
      - at most 3
-     - 6.45, not met
+     - 5.42, not met
      -
      -
      -
@@ -205,7 +252,7 @@ the model.
      - extracted slice
    * - Energy of an idle cycle, ``ce`` low (pJ)
      -
-     - 0.34
+     - 0.24
      -
      -
      -
@@ -213,24 +260,29 @@ the model.
      - extracted slice
    * - Model split against transistors (%)
      - within 15
-     - 6.8
-     - 10.7
-     - 0.13
-     - 32.3, not met
-     - 23.9, not met
+     - 118.5, not met
+     - 327.2, not met
+     - 72.9, not met
+     - 318.5, not met
+     - 127.1, not met
      - model
    * - Input-referred noise (uV rms)
      -
-     - 332
-     - 298
-     - 357
-     - 283
-     - 428
+     - 364
+     - 350
+     - 373
+     - 325
+     - 477
      - model, estimated from .noise
 
 The half-selected and read SNM are the mean minus 3 sigma of 30 samples. The leakage is the whole macro's
-standby current (304 nA from VDD and 10.9 nA from VDDC) over 256 bits. The read energy counts all that VDD and
-VDDC deliver and credits no charge returned into VDDC.
+standby current (341 nA from VDD and 10.9 nA from VDDC) over 256 bits. The read energy counts all that VDD and
+VDDC deliver and credits no charge returned into VDDC. The energy bench reads every word of row 15 with all
+four bits toggling, which is a worst case of the data; the budget of a read by net is in the design notes.
+The bitline's swing after ``sae`` is mostly the coupling of ``cs``'s fall into the floating bitlines. The
+model's split is far from the transistors' on the redesigned slice, since the model does not yet carry the
+data line behind the read mux, so the model rows and the error-rate curve below are optimistic; the model is
+the next piece of work.
 
 Curves
 ------
@@ -255,7 +307,7 @@ Curves
 
 .. figure:: ../layout/slice.png
 
-   The drawn slice, 17.6 um wide.
+   The drawn slice, 17.6 um wide and 65.7 um tall.
 
 The curves are made by ``python3 -m lovage.plots`` from the run folders of the run above
 (``build/signoff/lovage/spec``). Read energy is specified at tt only, so it has no corner curve.
@@ -263,18 +315,21 @@ The curves are made by ``python3 -m lovage.plots`` from the run folders of the r
 Area
 ----
 
-================================  ==========  =============================================
-Part                              Area (um2)  Source
-================================  ==========  =============================================
-Four slices                       5,883       drawn, 1,470.7 um2 each (``signoff/slice.toml``)
-Array, 256 cells                  4,618       cell pitch 4.4 by 4.1 um, not drawn
-Control and row decoder           about 1,800 estimated at the slice's density
-Total                             about 12,300
-Per bit                           about 48
-================================  ==========  =============================================
+================================  ============  ==================================================
+Part                              Area (um2)    Source
+================================  ============  ==================================================
+Four slices                       4,626         drawn, 1,156.6 um2 each (``signoff/slice.toml``)
+Array, 256 cells                  4,618         cell pitch 4.4 by 4.1 um, not drawn
+Control and row decoder           about 4,600   estimated at the slice's density
+Total                             about 13,800
+Per bit                           about 54
+================================  ============  ==================================================
 
-The control and row decoder hold 321 devices, and the drawn slice holds 259 devices in 1,470.7 um2. The
-estimate above places them at that density. The array is estimated from the cell pitch under logic rules.
+The control and row decoder hold 780 kit devices (644 and 136, counted by flattening their schematic
+netlists), and the drawn slice holds 195 in 1,156.6 um2 (its extracted netlist, dummies included), 5.9 um2 a
+device. The estimate above places the control and row decoder at that density; the control grew with the
+read phase for each column group. The array is estimated from the cell pitch under logic rules. Figures are
+from the clean-clone run named above.
 
 Rows that do not apply
 ----------------------

@@ -693,23 +693,29 @@ total by net                                              2.60         6.89     
 energy bench                                                           6.45         5.42
 ========================================================  ===========  ===========  ===========
 
-What each change bought, from the two tables: the amplifiers' smaller integration nodes and the cut tail
-took 0.40 pJ (``di`` and ``dib`` now 0.054 pJ each in a slice, ``setb`` and ``resetb`` 0.05 each); moving the
-read phases from the slices to one driver for each column group took 0.84 pJ out of the slices' gating and
-put 0.34 pJ into the global phases, 0.50 pJ net; the shorter chain and the shared clock pair took 0.11 pJ;
-``cs`` falling two gates after the mux shuts on ``sae``'s tap cut the bitline swing by about 0.3 V (to 0.88
-to 1.11 V at tt, access bench, same commit), and the bitlines and data lines 0.11 pJ. The bench fell by 1.03 pJ.
+What each change bought, from the two tables: the amplifiers' smaller integration nodes and the cut tail took
+0.40 pJ (``di`` and ``dib`` now 0.054 pJ each in a slice, ``setb`` and ``resetb`` 0.05 each); moving the read
+phases from the slices to one driver for each column group took 0.84 pJ out of the slices' gating and put 0.34
+pJ into the global phases, 0.50 pJ net; the shorter chain and the shared clock pair took 0.11 pJ; ``cs``
+falling two gates after the mux shuts on ``sae``'s tap cut the bitline swing by about 0.3 V (to 0.88 to 1.11 V
+at tt, access bench, same commit), and the bitlines and data lines 0.11 pJ. The bench fell by 1.03 pJ.
 
 The read still costs 2.4 pJ more than its limit, and the budget names where: the global phases are 1.55 pJ
-over their share. Their dearest nets are the four ``cs`` lines (80 fF each, 0.30 pJ), the four ``sel_b``
-lines (about 62 fF each, 0.24 pJ), ``sae`` (65 fF, 0.22 pJ), the four ``rdc`` lines (about 52 fF, 0.18 pJ),
-the four ``pre_b`` lines (about 35 fF, 0.13 pJ), ``wlb15`` (0.11 pJ) and the control's own phase nets
-``window``, ``muxen``, ``tas``, ``wlen`` and ``csen`` (18 to 25 fF each, full swing, 0.33 pJ together). Then
-come the amplifiers (0.56 pJ over), the bitlines and data lines (0.49 pJ over, most of it ``dl`` and ``dlb``
-at 37 fF with a 0.55 V swing) and the slices' gating (0.43 pJ over). Meeting 3 pJ needs the global phase
-lines shortened or swung below the rail, and a data line that does not discharge by half a volt; these are
-changes of the array and the column plan, not of one device, so ``read_energy`` stays in
-``signoff/pending`` with 5.42 pJ.
+over their share. Their dearest nets are the four ``cs`` lines (80 fF each, 0.30 pJ), the four ``sel_b`` lines
+(about 62 fF each, 0.24 pJ), ``sae`` (65 fF, 0.22 pJ), the four ``rdc`` lines (about 52 fF, 0.18 pJ), the four
+``pre_b`` lines (about 35 fF, 0.13 pJ), ``wlb15`` (0.11 pJ) and the control's own phase nets ``window``,
+``muxen``, ``tas``, ``wlen`` and ``csen`` (18 to 25 fF each, full swing, 0.33 pJ together). Split another way,
+from the same run's saved nodes, the decode and phase part is 0.84 pJ of the control's own internal nets (the
+phase gates and buffers, ``window`` 25 fF, ``muxen``, ``tas`` and ``csen`` 18 to 19 fF each, which fan out to
+four large NAND gates apiece), 1.23 pJ of global lines (``cs`` 0.30, ``sel_b`` 0.24, the precharge lines 0.22,
+``sae`` 0.22, ``rdc`` 0.18, ``wlen`` 0.06) and 0.28 pJ of row decoder, ``wlb`` and local word line; the clock
+part is 0.18 pJ of delay chain and 0.52 pJ of clock, registers and clock gates (``gck`` 41 fF and ``gckb`` 27
+fF). Smaller phase gates in the control would take perhaps 0.1 to 0.2 pJ, a tenth of the gap or less, so they
+were not tried as a fourth tweak. Then come the amplifiers (0.56 pJ over), the bitlines and data lines (0.49
+pJ over, most of it ``dl`` and ``dlb`` at 37 fF with a 0.55 V swing) and the slices' gating (0.43 pJ over).
+Meeting 3 pJ needs the global phase lines shortened or swung below the rail, and a data line that does not
+discharge by half a volt; these are changes of the array and the column plan, not of one device, so
+``read_energy`` stays in ``signoff/pending`` with 5.42 pJ.
 
 The same run splits the supply current by function, and those parts add up to the bench's figure:
 control 2.77 pJ, row decoder 0.24, column headers 0.60, slice column gating 0.21, bitline precharge and mux
@@ -755,25 +761,40 @@ the same 6.4513 pJ a read. The energy and leakage decks now quit at the end of t
 Trim step on the compact amplifier. With the amplifier redrawn compact, the integration nodes fell to about
 17 fF and the step moved with them. A tail of 1.2/0.3 left a step of 2.24 mV at ss, under the plan's 2.3 mV,
 and so did a trim unit of 0.27 um (2.16 mV at ss); the tail is 1.6/0.3 in two fingers and the unit 0.42/0.28
-(trim bench at ss, 30 samples, extracted slice). The step is now 3.43 to 3.54 mV at tt (``signoff sim trim
---corner tt``, commit ``0b2b7f2``).
+(trim bench at ss, 30 samples, extracted slice). The step is now 3.43 to 3.54 mV at tt, 2.53 to 2.62 at ss,
+4.16 to 4.31 at ff, 3.12 to 3.23 at sf and 2.67 to 2.78 at fs (clean-clone ``.ci/run`` at commit ``1f9fd03``),
+inside the plan's window except at ff, where it is 0.3 mV above; the ratio of ff to ss is 1.65.
 
-Residue after the calibration state changed. With calibration taken as a read without a word line, the
-worst residue at tt was 0.68 step while the trim bench drove the column select from its own sources, and
-0.83 step once it drove the slice's own phases from the control's timing (same bench, 30 samples, commits
-before and at ``0b2b7f2``). The shift between calibration and read is 0.29 to 0.51 step at tt; how much of
-the worst residue it makes, and how much the search's own half step, is not separated yet. The row's aim of 0.75 step is missed at tt and stands in ``signoff/pending``; the
-trimmed offset row is met (2.90 mV at worst, same run).
+Bitline swing after ``sae``. The access bench's bitline swing in a read (0.88 to 1.11 V at tt) is still
+several times the split at ``sae``, but the cell makes little of it now. In the ``timing`` bench's read of
+address 63 at tt (``signoff sim timing --corner tt``, commit ``1f9fd03``, extracted slice) ``sae`` crosses
+VDD/2 1.71 ns after the edge with ``blb15`` at 1.43 V and ``bl15`` at 1.85 V. As ``cs3`` falls over the next
+0.2 ns, ``bl15`` falls to 1.48 V and ``blb15`` to 1.01 V, and both then hold until the precharge: about 0.37 V
+of each bitline's fall is the coupling of ``cs``'s fall into the floating bitlines (through the local word
+line and the access gates, and the ``cs`` wire beside them), and only about 0.05 V is the cell's pull before
+the local word line drops. The precharge restores that coupled charge in every read, which is a share of the
+0.25 pJ that the budget gives the bitlines of the four columns. Letting ``cs`` fall while the precharge is on
+would remove it but would keep the word line open until the precharge, which is the cell pulling that the
+design review's H5 removed; the coupling is left as it is and named in the budget's bitline part.
+
+Residue after the calibration state changed. With calibration taken as a read without a word line, the worst
+residue at tt was 0.68 step while the trim bench drove the column select from its own sources, and 0.83 step
+once it drove the slice's own phases from the control's timing (same bench, 30 samples, commits before and at
+``0b2b7f2``). The shift between calibration and read is 0.29 to 0.51 step at tt; how much of the worst residue
+it makes, and how much the search's own half step, is not separated yet. In the clean-clone ``.ci/run`` at
+commit ``1f9fd03`` the worst residue is 0.83 step at tt, 1.30 at ss, 0.83 at ff, 0.84 at sf and 1.05 at fs,
+with shifts of 0.22 to 0.56 step, so the plan's 0.75 step is missed at every corner and stands in
+``signoff/pending``; the trimmed offset row is met (3.53 mV at worst, at ff).
 
 Step settings of the pattern benches on the redesigned read
 -----------------------------------------------------------
 
-The eight pattern runs were 169 of the 227 CPU minutes of the clean-clone run at commit ``eda8e50``. A
-pattern bench may run at the coarsest settings whose words, split at the amplifier's inputs at ``sae``
-(within 10%) and decision margin match a fine reference. ``python3 -m lovage.steps`` cuts a pattern deck that
-``signoff sim`` left to writes and reads of eight words of the last two rows, keeping its netlist, models and
-initial state, and runs each setting once under ``/usr/bin/time`` on one thread. The reference has
-``reltol`` 1e-4, ``chgtol`` 1e-15, ngspice's default bypass and a 50 ps step ceiling; every other setting has a 0.5 ns ceiling,
+The eight pattern runs were 169 of the 227 CPU minutes of the clean-clone run at commit ``eda8e50``. A pattern
+bench may run at the coarsest settings whose words, split at the amplifier's inputs at ``sae`` (within 10%)
+and decision margin match a fine reference. ``python3 -m lovage.steps`` cuts a pattern deck that ``signoff
+sim`` left to writes and reads of eight words of the last two rows, keeping its netlist, models and initial
+state, and runs each setting once under ``/usr/bin/time`` on one thread. The reference has ``reltol`` 1e-4,
+``chgtol`` 1e-15, ngspice's default bypass and a 50 ps step ceiling; every other setting has a 0.5 ns ceiling,
 except the last, which has 1 ns. The deck is the checkerboard at tt of commit ``0b2b7f2`` (extracted slice),
 and the split is that of bit 3:
 
@@ -829,15 +850,22 @@ runs from 2,930 to 2,987 CPU seconds, so nothing was gained. The segments switch
 edges, where the step had already grown to its ceiling.
 
 The cost is set by the netlist. The macro holds about 3,400 kit devices (2,048 in the array, 259 in each
-extracted slice), and on the 17-cycle cut of the checkerboard deck (schematic slice) 78% of the transient time went to
-evaluating them (191 of 246 s, ``rusage``), at about 92 time points a cycle and 5.6 Newton iterations a
-point. Meeting 150 CPU minutes would need each pattern run under about 8 CPU minutes, a third of today's,
-and the tolerance study above found no setting that cheap whose words and edges stay near the reference.
-The rows ask for the whole macro at every corner, so the budget stays listed as out of reach with its best
-figure.
+extracted slice), and on the 17-cycle cut of the checkerboard deck (schematic slice) 78% of the transient time
+went to evaluating them (191 of 246 s, ``rusage``), at about 92 time points a cycle and 5.6 Newton iterations
+a point. Meeting 150 CPU minutes would need each pattern run under about 8 CPU minutes, a third of today's,
+and the tolerance study above found no setting that cheap whose words and edges stay near the reference. The
+rows ask for the whole macro at every corner, so the budget stays listed as out of reach with its best figure.
 
 The clean-clone run of ``.ci/run`` at commit ``2072e59`` then took 329 CPU minutes (``/usr/bin/time``) and
 68.6 minutes of wall time on 8 cores, with 224 of those minutes in the eight pattern runs.
+
+The clean-clone run of ``.ci/run`` at commit ``1f9fd03``, on the redesigned read with the pattern benches at
+the step study's setting, took 191 CPU minutes (11,249 s of user and 211 s of system time, ``/usr/bin/time``)
+and 46.4 minutes of wall time on 8 cores with five runs at a time. The eight pattern runs took 145 of those
+minutes (16.4 to 20.4 each), the trim bench 15.9 for 150 samples and the access bench 11.6 for five corners.
+The redesigned slice holds fewer devices than the landed one (195 against 259 extracted), and each pattern
+run fell from 24 to 33 CPU minutes to 16 to 20. The whole run is within the 200 minutes that a two-core
+machine finishes inside CI's 120, and over the 150 budgeted, which stays in ``signoff/pending``.
 
 Cell supply late for the word line
 ----------------------------------

@@ -21,7 +21,7 @@ stays at VDDC for hold and write. Each of the four sense amplifiers is an NMOS-i
                  |              | lovage_bitcell (8T)      |   |
                  |              +--------------------------+   |
                  |                 | bl, blb, vc (4 columns a slice)
-                 | csel, rd,       v                           |
+                 | rdc, sel_b,     v                           |
                  | pre_b, wen,  +--------------------------+   |
                  | sae, calq,   | lovage_slice x 4         |<--+
                  +------------->| headers, precharge, mux, |
@@ -84,8 +84,8 @@ calibration and read states in steps.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit `2072e59` (`signoff run
-signoff/lovage.toml` on 8 cores, 2026-12-24). Mismatch rows use 30 fixed-seed samples at each of the five
+Every figure below comes from one clean-clone run of `.ci/run` at commit `1f9fd03` (`signoff run
+signoff/lovage.toml` on 8 cores, 2026-12-25). Mismatch rows use 30 fixed-seed samples at each of the five
 corners. The macro rows simulate the slice extracted from its layout with the rest of the macro on its
 schematic, and the cell rows the schematic cell. signoff's tables label the macro rows after the bitcell,
 which has no layout, as schematic. Both planted faults of the macro (a local inverter on VDD, and the search
@@ -94,27 +94,33 @@ keeping the wrong branch) were caught. The specification's limits are in
 
 | row | limit | figure | corners and samples | source |
 |---|---|---|---|---|
-| read access, clock to valid data | at most 5.0 ns | 4.28 ns at ss (tt 2.75, ff 2.03, sf 3.84, fs 3.38) | five corners | extracted slice |
+| read access, clock to valid data | at most 5.0 ns | 4.18 ns at ss (tt 2.69, ff 1.96, sf 3.72, fs 3.32) | five corners | extracted slice |
 | half-selected SNM, mean minus 3 sigma, VDDC 1.32 V | at least 250 mV | 354 mV at sf | five corners, 30 samples | schematic |
 | read SNM, mean minus 3 sigma, cell supply 1.62 V | at least 100 mV | 333 mV at sf | five corners, 30 samples | schematic |
 | write trip, mean minus 3 sigma, VDD 1.98 V | at least 200 mV | 699 mV at fs | five corners, 30 samples | schematic |
-| offset after trim, worst sample | at most 5 mV | 3.34 mV at ss (tt 2.24, ff 2.23, sf 3.25, fs 2.67) | five corners, 30 samples | extracted slice |
-| offset sigma before trim (stretch) | at most 10 mV | 5.11 mV at fs | five corners, 30 samples | extracted slice |
-| standby leakage at ff, 1.98 V, 85 C | at most 5 nA per bit | 1.23 nA per bit (304 nA from VDD, 10.9 nA from VDDC) | ff | extracted slice |
-| read energy at tt | at most 3 pJ | 6.45 pJ, not met; 0.34 pJ an idle cycle | tt | extracted slice |
-| model split against transistors | within 15% | 32.3% at sf and 23.9% at fs, not met (tt 6.8, ss 10.7, ff 0.13) | five corners | model against extracted slice |
+| offset after trim, worst sample | at most 5 mV | 3.53 mV at ff (tt 2.90, ss 3.35, sf 2.64, fs 2.83) | five corners, 30 samples | extracted slice |
+| offset sigma before trim (stretch) | at most 10 mV | 6.57 mV at ff (tt 6.28, ss 6.08, sf 6.21, fs 6.07) | five corners, 30 samples | extracted slice |
+| standby leakage at ff, 1.98 V, 85 C | at most 5 nA per bit | 1.37 nA per bit (341 nA from VDD, 10.9 nA from VDDC) | ff | extracted slice |
+| read energy at tt | at most 3 pJ | 5.42 pJ, not met; 0.24 pJ an idle cycle | tt | extracted slice |
+| model split against transistors | within 15% | 327.2% at ss, not met at any corner (tt 118.5, ff 72.9, sf 318.5, fs 127.1) | five corners | model against extracted slice |
 | checkerboard, 64 words | 64 | 64 at every corner | five corners | extracted slice |
 | inverse checkerboard at tt | 64 | 64 | tt | extracted slice |
 | address as data at tt | 64 | 64 | tt | extracted slice |
 | checkerboard at VDD 1.5 V (stretch) | 64 | 64 | tt | extracted slice |
 | trim search logic: failures, cases, unknown outputs after reset | 0, at least 16, 0 | 0, 39, 0 | one run | SystemVerilog in Icarus |
 | trim search flow: setup and hold slack, route violations, derate | at least 0 ns, at least 0 ns, 0, at least 5% | 3.04 ns, 0.27 ns, 0, 5% | slow and fast Liberty | OpenROAD on sky130hd |
-| drawn slice: DRC, LVS, slice reads | zero errors, match, 3 reads | clean, match, 3 reads at tt, ss and ff; 1470.7 um2 (`signoff run signoff/slice.toml`, SIGNOFF PASS, with its layout fault caught) | tt, ss, ff | extracted slice |
+| drawn slice: DRC, LVS, slice reads | zero errors, match, 3 reads | clean, match, 3 reads at tt, ss and ff; 1156.6 um2 (`signoff run signoff/slice.toml`, SIGNOFF PASS, with its layout fault caught) | tt, ss, ff | extracted slice |
 
-The trim bench also prints the step, the range, and the residue and shift in steps. The step is 1.85 to
-1.95 mV at tt, 1.22 to 1.47 mV at ss and 2.41 to 2.51 mV at ff, under the plan's 2.3 to 4 mV at four
-corners. The data-line split at `sae` is 91 to 230 mV over the five corners (access bench), and the crossings
-are in `doc/crossings.rst` (schematic slice).
+The access bench gives two splits at the rising edge of `sae`: the bitline's (`bl` - `blb`, 298 to 580 mV
+over the five corners) and the amplifier's (`dl` - `dlb` at its inputs, behind the read mux, 93 to 121 mV),
+and the plan's floor of 80 mV applies to the amplifier's. It also prints the cell supply's shortfall from VDD
+when the local word line rises (8.7 to 16.9 mV), the bitline's swing in a read (0.61 to 1.36 V, most of it
+the coupling of `cs`'s fall after `sae`) and the margin from the output latch's set to `sae`'s fall (3.53 to
+4.34 ns). The trim bench prints the step, the range, and each sample's residue and shift in steps. The step is
+3.43 to 3.54 mV at tt, 2.53 to 2.62 mV at ss, 4.16 to 4.31 mV at ff, 3.12 to 3.23 mV at sf and 2.67 to
+2.78 mV at fs, inside the plan's 2.3 to 4 mV except at ff. The worst residue is 0.83 to 1.30 steps over the
+corners, above the plan's 0.75. The crossings in `doc/crossings.rst` were taken on an earlier schematic
+slice and were not rerun.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -159,24 +165,27 @@ crossing corners of `sweeps/crossings.toml`, outside CI; `doc/crossings.rst` rec
 
 ## Run time
 
-The clean-clone run of `.ci/run` at commit `2072e59` took 68.6 minutes of wall time and 329 CPU minutes
-(19,720 s of user time, `/usr/bin/time`) on 8 cores, with six runs at a time. The minutes of each bench below
-are the spans of its run folders in that run, from the first file written to the last, which is the CPU time
-of a single-threaded ngspice run on a core of its own.
+The clean-clone run of `.ci/run` at commit `1f9fd03` took 46.4 minutes of wall time and 191 CPU minutes
+(11,249 s of user and 211 s of system time, `/usr/bin/time`) on 8 cores, with five runs at a time and an
+empty HOME. The minutes of each bench below are the spans of its run folders in that run, from the first
+file written to the last, which is the CPU time of a single-threaded ngspice run on a core of its own; they
+add up to 187 minutes.
 
 | bench | runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| checkerboard (five corners and 1.5 V at tt) | 6 | 24 to 33 | 172 |
-| inverse, address | 2 | 27, 25 | 52 |
-| trim | 150 samples | about 0.3 | 45 |
-| access | 5 | 3.5 to 4.6 | 21 |
-| energy | 1 | 18.8 | 18.8 |
-| snm_half, snm_read, wtp | 450 | under 0.1 | 12 |
-| trim_flow | 1 | 2.9 | 2.9 |
-| leakage | 1 | 2.3 | 2.3 |
-| model | 5 | 0.2 | 0.9 |
-| trim_rtl, faults, slice checks | | | about 2 |
+| checkerboard (five corners and 1.5 V at tt) | 6 | 16.4 to 20.4 | 108.7 |
+| inverse, address | 2 | 18.0, 18.5 | 36.5 |
+| trim | 150 samples | 0.08 to 0.16 | 15.9 |
+| access | 5 | 2.2 to 2.5 | 11.6 |
+| snm_half, snm_read, wtp | 450 | under 0.05 | 7.6 |
+| energy | 1 | 4.5 | 4.5 |
+| trim_flow | 1 | 1.4 | 1.4 |
+| leakage | 1 | 0.6 | 0.6 |
+| model | 5 | under 0.1 | 0.3 |
+| trim_rtl, faults, slice checks, generated files and Python tests | | | about 4, the rest of the 191 |
 
-The whole sign-off is about twice the 150 CPU minutes budgeted and over the 200 that a two-core machine can
-finish inside CI's 120 minutes, so the budget stands in `signoff/pending` with its three recorded attempts.
-No two-core run was made. The eight 128-cycle pattern runs are most of it.
+The whole sign-off is within the 200 CPU minutes that a two-core machine can finish inside CI's 120 minutes,
+but over the 150 budgeted, so the budget stands in `signoff/pending`. No two-core run was made. The pattern
+benches run at the cheapest step settings whose words, split at the amplifier's inputs (within 10%) and
+decision margin match a fine reference on a short cut of the checkerboard deck; the comparison is in
+`doc/design_notes.rst`. The eight 128-cycle pattern runs are 145 of the 191 minutes.
