@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from lovage import benchgen, patterns
-from lovage.waveform import WaveformError, crossings, first_crossing, load_wrdata, settle_time, value_at
+from lovage.waveform import WaveformError, crossings, first_crossing, load_wrdata, settle_time, split_at, value_at
 
 DOUT = [f"dout{bit}" for bit in range(4)]
 
@@ -110,9 +110,12 @@ def sae_rise(waves, index, threshold):
 def splits_at_sae(waves, cycles, first, second, threshold):
     """first - second at the rising edge of sae in each read of the far word (volts)."""
     splits = []
+    time, sae = waves["sae"]
     for index in far_reads(cycles):
-        when = sae_rise(waves, index, threshold)
-        splits.append(value_at(*waves[first], when) - value_at(*waves[second], when))
+        start, _ = cycle_span(index)
+        _, split = split_at(time, sae, waves[first][1], waves[second][1], threshold, start,
+                            start + benchgen.PERIOD * 0.5e-9)
+        splits.append(split)
     if not splits:
         raise WaveformError("no read of the far word, so no split at sae")
     return splits

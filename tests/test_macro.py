@@ -145,11 +145,17 @@ def far(cycles):
     return macro.far_reads(cycles)
 
 
+def far_values(cycles, common, which, other):
+    """common in each read of the far word, other in the read at position which among them."""
+    values = {index: common for index in far(cycles)}
+    values[far(cycles)[which]] = other
+    return values
+
+
 @pytest.mark.parametrize("worse", [0, 1])
 def test_cell_supply_shortfall_is_the_worst_far_read_in_either_order(worse):
     cycles = patterns.access_sequence()
-    droops = {far(cycles)[0]: 0.015, far(cycles)[1]: 0.015}
-    droops[far(cycles)[worse]] = 0.040
+    droops = far_values(cycles, 0.015, worse, 0.040)
     figures = macro.access_figures(read_state(cycles, droops=droops), cycles)
     assert figures["vc_below_vdd_at_word_line_mv"] == pytest.approx(40.0, abs=0.01)
 
@@ -157,10 +163,8 @@ def test_cell_supply_shortfall_is_the_worst_far_read_in_either_order(worse):
 @pytest.mark.parametrize("smaller", [0, 1])
 def test_amplifier_split_is_a_magnitude_beside_the_bitline_split(smaller):
     cycles = patterns.access_sequence()
-    amplifier = {far(cycles)[0]: 0.090, far(cycles)[1]: 0.090}
-    amplifier[far(cycles)[smaller]] = 0.060
-    bitline = {far(cycles)[0]: 0.300, far(cycles)[1]: 0.300}
-    bitline[far(cycles)[1 - smaller]] = 0.250
+    amplifier = far_values(cycles, 0.090, smaller, 0.060)
+    bitline = far_values(cycles, 0.300, 1 - smaller, 0.250)
     figures = macro.access_figures(read_state(cycles, bitline_splits=bitline, amplifier_splits=amplifier), cycles)
     assert figures["split_amplifier_min_mv"] == pytest.approx(60.0, abs=0.5)
     assert figures["split_amplifier_max_mv"] == pytest.approx(90.0, abs=0.5)
@@ -171,8 +175,7 @@ def test_amplifier_split_is_a_magnitude_beside_the_bitline_split(smaller):
 @pytest.mark.parametrize("larger", [0, 1])
 def test_bitline_swing_is_the_fall_below_the_precharged_level(larger):
     cycles = patterns.access_sequence()
-    swings = {far(cycles)[0]: 0.4, far(cycles)[1]: 0.4}
-    swings[far(cycles)[larger]] = 0.85
+    swings = far_values(cycles, 0.4, larger, 0.85)
     figures = macro.access_figures(read_state(cycles, swings=swings), cycles)
     assert figures["bitline_swing_max_mv"] == pytest.approx(850.0, abs=0.5)
     assert figures["bitline_swing_min_mv"] == pytest.approx(400.0, abs=0.5)
