@@ -8,8 +8,11 @@ JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * o
 
 CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_rc_low ff_rc_high
 CROSSING_BENCHES := snm_half snm_read wtp access
+# mismatch record: each bench at tt and at its row's worst corner in the last whole run
+MISMATCH_SAMPLES ?= 300
+MISMATCH_CORNERS := snm_half:tt,sf snm_read:tt,sf wtp:tt,fs trim:tt,ff
 
-.PHONY: all build layout tables benches check-generated checkerboard bench crossings plots pytest signoff test
+.PHONY: all build layout tables benches check-generated checkerboard bench crossings mismatch plots pytest signoff test
 
 all: build
 
@@ -52,6 +55,18 @@ crossings:
 	  signoff sim sweeps/crossings.toml trim --corner $$corner --samples 2 > build/crossings/$$corner.trim.txt 2>&1 || status=1; \
 	done; \
 	tail -n 4 build/crossings/*.txt; exit $$status
+
+# the mismatch record of the datasheet, outside CI; a sample whose bench fails is counted, not dropped
+mismatch: layout
+	mkdir -p build/mismatch
+	status=0; for entry in $(MISMATCH_CORNERS); do \
+	  bench=$${entry%%:*}; corners=$${entry#*:}; \
+	  signoff sim signoff/lovage.toml $$bench --corner $$corners --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
+	    --out build/mismatch/$$bench > build/mismatch/$$bench.txt 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m lovage.mismatch $(foreach entry,$(MISMATCH_CORNERS),build/mismatch/$(firstword $(subst :, ,$(entry)))) \
+	  > build/mismatch/record.txt || status=1; \
+	cat build/mismatch/record.txt; exit $$status
 
 # the datasheet's curves, from the run folders of the last whole signoff run
 # and the waveforms of the timing bench after `make bench BENCH=timing`
