@@ -1,8 +1,10 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from lovage.benchgen import BENCH_DRIVE
 from lovage.offset import OffsetError, bracket_from_decisions
@@ -16,9 +18,8 @@ TOP_CODE = 2 ** BITS - 1
 SAE_READ = 0.31e-9
 EDGE = 50e-12
 SAE_EDGE = 80e-12
-# a decision near the threshold starts close to the latch's metastable point, and dout at ss trails the latch,
-# so the search strobes late and a bisection's test may run on to STOP before it is called undecided
-STROBE = 3.5e-9
+# a decision near the threshold starts close to the latch's metastable point, so a bisection's test may run on
+# to STOP before it is called undecided
 STOP = 4.5e-9
 MAX_STEP = 50e-12
 BITLINE_CAPACITANCE = 43e-15
@@ -45,6 +46,32 @@ READ_GAIN = 0.25
 UNDECIDED = 0.25
 RESOLVED = 0.2
 LABELS = ("read_chosen", "read_low", "read_high", "read_mid", "cal_chosen")
+
+# search by cosimulation (s): edge 0 resets the logic, edge 1 starts it, and the calibration cycles start on
+# edges 2, 4, 6 and 8; the search samples dout on the edge that ends each of them
+CLOCK = 5e-9
+FIRST_EDGE = 0.5e-9
+CALIBRATION_EDGES = (2, 4, 6, 8)
+# the adc bridges stand for the logic's input buffers and d_cosim's delay for its clock to output; the dac
+# bridges switch like a standard cell, and the bench's inverter pairs carry their levels to the slice
+BRIDGE_DELAY = 50e-12
+LOGIC_DELAY = 0.3e-9
+LOGIC_EDGE = 0.1e-9
+# sae falls and the precharge returns this long after the edge that ends a calibration cycle
+HOLD = 0.2e-9
+SETTLE = 1e-9
+# a trim pin reads as a level within this fraction of the supply from its rail
+PIN_MARGIN = 0.1
+# the logic's clock edge lags the slice's by the bridge delay and at most a few time steps
+EDGE_TOLERANCE = BRIDGE_DELAY + 4 * MAX_STEP
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "lovage_trim_cosim"
+SOURCES = ("rtl/lovage_trim_cosim.v", "rtl/lovage_trim_search.sv")
+IMAGE = "search.vvp"
+SEARCH_LOG = "search.txt"
+DECISIONS = "decisions.txt"
+MISMATCH_FILES = ("mismatch_search.txt", "mismatch_offset.txt")
 
 
 class TrimError(Exception):
@@ -104,7 +131,7 @@ class Record:
 
 
 def level(text, vdd):
-    """dout at the strobe as a decision; a level between the rails means that the latch had not resolved."""
+    """dout at the sampling edge as a decision; a level between the rails means that the latch had not resolved."""
     volts = float(text)
     if UNDECIDED * vdd < volts < (1 - UNDECIDED) * vdd:
         raise ValueError
@@ -141,8 +168,8 @@ def parse(path, vdd):
                 chosen = _code(row[1])
             elif row[0] == "search" and len(row) == 5:
                 trial, latch = _code(row[1]), latch_or_threshold(row[4], vdd)
-                # a latch still open at the strobe leaves dout anywhere, and the deck kept the bit on dout read
-                # at half supply, as the search does
+                # a latch still open when the logic samples dout leaves dout anywhere, and the logic keeps the bit
+                # on dout read at half supply, where its bridge switches
                 if latch is None:
                     high = float(row[3]) > vdd / 2
                     at_threshold.add(trial)
@@ -173,6 +200,73 @@ def _code(text):
     if value != int(value) or not 0 <= value <= TOP_CODE:
         raise ValueError
     return int(value)
+
+
+# decisions that the logic sampled
+
+@dataclass
+class Sampled:
+    time: float
+    code: int
+    dout: bool
+
+
+@dataclass
+class SearchLog:
+    decisions: list
+    done: int
+
+
+def parse_search_log(path):
+    """The logic's own record: each calibration cycle's code and sampled dout, and the code left when done rose."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise TrimError(f"cannot read {path}: {error.strerror}") from None
+    decisions, done = [], None
+    for row in rows:
+        try:
+            if row[0] == "decision" and len(row) == 4:
+                if row[3] not in ("0", "1"):
+                    raise TrimError(f"{path}: the search sampled dout = {row[3]} at code {row[2]}")
+                decisions.append(Sampled(float(row[1]) * 1e-9, _code(row[2]), row[3] == "1"))
+            elif row[0] == "done" and len(row) == 3 and done is None:
+                float(row[1])
+                done = _code(row[2])
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise TrimError(f"unreadable line in {path}: {' '.join(row)}") from None
+    if done is None:
+        raise TrimError(f"{path}: the search never raised done ({len(decisions)} of {BITS} decisions)")
+    return SearchLog(decisions, done)
+
+
+def check_search(record, log):
+    """Code that the logic left on trim, which must be the code that the tested search reaches from the
+    logic's decisions; each decision must be the slice's, taken on the edge that ends its calibration cycle."""
+    if len(log.decisions) != BITS or len(record.trials) != BITS:
+        raise TrimError(f"the logic sampled {len(log.decisions)} decisions and the slice made {len(record.trials)},"
+                        f" where the search makes {BITS}")
+    for cycle, (sampled, (code, high)) in enumerate(zip(log.decisions, record.trials), 1):
+        expected = edge(CALIBRATION_EDGES[cycle - 1] + 1)
+        if not 0 <= sampled.time - expected <= EDGE_TOLERANCE:
+            raise TrimError(f"the logic took decision {cycle} at {sampled.time * 1e9:.3f} ns, not on the edge at"
+                            f" {expected * 1e9:.3f} ns that ends calibration cycle {cycle}")
+        if sampled.code != code:
+            raise TrimError(f"calibration cycle {cycle}: the logic presented code {sampled.code}, but the slice's"
+                            f" trim pins held code {code}")
+        if sampled.dout != high:
+            raise TrimError(f"calibration cycle {cycle} at code {code}: the logic sampled dout = {int(sampled.dout)},"
+                            f" but the slice decided {int(high)}")
+    replayed = replay_search([(sampled.code, sampled.dout) for sampled in log.decisions])
+    if replayed != log.done:
+        raise TrimError(f"the logic left code {log.done} on trim, but the tested search reaches code {replayed}"
+                        " from the same decisions")
+    if record.chosen != log.done:
+        raise TrimError(f"the logic left code {log.done} on trim, but the slice's trim pins held code {record.chosen}")
+    return replayed
 
 
 # figures
@@ -317,27 +411,38 @@ def seconds(value):
     return f"{value:.6g}"
 
 
-def common_drive(vdd):
+def common_drive(vdd, search=False):
     lines = drive("wen", 0) + drive("din", 0) + drive("cal", vdd)
-    lines += ["vpre_b pre_b_src 0 pwl(0 0 1 0)", "xdpre_b pre_b_src pre_b vdd 0 bench_drive"]
-    lines += [f"vsae sae_src 0 pulse(0 {vdd} {seconds(SAE_READ)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n)",
-              "xdsae sae_src sae vdd 0 bench_drive"]
+    lines += search_phases(vdd) if search else [
+        "vpre_b pre_b_src 0 pwl(0 0 1 0)",
+        f"vsae sae_src 0 pulse(0 {vdd} {seconds(SAE_READ)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n)"]
+    lines += ["xdpre_b pre_b_src pre_b vdd 0 bench_drive", "xdsae sae_src sae vdd 0 bench_drive"]
     for bit in range(BITS):
-        lines += drive(f"trim{bit}", 0)
+        if search:
+            lines.append(f"xdtrim{bit} trim{bit}_src trim{bit} vdd 0 bench_drive")
+        else:
+            lines += drive(f"trim{bit}", 0)
     return lines
 
 
-def slice_by_phases(vdd):
-    """Column 0 released with pre_b through its own phase, its mux on from the release to sae's rise."""
-    lines = ["xdpre_b0 pre_b_src pre_b0 vdd 0 bench_drive",
-             f"vsel_b0 sel_b0_src 0 pwl(0 {vdd} {seconds(EDGE)} 0 {seconds(SAE_READ)} 0"
-             f" {seconds(SAE_READ + SAE_EDGE)} {vdd})",
-             "xdsel_b0 sel_b0_src sel_b0 vdd 0 bench_drive"]
+def slice_by_phases(vdd, search=False):
+    """Column 0 released with pre_b through its own phase, its mux on from the release to sae's rise.
+
+    The search's deck repeats the phases in every calibration cycle and leaves the trim pins to the logic.
+    Both decks place the kit's devices in the same order, so that both runs draw the same mismatch.
+    """
+    if search:
+        select = (f"vsel_b0 sel_b0_src 0 pulse({vdd} 0 {seconds(edge(CALIBRATION_EDGES[0]))} {seconds(EDGE)}"
+                  f" {seconds(SAE_EDGE)} {seconds(SAE_READ - EDGE)} {seconds(2 * CLOCK)})")
+    else:
+        select = (f"vsel_b0 sel_b0_src 0 pwl(0 {vdd} {seconds(EDGE)} 0 {seconds(SAE_READ)} 0"
+                  f" {seconds(SAE_READ + SAE_EDGE)} {vdd})")
+    lines = ["xdpre_b0 pre_b_src pre_b0 vdd 0 bench_drive", select, "xdsel_b0 sel_b0_src sel_b0 vdd 0 bench_drive"]
     for column in range(4):
         lines += drive(f"rdc{column}", 0)
     for column in (1, 2, 3):
         lines += drive(f"pre_b{column}", 0) + drive(f"sel_b{column}", vdd)
-    lines += common_drive(vdd)
+    lines += common_drive(vdd, search)
     return lines + ["xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3",
                     "+ rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 sel_b0 sel_b1 sel_b2 sel_b3",
                     "+ pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice"]
@@ -351,18 +456,11 @@ def set_code(vector, vdd):
     return lines
 
 
-def fire(half):
-    return [f"tran {seconds(MAX_STEP)} {seconds(STROBE + 50e-12)} 0 {seconds(MAX_STEP)}",
-            f"meas tran decision find v(dout) at={seconds(STROBE)}",
-            f"meas tran setb_at find v(xslice.xsa.setb) at={seconds(STROBE)}",
-            f"meas tran resetb_at find v(xslice.xsa.resetb) at={seconds(STROBE)}",
-            "let latch = resetb_at - setb_at",
-            f"let high = decision gt {half}"]
-
-
-def fire_until_resolved():
+def fire_until_resolved(vdd):
     # the run stops where a latch output has fallen (see resolve), so the latch is read at its last point
     return [f"tran {seconds(MAX_STEP)} {seconds(STOP)} 0 {seconds(MAX_STEP)}",
+            f"meas tran sae_at when v(sae)={vdd / 2:g} rise=1",
+            "let tsae = sae_at",
             "let last = length(time) - 1",
             "let latch = v(xslice.xsa.resetb)[last] - v(xslice.xsa.setb)[last]",
             "let high = latch gt 0"]
@@ -386,8 +484,7 @@ def no_pull():
 
 def released(vdd):
     return [f"alter @vpre_b[pwl] = [ 0 0 {seconds(EDGE)} {vdd} ]",
-            f"alter @vsae[pulse] = [ 0 {vdd} {seconds(SAE_READ)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n ]",
-            "let tsae = tcal"]
+            f"alter @vsae[pulse] = [ 0 {vdd} {seconds(SAE_READ)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)} 10n 20n ]"]
 
 
 def read_state(vdd):
@@ -433,7 +530,7 @@ def bisect(label, pull, gain, resolution, vdd):
              "else", "if one", "let middle = lower", "let edge = -1", "else", "let middle = upper",
              "let edge = 1", "end", "end"]
     lines += pull("middle")
-    lines += fire_until_resolved()
+    lines += fire_until_resolved(vdd)
     lines += MEASURE
     lines += [f"echo {label} $&middle $&difference $&split $&latch >> decisions.txt",
               "let tests = tests + 1",
@@ -468,11 +565,94 @@ def netlist_is_flat(text):
     return not re.search(r"^\s*\.subckt\s+lovage_senseamp\b", text, re.IGNORECASE | re.MULTILINE)
 
 
-def deck(env, flat=False):
+def edge(number):
+    """Time of a rising clock edge at the slice, where the clock crosses half supply."""
+    return FIRST_EDGE + number * CLOCK
+
+
+def search_phases(vdd):
+    """pre_b and sae of every calibration cycle: released at its first edge, back after the edge that ends it."""
+    first = edge(CALIBRATION_EDGES[0])
+    period = seconds(2 * CLOCK)
+    release = seconds(CLOCK + HOLD - EDGE)
+    sense = seconds(CLOCK + HOLD - SAE_READ - SAE_EDGE)
+    return [f"vpre_b pre_b_src 0 pulse(0 {vdd} {seconds(first)} {seconds(EDGE)} {seconds(EDGE)} {release} {period})",
+            f"vsae sae_src 0 pulse(0 {vdd} {seconds(first + SAE_READ)} {seconds(SAE_EDGE)} {seconds(SAE_EDGE)}"
+            f" {sense} {period})"]
+
+
+def logic(vdd, libraries):
+    """Clock, reset and start, the bridges, and the search in Icarus driving amplifier 0's trim pins."""
+    half = vdd / 2
+    low = seconds(CLOCK / 2 - EDGE)
+    reset_end = edge(0) + CLOCK / 2
+    start_end = edge(1) + CLOCK / 2
+    return [f"vclk clk 0 pulse(0 {vdd} {seconds(FIRST_EDGE - EDGE / 2)} {seconds(EDGE)} {seconds(EDGE)} {low}"
+            f" {seconds(CLOCK)})",
+            f"vrst rst 0 pwl(0 {vdd} {seconds(reset_end)} {vdd} {seconds(reset_end + EDGE)} 0)",
+            f"vstart start 0 pwl(0 0 {seconds(reset_end)} 0 {seconds(reset_end + EDGE)} {vdd} {seconds(start_end)}"
+            f" {vdd} {seconds(start_end + EDGE)} 0)",
+            "abridge [clk rst start dout] [clk_logic rst_logic start_logic dout_logic] into_logic",
+            f".model into_logic adc_bridge in_low={half:g} in_high={half:g} rise_delay={seconds(BRIDGE_DELAY)}"
+            f" fall_delay={seconds(BRIDGE_DELAY)}",
+            # d_cosim lists a vector port from its most significant bit
+            "asearch [clk_logic rst_logic start_logic dout_logic]"
+            " [trim3_logic trim2_logic trim1_logic trim0_logic] search",
+            f".model search d_cosim simulation=\"{libraries['shim']}\" sim_args=[\"{IMAGE}\"]",
+            f"+ lib_args=[\"{libraries['runtime']}\" \"{libraries['vpi']}\"] delay={seconds(LOGIC_DELAY)}",
+            "atrim [trim0_logic trim1_logic trim2_logic trim3_logic] [trim0_src trim1_src trim2_src trim3_src]"
+            " out_of_logic",
+            f".model out_of_logic dac_bridge out_low=0 out_high={vdd:g} out_undef={half:g}"
+            f" t_rise={seconds(LOGIC_EDGE)} t_fall={seconds(LOGIC_EDGE)}"]
+
+
+def pin_code(vdd, at=None):
+    """Code on the slice's trim pins at a time or at the run's last point, or -1 where a pin is between its
+    levels."""
+    lines = [] if at else ["let last = length(time) - 1"]
+    for bit in range(BITS):
+        lines.append(f"meas tran pin{bit} find v(trim{bit}) at={at}" if at else f"let pin{bit} = v(trim{bit})[last]")
+    lines.append("let trial = " + " + ".join(f"{2 ** bit} * (pin{bit} gt {vdd / 2:g})" for bit in range(BITS)))
+    for bit in range(BITS):
+        lines += [f"if (pin{bit} gt {PIN_MARGIN * vdd:g}) * (pin{bit} lt {(1 - PIN_MARGIN) * vdd:g})",
+                  "let trial = -1", "end"]
+    return lines
+
+
+def search_deck(env, libraries, flat=False):
+    """The search in one transient; each calibration cycle's code, dl - dlb at sae, dout and latch go to the
+    decisions file, and the logic writes what it sampled to its own file."""
+    vdd = float(env["SIGNOFF_VDD"])
+    half = vdd / 2
+    lines = circuit(env, "trim search of one slice by cosimulation", search=True)
+    lines += ["* the search", *logic(vdd, libraries), ""]
+    stop = edge(CALIBRATION_EDGES[-1] + 1) + SETTLE
+
+    # ngspice lowers trtol to 1 wherever an XSPICE device is present; xtrtol keeps the default, with which
+    # the bisections run
+    control = [".control", "set noaskquit", "set xtrtol=7", f"show m : delvto > {MISMATCH_FILES[0]}",
+               f"tran {seconds(MAX_STEP)} {seconds(stop)} 0 {seconds(MAX_STEP)}"]
+    for cycle, first in enumerate(CALIBRATION_EDGES):
+        sample = seconds(edge(first + 1))
+        control += ["let sae_at = 0", f"meas tran sae_at when v(sae)={half:g} rise={cycle + 1}", "let tsae = sae_at"]
+        control += MEASURE + pin_code(vdd, "$&tsae")
+        # a failed meas keeps the last cycle's time
+        control += [f"if tsae lt {seconds(edge(first))}", "let trial = -1", "end"]
+        control += [f"meas tran decision find v(dout) at={sample}",
+                    f"meas tran setb_at find v(xslice.xsa.setb) at={sample}",
+                    f"meas tran resetb_at find v(xslice.xsa.resetb) at={sample}",
+                    "let latch = resetb_at - setb_at",
+                    f"echo search $&trial $&difference $&decision $&latch >> {DECISIONS}"]
+    # meas cannot find a value at the run's last point
+    control += pin_code(vdd)
+    control += [f"echo chosen $&trial >> {DECISIONS}", "quit", ".endc", ".end"]
+    return probed("\n".join(lines + control) + "\n", flat)
+
+
+def circuit(env, title, search=False):
     vdd = float(env["SIGNOFF_VDD"])
     vddc = float(env["SIGNOFF_VDDC"])
-    half = vdd / 2
-    lines = ["trim search and offset of one slice",
+    lines = [title,
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              "", *BENCH_DRIVE, "", *OPTIONS, "",
@@ -488,32 +668,33 @@ def deck(env, flat=False):
         lines += [f"rbl{column} bl{column} vdd 1k", f"rblb{column} blb{column} vdd 1k"]
     for column in range(4):
         lines.append(f"cvc{column} vc{column} 0 30f")
-    lines += [""] + slice_by_phases(vdd) + ["cdout dout 0 20f",
-              ".save v(dout) v(sae) v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(xslice.xsa.setb) v(xslice.xsa.resetb)",
-              ""]
+    saved = "v(dout) v(sae) v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(xslice.xsa.setb) v(xslice.xsa.resetb)"
+    if search:
+        saved += " " + " ".join(f"v(trim{bit})" for bit in range(BITS))
+    return lines + [""] + slice_by_phases(vdd, search) + ["cdout dout 0 20f", f".save {saved}", ""]
+
+
+def probed(text, flat):
+    # the extracted slice is flat, so the latch outputs are xslice.xsa_setb and xslice.xsa_resetb
+    return text.replace("xslice.xsa.", "xslice.xsa_") if flat else text
+
+
+def deck(env, code, unpulled, flat=False):
+    """Bisections from the code that the search chose; unpulled is dl - dlb at sae in its calibration cycle."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = circuit(env, "offset of one slice at its trim code")
 
     # every vector is made before the first run, in the const plot, because a vector made in a transient's
     # plot is lost when the next transient starts
-    control = [".control", "set noaskquit"]
-    names = ("code", "weight", "trial", "measured", "lower", "upper", "middle", "high", "level", "tsae",
+    control = [".control", "set noaskquit", f"show m : delvto > {MISMATCH_FILES[1]}"]
+    names = ("measured", "lower", "upper", "middle", "high", "level", "tsae",
              "amplitude", "difference", "split", "size", "span", "tests", "busy",
-             "edge", "narrow", "zero", "one", "above", "below", "done", "unpulled", "chosen", "far", "near",
-             "reach", "step", "estimate", "latch", "last", "tcal", "bent", "wide", "farvalue", "nearvalue", "predicted",
+             "edge", "narrow", "zero", "one", "above", "below", "done", "chosen", "far", "near",
+             "reach", "step", "estimate", "latch", "last", "bent", "wide", "farvalue", "nearvalue", "predicted",
              "gain", "lowest", "highest", "lowdifference", "highdifference", "first", "second")
+    control += [f"let code = {code:d}", f"let unpulled = {unpulled:.6g}"]
     control += [f"let {name} = 0" for name in names]
-
-    # search, two cycles a bit: the code settles in a cycle of its own before the calibration cycle fires
-    control += calibration_state(vdd) + no_pull()
-    control += ["let code = 0", "let weight = 8", "repeat 4", "let trial = code + weight"]
-    control += set_code("trial", vdd)
-    control += fire(half)
-    control += [f"meas tran sae_at when v(sae)={half} rise=1", "let tcal = sae_at", "let tsae = tcal"]
-    control += MEASURE
-    control += ["echo search $&trial $&difference $&decision $&latch >> decisions.txt",
-                "if high", "let code = trial", "let unpulled = difference", "end",
-                "let weight = weight / 2", "end",
-                "echo chosen $&code >> decisions.txt"]
-    control += resolve(vdd)
+    control += no_pull() + resolve(vdd)
 
     # read state at the chosen code
     control += read_state(vdd)
@@ -572,30 +753,102 @@ def deck(env, flat=False):
     control += bisect("cal_chosen", read_pull, "gain", RESOLUTION["cal_chosen"], vdd)
 
     control += ["quit", ".endc", ".end"]
-    text = "\n".join(lines + control) + "\n"
-    # the extracted slice is flat, so the latch outputs are xslice.xsa_setb and xslice.xsa_resetb
-    return text.replace("xslice.xsa.", "xslice.xsa_") if flat else text
+    return probed("\n".join(lines + control) + "\n", flat)
+
+
+def cosimulation_libraries():
+    """Icarus shim, its VPI module and the Icarus runtime that ngspice's d_cosim loads."""
+    for tool in ("iverilog", "vvp", "ngspice"):
+        if shutil.which(tool) is None:
+            raise TrimError(f"{tool} is not on PATH, so the search cannot be cosimulated")
+    shim = Path(shutil.which("ngspice")).resolve().parent.parent / "lib" / "ngspice"
+    runtime = Path(shutil.which("vvp")).resolve().parent.parent / "lib"
+    libraries = {"shim": shim / "ivlng.so", "vpi": shim / "ivlng.vpi"}
+    for name, path in libraries.items():
+        if not path.is_file():
+            raise TrimError(f"{path} is missing, so ngspice cannot run Icarus")
+    candidates = [folder / "libvvp.so" for folder in (shim, runtime)]
+    libraries["runtime"] = next((path for path in candidates if path.is_file()), None)
+    if libraries["runtime"] is None:
+        raise TrimError(f"libvvp.so is in neither {shim} nor {runtime}, so ngspice cannot run Icarus")
+    return libraries
+
+
+def compile_search(folder):
+    sources = [str(ROOT / source) for source in SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", IMAGE, *sources], cwd=folder,
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, "search.compile.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise TrimError(f"iverilog failed on the search (exit {result.returncode}); see search.compile.log")
+
+
+# messages of d_cosim and the Icarus shim when the logic cannot run
+COSIMULATION_FAILURES = ("d_cosim failed", "icarus shim failed", "cannot open", "mismatched xspice/co-simulator",
+                         "time reversal", "no entry function")
+
+
+def simulate(folder, name):
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    failures = [message for message in COSIMULATION_FAILURES if message in output.lower()]
+    if failures:
+        raise TrimError(f"the logic did not run in ngspice ({failures[0]}); see {name}.log")
+    # ngspice reports a failed meas on stderr, and the vector keeps its last value
+    if result.returncode != 0 or "error" in output.lower().replace("reltol", ""):
+        raise TrimError(f"ngspice failed (exit {result.returncode}); see {name}.log")
+
+
+def same_mismatch(folder):
+    """Both runs list every device's threshold shift, which must agree, so that they simulated one sample."""
+    texts = []
+    for name in MISMATCH_FILES:
+        try:
+            with open(os.path.join(folder, name)) as handle:
+                texts.append(handle.read())
+        except OSError as error:
+            raise TrimError(f"cannot read {name}: {error.strerror}") from None
+        if "delvto" not in texts[-1]:
+            raise TrimError(f"{name} lists no device's mismatch")
+    if texts[0] != texts[1]:
+        raise TrimError(f"the search and the bisections drew different mismatch ({' and '.join(MISMATCH_FILES)})")
 
 
 def main():
     try:
         env = environment()
         folder = env["SIGNOFF_DIR"]
-        path = os.path.join(folder, "trim.sp")
+        vdd = float(env["SIGNOFF_VDD"])
+        decisions = os.path.join(folder, DECISIONS)
         try:
             with open(env["SIGNOFF_NETLIST"]) as handle:
                 flat = netlist_is_flat(handle.read())
         except OSError as error:
             raise TrimError(f"cannot read the netlist: {error.strerror}") from None
-        with open(path, "w") as handle:
-            handle.write(deck(env, flat))
-        result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-        with open(os.path.join(folder, "trim.log"), "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):
-            raise TrimError(f"ngspice failed (exit {result.returncode}); see trim.log")
-        record = parse(os.path.join(folder, "decisions.txt"), float(env["SIGNOFF_VDD"]))
-        print("\n".join(report(figures(record))))
+        libraries = cosimulation_libraries()
+        for name in (DECISIONS, SEARCH_LOG, *MISMATCH_FILES):
+            if os.path.exists(os.path.join(folder, name)):
+                os.remove(os.path.join(folder, name))
+
+        # the search and the bisections are separate runs, because d_cosim cannot restart Icarus for a
+        # second transient in one run
+        compile_search(folder)
+        with open(os.path.join(folder, "search.sp"), "w") as handle:
+            handle.write(search_deck(env, libraries, flat))
+        simulate(folder, "search")
+        searched = parse(decisions, vdd)
+        log = parse_search_log(os.path.join(folder, SEARCH_LOG))
+        code = check_search(searched, log)
+
+        with open(os.path.join(folder, "trim.sp"), "w") as handle:
+            handle.write(deck(env, code, searched.search_differences.get(code, 0.0), flat))
+        simulate(folder, "trim")
+        same_mismatch(folder)
+        record = parse(decisions, vdd)
+        print("\n".join(report(figures(record)) + [f"logic_code = {log.done}", f"replay_code = {code}"]))
     except (TrimError, OffsetError) as error:
         print(f"lovage.trim: {error}", file=sys.stderr)
         return 1

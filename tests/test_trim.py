@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from lovage import trim
@@ -7,6 +9,9 @@ from lovage.trim import TrimError
 VDD = 1.8
 STEP = 0.0032
 TRANSFER = 640.0
+CASES = Path(__file__).parent / "cases"
+LIBRARIES = {"shim": Path("/opt/ngspice/lib/ngspice/ivlng.so"), "vpi": Path("/opt/ngspice/lib/ngspice/ivlng.vpi"),
+             "runtime": Path("/opt/ngspice/lib/ngspice/libvvp.so")}
 
 
 class Comparator:
@@ -396,7 +401,7 @@ def test_measured_difference_against_the_commanded_one_fails(tmp_path):
 def test_every_offset_is_taken_at_the_amplifier_inputs():
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
            "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
-    lines = trim.deck(env).splitlines()
+    lines = trim.search_deck(env, LIBRARIES).splitlines() + trim.deck(env, 7, 0.0016).splitlines()
     assert "meas tran dl_at find v(xslice.dl) at=$&tsae" in lines
     assert "meas tran dlb_at find v(xslice.dlb) at=$&tsae" in lines
     assert "let difference = dl_at - dlb_at" in lines
@@ -411,8 +416,8 @@ def test_every_offset_is_taken_at_the_amplifier_inputs():
 def test_an_extracted_slice_is_probed_by_its_flat_names():
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
            "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
-    hierarchical = trim.deck(env)
-    flat = trim.deck(env, flat=True)
+    hierarchical = trim.deck(env, 7, 0.0016) + trim.search_deck(env, LIBRARIES)
+    flat = trim.deck(env, 7, 0.0016, flat=True) + trim.search_deck(env, LIBRARIES, flat=True)
     assert "v(xslice.xsa.setb)" in hierarchical and "v(xslice.xsa_setb)" not in hierarchical
     assert "v(xslice.xsa_setb)" in flat and "xslice.xsa." not in flat
     assert "v(xslice.dl)" in flat
@@ -421,7 +426,7 @@ def test_an_extracted_slice_is_probed_by_its_flat_names():
 def test_windows_after_the_chosen_code_use_the_measured_gain():
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
            "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
-    lines = trim.deck(env).splitlines()
+    lines = trim.deck(env, 7, 0.0016).splitlines()
     start = lines.index("let gain = (highdifference - lowdifference) / (highest - lowest)")
     assert lines.index("let lowest = 1e3") < start
     windows = [line for line in lines[start:] if line.startswith(("let lower = chosen", "let upper = chosen"))]
@@ -433,7 +438,7 @@ def test_windows_after_the_chosen_code_use_the_measured_gain():
 def test_open_latch_closes_the_bisection_on_itself():
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
            "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
-    lines = trim.deck(env).splitlines()
+    lines = trim.deck(env, 7, 0.0016).splitlines()
     checks = [number for number, line in enumerate(lines) if line == f"if abs(latch) lt {trim.UNDECIDED * 1.8:g}"]
     assert len(checks) == 7
     assert lines[checks[0] + 1:checks[0] + 7] == ["let lower = middle", "let upper = middle", "let zero = 1",
@@ -445,7 +450,7 @@ def test_near_window_spans_the_step_ratio():
     assert trim.STEP_RATIO <= 0.55
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
            "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
-    lines = trim.deck(env).splitlines()
+    lines = trim.deck(env, 7, 0.0016).splitlines()
     assert f"let bent = step * {trim.STEP_RATIO:g}" in lines
     assert f"let wide = step / {trim.STEP_RATIO:g}" in lines
 
@@ -477,3 +482,305 @@ def test_slice_drive_keeps_the_alterable_sources():
     for port in ports:
         assert f" {port} " in f" {instance} "
     assert instance.split()[-1] == "lovage_slice"
+
+
+# search by cosimulation
+
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
+       "SIGNOFF_VDDC": "1.5", "SIGNOFF_DIR": "."}
+
+
+def logic_lines(trials, done, shift=0.0):
+    """The logic's own record of (code, dout) decisions, each on the edge that ends its calibration cycle."""
+    lines = []
+    for cycle, (code, kept) in enumerate(trials):
+        time = (trim.edge(trim.CALIBRATION_EDGES[cycle] + 1) + trim.BRIDGE_DELAY + shift) * 1e9
+        lines.append(f"decision {time:.4f} {code} {int(kept)}")
+    return lines + [f"done {time + 0.001:.4f} {done}"]
+
+
+def slice_lines(trials, chosen, open_code=None):
+    """Search lines of the decisions file for the slice's (code, decision) trials."""
+    return [f"search {code} 0.0016 {dout(kept)} {latch(None if code == open_code else kept)}"
+            for code, kept in trials] + [f"chosen {chosen}"]
+
+
+def checked(tmp_path, logic, decisions):
+    (tmp_path / "search.txt").write_text("\n".join(logic) + "\n")
+    (tmp_path / "decisions.txt").write_text("\n".join(decisions) + "\n")
+    record = trim.parse(tmp_path / "decisions.txt", VDD)
+    return trim.check_search(record, trim.parse_search_log(tmp_path / "search.txt"))
+
+
+def searched(threshold):
+    """Trials and code of a search on a calibration offset that is negative below the threshold code."""
+    code, trials = trim.successive_approximation(lambda trial: trial < threshold)
+    return trials, code
+
+
+def test_logic_record_of_a_run_is_read():
+    log = trim.parse_search_log(CASES / "trim_search_log.txt")
+    assert [(sampled.code, sampled.dout) for sampled in log.decisions] == [(8, True), (12, False), (10, True),
+                                                                         (11, False)]
+    assert log.decisions[0].time == pytest.approx(trim.edge(3) + trim.BRIDGE_DELAY, abs=2 * trim.MAX_STEP)
+    assert log.done == 10
+
+
+def test_logic_agrees_with_the_slice_and_the_replay_on_a_run():
+    record = trim.parse(CASES / "trim_search_decisions.txt", VDD)
+    assert trim.check_search(record, trim.parse_search_log(CASES / "trim_search_log.txt")) == 10
+
+
+@pytest.mark.parametrize("threshold", [0, 1, 6, 9, 15, 16])
+def test_logic_that_searches_as_the_tested_search_passes(tmp_path, threshold):
+    trials, code = searched(threshold)
+    assert checked(tmp_path, logic_lines(trials, code), slice_lines(trials, code)) == code
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("dout x", "sampled dout = x"), ("dout z", "sampled dout = z"), ("code x", "unreadable"),
+    ("no done", "never raised done"), ("two done", "unreadable"), ("garbled", "unreadable"), ("absent", "cannot read")])
+def test_damaged_logic_record_fails(tmp_path, damage, message):
+    trials, code = searched(6)
+    lines = logic_lines(trials, code)
+    if damage.startswith("dout"):
+        lines[1] = " ".join(lines[1].split()[:3] + [damage[-1]])
+    elif damage == "code x":
+        fields = lines[2].split()
+        lines[2] = " ".join(fields[:2] + ["x"] + fields[3:])
+    elif damage == "no done":
+        lines = lines[:-1]
+    elif damage == "two done":
+        lines.append(lines[-1])
+    elif damage == "garbled":
+        lines[0] = lines[0].replace("decision", "decided")
+    path = tmp_path / "search.txt"
+    if damage != "absent":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TrimError, match=message):
+        trim.parse_search_log(path)
+
+
+def test_logic_that_keeps_the_wrong_branch_fails_the_replay(tmp_path):
+    # the logic of the planted fault keeps a bit where dout = 0, so it tries codes no search from the MSB tries
+    code, trials = 0, []
+    for bit in reversed(range(trim.BITS)):
+        trial = code | (1 << bit)
+        kept = trial < 6
+        trials.append((trial, kept))
+        if not kept:
+            code = trial
+    with pytest.raises(TrimError, match="a search from the MSB tries"):
+        checked(tmp_path, logic_lines(trials, code), slice_lines(trials, code))
+
+
+def test_code_left_on_trim_that_the_replay_does_not_reach_fails(tmp_path):
+    trials, code = searched(6)
+    with pytest.raises(TrimError, match="the tested search reaches code 5"):
+        checked(tmp_path, logic_lines(trials, code + 1), slice_lines(trials, code + 1))
+
+
+@pytest.mark.parametrize("missing", ["logic", "slice"])
+def test_missing_decision_fails(tmp_path, missing):
+    trials, code = searched(6)
+    logic, decisions = logic_lines(trials, code), slice_lines(trials, code)
+    if missing == "logic":
+        del logic[-2]
+    else:
+        del decisions[-2]
+    with pytest.raises(TrimError, match="where the search makes 4"):
+        checked(tmp_path, logic, decisions)
+
+
+def test_undecided_latch_follows_the_dout_that_the_logic_sampled(tmp_path):
+    trials, code = searched(6)
+    assert trials[-1] == (5, True)
+    decisions = slice_lines(trials, code, open_code=5)
+    assert checked(tmp_path, logic_lines(trials, code), decisions) == 5
+    assert trim.parse(tmp_path / "decisions.txt", VDD).at_threshold == {5}
+
+
+def test_undecided_latch_with_another_dout_than_the_logics_fails(tmp_path):
+    trials, code = searched(6)
+    decisions = slice_lines(trials, code, open_code=5)
+    decisions[3] = " ".join(decisions[3].split()[:3] + ["0.2", "0.12"])
+    with pytest.raises(TrimError, match="sampled dout = 1, but the slice decided 0"):
+        checked(tmp_path, logic_lines(trials, code), decisions)
+
+
+def test_dout_that_disagrees_with_a_decided_latch_fails(tmp_path):
+    trials, code = searched(6)
+    logic = logic_lines(trials, code)
+    logic[1] = " ".join(logic[1].split()[:3] + ["0"])
+    with pytest.raises(TrimError, match="cycle 2 at code 4: the logic sampled dout = 0"):
+        checked(tmp_path, logic, slice_lines(trials, code))
+
+
+def test_code_on_the_pins_that_the_logic_did_not_present_fails(tmp_path):
+    trials, code = searched(6)
+    decisions = slice_lines(trials, code)
+    decisions[2] = decisions[2].replace("search 6", "search 7")
+    with pytest.raises(TrimError, match="pins held code 7"):
+        checked(tmp_path, logic_lines(trials, code), decisions)
+
+
+def test_decision_off_the_edge_of_its_calibration_cycle_fails(tmp_path):
+    trials, code = searched(6)
+    with pytest.raises(TrimError, match="not on the edge"):
+        checked(tmp_path, logic_lines(trials, code, shift=trim.CLOCK), slice_lines(trials, code))
+
+
+def test_pins_that_do_not_hold_the_logics_final_code_fail(tmp_path):
+    trials, code = searched(6)
+    with pytest.raises(TrimError, match="pins held code 4"):
+        checked(tmp_path, logic_lines(trials, code), slice_lines(trials, 4))
+
+
+def test_both_decks_place_the_kit_devices_alike():
+    # the runs draw the same mismatch only if their subcircuit instances come in the same order
+    def instances(text):
+        lines, instance = [], False
+        for line in text.splitlines():
+            instance = line.startswith("x") or (instance and line.startswith("+"))
+            if instance:
+                lines.append(line)
+        return lines
+    search = instances(trim.search_deck(ENV, LIBRARIES))
+    assert search == instances(trim.deck(ENV, 7, 0.0016)) and len(search) > 20
+    assert "xdtrim3 trim3_src trim3 vdd 0 bench_drive" in search and search[-3].startswith("xslice ")
+
+
+def test_search_deck_drives_the_trim_pins_from_the_logic():
+    lines = trim.search_deck(ENV, LIBRARIES).splitlines()
+    assert not any(line.startswith("vtrim") for line in lines)
+    assert "atrim [trim0_logic trim1_logic trim2_logic trim3_logic] [trim0_src trim1_src trim2_src trim3_src]" \
+           " out_of_logic" in lines
+    assert "asearch [clk_logic rst_logic start_logic dout_logic] [trim3_logic trim2_logic trim1_logic trim0_logic]" \
+           " search" in lines
+    assert "abridge [clk rst start dout] [clk_logic rst_logic start_logic dout_logic] into_logic" in lines
+    assert {f"xdtrim{bit} trim{bit}_src trim{bit} vdd 0 bench_drive" for bit in range(4)} <= set(lines)
+    model = " ".join(line for line in lines if line.startswith((".model search", "+ lib_args")))
+    assert str(LIBRARIES["shim"]) in model and f'sim_args=["{trim.IMAGE}"]' in model
+    assert str(LIBRARIES["runtime"]) in model and str(LIBRARIES["vpi"]) in model
+
+
+def test_every_bridge_has_its_own_delays():
+    lines = trim.search_deck(ENV, LIBRARIES).splitlines()
+    models = {line.split()[1]: line for line in lines if line.startswith(".model")}
+    bridge = trim.seconds(trim.BRIDGE_DELAY)
+    assert f"rise_delay={bridge} fall_delay={bridge}" in models["into_logic"]
+    assert "in_low=0.9 in_high=0.9" in models["into_logic"]
+    edge = trim.seconds(trim.LOGIC_EDGE)
+    assert f"t_rise={edge} t_fall={edge}" in models["out_of_logic"]
+    assert any(line.endswith(f"delay={trim.seconds(trim.LOGIC_DELAY)}") for line in lines if line.startswith("+"))
+    assert all(delay != 1e-9 for delay in (trim.BRIDGE_DELAY, trim.LOGIC_DELAY, trim.LOGIC_EDGE))
+
+
+def test_search_samples_on_the_edges_that_end_calibration_cycles():
+    lines = trim.search_deck(ENV, LIBRARIES).splitlines()
+    samples = [line.split("at=")[1] for line in lines if line.startswith("meas tran decision")]
+    assert samples == [trim.seconds(trim.edge(first + 1)) for first in trim.CALIBRATION_EDGES]
+    sae = next(line for line in lines if line.startswith("vsae")).split("(")[1].rstrip(")").split()
+    assert float(sae[2]) == pytest.approx(trim.edge(2) + trim.SAE_READ)
+    assert float(sae[2]) + float(sae[3]) + float(sae[5]) == pytest.approx(trim.edge(3) + trim.HOLD)
+    assert float(sae[6]) == pytest.approx(2 * trim.CLOCK)
+    clock = next(line for line in lines if line.startswith("vclk")).split("(")[1].rstrip(")").split()
+    assert float(clock[2]) + float(clock[3]) / 2 == pytest.approx(trim.edge(0))
+    assert float(clock[6]) == pytest.approx(trim.CLOCK)
+    # the latch has the bisections' time to decide before the logic samples dout
+    assert trim.CLOCK - trim.SAE_READ > trim.STOP - trim.SAE_READ
+
+
+def test_search_deck_keeps_trtol_and_lists_the_mismatch_before_its_run():
+    search = trim.search_deck(ENV, LIBRARIES).splitlines()
+    offset = trim.deck(ENV, 7, 0.0016).splitlines()
+    assert search.index("set xtrtol=7") < search.index(f"show m : delvto > {trim.MISMATCH_FILES[0]}") \
+        < next(number for number, line in enumerate(search) if line.startswith("tran "))
+    assert f"show m : delvto > {trim.MISMATCH_FILES[1]}" in offset
+    assert "let code = 7" in offset and "let unpulled = 0.0016" in offset
+
+
+def test_final_code_is_read_at_the_last_point_of_the_run():
+    lines = trim.search_deck(ENV, LIBRARIES).splitlines()
+    final = lines[lines.index("let last = length(time) - 1"):]
+    assert [line for line in final if line.startswith("let pin")] == [f"let pin{bit} = v(trim{bit})[last]"
+                                                                     for bit in range(4)]
+    assert "echo chosen $&trial >> decisions.txt" in final
+
+
+# tools
+
+def fake_tools(tmp_path, monkeypatch, present):
+    for name in ("bin/ngspice", "bin/vvp", "bin/iverilog", *present):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("")
+    monkeypatch.setattr(trim.shutil, "which", lambda tool: str(tmp_path / "bin" / tool))
+
+
+def test_tools_found_in_the_install(tmp_path, monkeypatch):
+    fake_tools(tmp_path, monkeypatch, ["lib/ngspice/ivlng.so", "lib/ngspice/ivlng.vpi", "lib/libvvp.so"])
+    libraries = trim.cosimulation_libraries()
+    assert libraries["shim"] == tmp_path / "lib/ngspice/ivlng.so"
+    assert libraries["runtime"] == tmp_path / "lib/libvvp.so"
+
+
+@pytest.mark.parametrize("tool", ["iverilog", "vvp", "ngspice"])
+def test_missing_tool_fails(monkeypatch, tool):
+    which = trim.shutil.which
+    monkeypatch.setattr(trim.shutil, "which", lambda name: None if name == tool else which(name))
+    with pytest.raises(TrimError, match=f"{tool} is not on PATH"):
+        trim.cosimulation_libraries()
+
+
+@pytest.mark.parametrize("absent", ["ivlng.so", "ivlng.vpi", "libvvp.so"])
+def test_missing_library_fails(tmp_path, monkeypatch, absent):
+    present = [f"lib/ngspice/{name}" for name in ("ivlng.so", "ivlng.vpi", "libvvp.so") if name != absent]
+    fake_tools(tmp_path, monkeypatch, present)
+    with pytest.raises(TrimError, match=absent):
+        trim.cosimulation_libraries()
+
+
+def test_search_and_its_wrapper_compile(tmp_path):
+    trim.compile_search(tmp_path)
+    assert (tmp_path / trim.IMAGE).stat().st_size > 0
+
+
+def test_failed_compile_fails(tmp_path, monkeypatch):
+    (tmp_path / "broken.v").write_text("module lovage_trim_cosim (input clk);\n  wire\nendmodule\n")
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    monkeypatch.setattr(trim, "SOURCES", ("broken.v",))
+    with pytest.raises(TrimError, match="iverilog failed"):
+        trim.compile_search(tmp_path)
+    assert (tmp_path / "search.compile.log").read_text()
+
+
+@pytest.mark.parametrize("output", ["Cannot open shared library /lib/ivlng.so: not found\n",
+                                    "Instance: asearch Message: Warning: mismatched XSPICE/co-simulator input counts:"
+                                    " 4/0.\n",
+                                    "Icarus shim failed to load VVP library\n"])
+def test_logic_that_does_not_run_fails(tmp_path, monkeypatch, output):
+    monkeypatch.setattr(trim.subprocess, "run", lambda *args, **kwargs: trim.subprocess.CompletedProcess(
+        args, 0, stdout="ngspice-45 done\n", stderr=output))
+    with pytest.raises(TrimError, match="did not run"):
+        trim.simulate(str(tmp_path), "search")
+
+
+def test_failed_measure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim.subprocess, "run", lambda *args, **kwargs: trim.subprocess.CompletedProcess(
+        args, 0, stdout=" meas tran pin0 find v(trim0) at=4.65e-08 failed!\n",
+        stderr="Error: measure  pin0  find(AT) : out of interval\n"))
+    with pytest.raises(TrimError, match="ngspice failed"):
+        trim.simulate(str(tmp_path), "search")
+
+
+def test_runs_with_different_mismatch_fail(tmp_path):
+    listing = " BSIM4v5: Berkeley Short Channel IGFET Model-4\n     delvto   0.055086   -0.00357658\n"
+    for name in trim.MISMATCH_FILES:
+        (tmp_path / name).write_text(listing)
+    trim.same_mismatch(str(tmp_path))
+    (tmp_path / trim.MISMATCH_FILES[1]).write_text(listing.replace("0.055086", "0.041377"))
+    with pytest.raises(TrimError, match="different mismatch"):
+        trim.same_mismatch(str(tmp_path))
+    (tmp_path / trim.MISMATCH_FILES[1]).write_text("")
+    with pytest.raises(TrimError, match="lists no device"):
+        trim.same_mismatch(str(tmp_path))
