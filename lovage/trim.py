@@ -260,7 +260,10 @@ def check_search(record, log):
         if sampled.dout != high:
             raise TrimError(f"calibration cycle {cycle} at code {code}: the logic sampled dout = {int(sampled.dout)},"
                             f" but the slice decided {int(high)}")
-    replayed = replay_search([(sampled.code, sampled.dout) for sampled in log.decisions])
+    try:
+        replayed = replay_search([(sampled.code, sampled.dout) for sampled in log.decisions])
+    except TrimError as error:
+        raise TrimError(f"the logic left code {log.done} on trim, and its decisions do not replay: {error}") from None
     if replayed != log.done:
         raise TrimError(f"the logic left code {log.done} on trim, but the tested search reaches code {replayed}"
                         " from the same decisions")
