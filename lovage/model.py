@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 BOLTZMANN = 1.380649e-23
 
@@ -34,7 +35,7 @@ def not_negative(name, value):
     return number(name, value, allow_zero=True)
 
 
-# bitline split
+# bitline and data line
 
 def integration_time(word_line_rise, sense_enable_rise):
     """Time that the cell pulls the bitline, from the word line to sae, both at half swing (s)."""
@@ -48,9 +49,157 @@ def total_capacitance(bitline, data_line):
 
 
 def split(read_current, time, capacitance):
-    """Split = I_read t_int / C_total (V)."""
+    """Split = I_read t_int / C_total (V), the data line's split where the mux is a short."""
     return positive("read current", read_current) * positive("integration time", time) / positive(
         "total capacitance", capacitance)
+
+
+def mux_time_constant(bitline, data_line, conductance):
+    """tau = C_bl C_dl / (G (C_bl + C_dl)), in which the mux equalizes the two lines (s)."""
+    bitline, data_line = positive("bitline capacitance", bitline), positive("data-line capacitance", data_line)
+    conductance = mux_conductance(conductance)
+    if conductance == 0:
+        return math.inf
+    return bitline * data_line / (conductance * (bitline + data_line))
+
+
+def mux_conductance(value):
+    """G of the read mux (S); infinity stands for a short and zero for an open mux."""
+    if not isinstance(value, bool) and isinstance(value, (int, float)) and value == math.inf:
+        return math.inf
+    return not_negative("mux conductance", value)
+
+
+def data_line_split(read_current, time, bitline, data_line, conductance):
+    """Split on the data line at time t after the word line (V).
+
+    The cell pulls I out of C_bl, and the mux's G carries charge from C_dl to C_bl:
+
+        C_bl dV_bl/dt = -I - G (V_bl - V_dl)
+        C_dl dV_dl/dt = G (V_bl - V_dl)
+
+    From both lines at the precharge level at t = 0,
+
+        V_dl(t) = I / (C_bl + C_dl) (t - tau (1 - exp(-t / tau))),    tau = C_bl C_dl / (G (C_bl + C_dl))
+    """
+    current, time = positive("read current", read_current), positive("integration time", time)
+    tau = mux_time_constant(bitline, data_line, conductance)
+    total = bitline + data_line
+    if tau == 0:
+        return current * time / total
+    if tau == math.inf:
+        return 0.0
+    x = time / tau
+    # t - tau (1 - e^-x) = tau (x + expm1(-x)), which cancels below x = 1e-3, so its series is taken there
+    lag = x * x / 2 - x ** 3 / 6 + x ** 4 / 24 if x < 1e-3 else x + math.expm1(-x)
+    return current / total * tau * lag
+
+
+def bitline_split(read_current, time, bitline, data_line, conductance):
+    """Split on the bitline at time t (V): the data line's and the I tau / C_bl (1 - exp(-t / tau)) across the mux."""
+    current, time = positive("read current", read_current), positive("integration time", time)
+    tau = mux_time_constant(bitline, data_line, conductance)
+    if tau == 0:
+        across = 0.0
+    elif tau == math.inf:
+        across = current * time / bitline
+    else:
+        across = -current * tau / bitline * math.expm1(-time / tau)
+    return data_line_split(current, time, bitline, data_line, conductance) + across
+
+
+@dataclass(frozen=True)
+class Mux:
+    """The pfet read mux in a read.
+
+    conductance is G measured with its gate at ground and its channel at reference_level (S, V), threshold
+    the magnitude of its threshold (V), channel the capacitance of its channel (F), and start_level the
+    level of both lines when the word line rises (V).
+    """
+    conductance: float
+    reference_level: float
+    threshold: float
+    channel: float
+    start_level: float
+
+    def __post_init__(self):
+        not_negative("mux conductance", self.conductance)
+        not_negative("mux threshold", self.threshold)
+        not_negative("mux channel capacitance", self.channel)
+        positive("mux overdrive", number("reference level", self.reference_level, allow_zero=True) - self.threshold)
+        number("start level", self.start_level, allow_zero=True)
+
+    def conductance_at(self, level, gate):
+        """Triode conductance, which follows the overdrive level - gate - |Vt| (S)."""
+        overdrive = max(0.0, level - gate - self.threshold)
+        return self.conductance * overdrive / (self.reference_level - self.threshold)
+
+    def released(self, level, gate, next_gate):
+        """Charge that the channel gives up while the gate rises from gate to next_gate (C).
+
+        The channel holds C_ch times the overdrive and gives it up as the gate rises, until it pinches off at
+        level - |Vt|.
+        """
+        cutoff = level - self.threshold
+        return self.channel * (min(next_gate, cutoff) - min(gate, cutoff))
+
+
+def line_drops(common, across, bitline, data_line):
+    """Drops of the bitline and the data line (V, V) from their common drop and the difference across the mux."""
+    total = bitline + data_line
+    return common + data_line * across / total, common - bitline * across / total
+
+
+def two_capacitor_interval(common, across, current, conductance, step, bitline, data_line):
+    """Common drop of both lines and the difference across the mux after `step` at constant I and G (V, V)."""
+    total = bitline + data_line
+    common += current * step / total
+    if conductance == 0:
+        return common, across + current * step / bitline
+    tau = bitline * data_line / (conductance * total)
+    settled = current * tau / bitline
+    return common, settled + (across - settled) * math.exp(-step / tau)
+
+
+def read_splits(times, currents, gates, bitline, data_line, mux):
+    """Splits on the bitline and the data line at the last of `times` (V, V).
+
+    The cell current and the mux's gate are given at each time and held at the mean of their ends over each
+    interval, which the two-capacitor equation solves, so a constant current and conductance give
+    data_line_split. The mux's conductance falls as the pulled lines fall and as its gate rises. The
+    pulled side's channel pinches off first as the gate rises, so the other side's keeps releasing charge
+    into its bitline and data line, half to each, and that adds to both splits.
+    """
+    bitline, data_line = positive("bitline capacitance", bitline), positive("data-line capacitance", data_line)
+    if not isinstance(mux, Mux):
+        raise ModelError(f"the mux must be a Mux, not {mux!r}")
+    try:
+        points = [(float(t), float(i), float(g)) for t, i, g in zip(times, currents, gates)]
+    except (TypeError, ValueError):
+        raise ModelError("a time, current or gate level is not a number") from None
+    if len(points) < 2 or not len(points) == len(times) == len(currents) == len(gates):
+        raise ModelError("the read needs two or more times, each with a current and a gate level")
+    for time, current, gate in points:
+        not_negative("time", time)
+        not_negative("cell current", current)
+        if not math.isfinite(gate):
+            raise ModelError(f"the mux gate is {gate}")
+
+    common, across = 0.0, 0.0
+    for (t0, i0, g0), (t1, i1, g1) in zip(points, points[1:]):
+        step = t1 - t0
+        if not step > 0:
+            raise ModelError("the read's times must rise")
+        level = mux.start_level - sum(line_drops(common, across, bitline, data_line)) / 2
+        conductance = mux.conductance_at(level, (g0 + g1) / 2)
+        common, across = two_capacitor_interval(common, across, (i0 + i1) / 2, conductance, step, bitline, data_line)
+
+        # the unpulled side's channel gives up more charge, half to each of its lines
+        level = mux.start_level - sum(line_drops(common, across, bitline, data_line)) / 2
+        extra = mux.released(mux.start_level, g0, g1) - mux.released(level, g0, g1)
+        common += extra / (bitline + data_line)
+        across += extra / 2 * (1 / bitline - 1 / data_line)
+    return line_drops(common, across, bitline, data_line)
 
 
 # threshold mismatch
@@ -103,10 +252,26 @@ def offset_sigma(input_pair, latch_pair, reset_pair, gain, load):
 
 # trim quantization
 
-def trim_step(unit_capacitance, node_capacitance, gm_over_id):
-    """Offset moved by one trim unit: (C_unit / C_node) / (gm / ID)."""
-    ratio = positive("unit capacitance", unit_capacitance) / positive("node capacitance", node_capacitance)
-    return ratio / positive("gm/ID", gm_over_id)
+def node_offset(capacitance_di, capacitance_dib, gm_over_id):
+    """Offset from unequal integration nodes: ln(C_di / C_dib) / (gm / ID) (V).
+
+    Both nodes fall from the same level to the latch's threshold together, so their currents stand in the
+    ratio of their capacitances, and the input pair cancels that ratio with ln(C_di / C_dib) / (gm / ID).
+    """
+    ratio = positive("capacitance of di", capacitance_di) / positive("capacitance of dib", capacitance_dib)
+    return math.log(ratio) / positive("gm/ID", gm_over_id)
+
+
+def range_step(low_offset, high_offset, codes):
+    """Mean step over a range of codes, from the offsets at its ends (V)."""
+    try:
+        low, high = float(low_offset), float(high_offset)
+    except (TypeError, ValueError):
+        raise ModelError("an offset at the ends of the trim range is not a number") from None
+    step = (high - low) / positive("codes", codes)
+    if not math.isfinite(step) or step <= 0:
+        raise ModelError(f"the trim range runs from {low_offset!r} to {high_offset!r}, not upward")
+    return step
 
 
 def step_mismatch(step, unit_relative_sigma, units):
@@ -186,18 +351,26 @@ def log10_bit_error_rate(q):
             + math.log10(0.5))
 
 
-def error_rate_against_timing(read_current, capacitance, sigma, times):
-    """(integration time, split, log10 BER) for each sae timing, the split growing linearly with time."""
+def split_at(read_current, time, capacitance, bitline=None, conductance=math.inf):
+    """Data line's split at time t: I t / C where the mux is a short, otherwise the two-capacitor equation."""
+    if bitline is None or mux_conductance(conductance) == math.inf:
+        return split(read_current, time, capacitance)
+    data_line = positive("total capacitance", capacitance) - positive("bitline capacitance", bitline)
+    return data_line_split(read_current, time, bitline, data_line, conductance)
+
+
+def error_rate_against_timing(read_current, capacitance, sigma, times, bitline=None, conductance=math.inf):
+    """(integration time, split, log10 BER) for each sae timing."""
     rows = []
     for time in times:
-        volts = split(read_current, time, capacitance)
+        volts = split_at(read_current, time, capacitance, bitline, conductance)
         rows.append((float(time), volts, log10_bit_error_rate(q_factor(volts, sigma))))
     if not rows:
         raise ModelError("no sae timing given")
     return rows
 
 
-def time_for_error_rate(read_current, capacitance, sigma, log10_target):
+def time_for_error_rate(read_current, capacitance, sigma, log10_target, bitline=None, conductance=math.inf):
     """Integration time at which the error rate falls to 10^log10_target."""
     target = float(log10_target)
     if not math.isfinite(target) or target >= math.log10(0.5):
@@ -211,6 +384,20 @@ def time_for_error_rate(read_current, capacitance, sigma, log10_target):
             low = middle
         else:
             high = middle
-    q = (low + high) / 2
-    return q * positive("total sigma", sigma) * positive("total capacitance", capacitance) / positive(
-        "read current", read_current)
+    needed = (low + high) / 2 * positive("total sigma", sigma)
+    current, capacitance = positive("read current", read_current), positive("total capacitance", capacitance)
+    if bitline is None or mux_conductance(conductance) == math.inf:
+        return needed * capacitance / current
+
+    # the data line trails I t / C by at most tau, so the time lies below that sum
+    if mux_conductance(conductance) == 0:
+        raise ModelError("an open mux never splits the data line")
+    data_line = capacitance - positive("bitline capacitance", bitline)
+    low, high = 0.0, needed * capacitance / current + mux_time_constant(bitline, data_line, conductance)
+    for _ in range(100):
+        middle = (low + high) / 2
+        if middle > 0 and data_line_split(current, middle, bitline, data_line, conductance) >= needed:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2

@@ -5,32 +5,46 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy
+
 from lovage import model
 from lovage.benchgen import BENCH_DRIVE
+from lovage.waveform import WaveformError, load_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SENSEAMP = os.path.join(ROOT, "spice", "senseamp.spice")
 BITCELL = os.path.join(ROOT, "spice", "bitcell.spice")
+COLUMN = os.path.join(ROOT, "spice", "column.spice")
 
-# read timing (s): the header first, precharge released with the read mux, then the word line of row 1 and sae,
-# which closes the mux. The header turns well before the word line, where the cell supply must be at VDD.
+# read timing (s): the header first, then cs, then precharge released with the read mux 0.7 ns before the word
+# line of row 1, and sae, which closes the mux. The release kicks the bitline and the data line, and cs's rise
+# kicks bl through the array wire, so both settle before the word line rises.
 HEADER = 0.1e-9
-CS = 2.6e-9
-RELEASE = 3.0e-9
+CS = 1.5e-9
+RELEASE = 2.4e-9
 WORD_LINE = 3.1e-9
 SAE_DELAY = 0.2e-9
 EDGE = 60e-12
-STOP = 5.0e-9
+# pulses hold their level past the end of every deck
+HOLD = 20e-9
 
-# charge taken from bl0 with the word lines off, about a read's split: first with the read mux open, then
-# with the mux closed at sae, which leaves the bitline alone
-PULL_START = 3.1e-9
+# charge pulls with the word lines off, each about a read's split and each from the precharge level: from
+# bl0 with the read mux open, at the word line's time, then with the mux closed, precharge released again and
+# sae low, from bl0 and from dl
 PULL_TIME = 0.2e-9
 PULL_CURRENT = 50e-6
-SETTLED = 3.9e-9
-SAE_CLOSE = 4.0e-9
-SECOND_PULL = 4.6e-9
-SECOND_SETTLED = 5.2e-9
+BEFORE = 20e-12
+OPEN_PULL = WORD_LINE
+OPEN_SETTLED = 3.9e-9
+RESTORE = 4.0e-9
+MUX_CLOSE = 4.3e-9
+SECOND_RELEASE = 4.6e-9
+BITLINE_PULL = SECOND_RELEASE + WORD_LINE - RELEASE
+BITLINE_SETTLED = BITLINE_PULL + 0.6e-9
+DATA_LINE_PULL = BITLINE_SETTLED + 0.1e-9
+DATA_LINE_SETTLED = DATA_LINE_PULL + 0.6e-9
+PULLS = {"open": (OPEN_PULL, OPEN_SETTLED), "bitline": (BITLINE_PULL, BITLINE_SETTLED),
+         "data_line": (DATA_LINE_PULL, DATA_LINE_SETTLED)}
 
 # the latch engages once the integration nodes have fallen about an nfet threshold, so the noise is taken
 # half way down
@@ -54,7 +68,20 @@ ROWS = 16
 READ_ROW = 1
 MAX_STEP = 10e-12
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# the cell's current against its local word line, swept through cs; the read mux's threshold is taken
+# with MUX_ACROSS over it, as in a read
+WORD_LINE_STEP = 5e-3
+MUX_ACROSS = 0.1
+# the model's own time step through the read
+MODEL_STEP = 0.25e-12
+
+# integration nodes: their capacitance from the admittance at one frequency, well above the bias inductors'
+# corner and below the mux's, at the codes that set the trim range
+NODE_FREQUENCY = 1e8
+TRIM_CODES = (0, 8, 15)
+
+# a figure line, with the window or the time that .meas adds after it
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(?:\s+(?:from|to|at)=\s*\S+)*\s*$")
 
 
 class BenchError(Exception):
@@ -96,18 +123,39 @@ def seconds(value):
     return f"{value:.6g}"
 
 
-# cell read current
+# cell read current and read mux
 
-def cell_deck(env, netlist):
+def mux_device():
+    lines = instance_lines(COLUMN)
+    if "xmr" not in lines:
+        raise BenchError(f"{COLUMN} has no read mux xmr")
+    return lines["xmr"]
+
+
+def cell_deck(env, netlist, mux):
     vdd = env["SIGNOFF_VDD"]
-    lines = head("model: read current of one cell", env, netlist)
+    lines = head("model: read current of one cell against its word line, and the read mux's threshold and channel", env,
+                 netlist)
     lines += [f"vdd vdd 0 {vdd}", f"vbl bl 0 {vdd}", f"vblb blb 0 {vdd}", "vwlb wlb 0 0", f"vcs cs 0 {vdd}",
               f"vcell vcell 0 {vdd}",
               "xcell bl blb wlb cs vcell vdd 0 lovage_bitcell",
-              f".nodeset v(xcell.q)=0 v(xcell.qb)={vdd}",
+              f".nodeset v(xcell.q)=0 v(xcell.qb)={vdd}", "",
+              "* the read mux on, with its gate at ground, and off, for its threshold and its channel",
+              f"vmux_source mux_source 0 {vdd}", f"vmux_drain mux_drain 0 {float(vdd) - MUX_ACROSS:g}",
+              f"xmux mux_drain 0 mux_source vdd {' '.join(mux[5:])}",
+              f"xmux_off mux_drain vdd mux_source vdd {' '.join(mux[5:])}", "",
               ".control", "op",
               "let read_current = -i(vbl)", "let q = v(xcell.q)", "let qb = v(xcell.qb)",
+              f"let mux_vth = abs(@m.xmux.m{mux[5]}[vth])",
+              f"let mux_channel = @m.xmux.m{mux[5]}[cgg] - @m.xmux_off.m{mux[5]}[cgg]",
               "echo read_current = $&read_current", "echo cell_q = $&q", "echo cell_qb = $&qb",
+              "echo mux_threshold = $&mux_vth", "echo mux_channel = $&mux_channel",
+              "* cs supplies the local word line, so the sweep takes the word line through its swing",
+              f"dc vcs 0 {vdd} {WORD_LINE_STEP:g}",
+              "let swept_q = vecmax(v(xcell.q))",
+              "echo swept_q = $&swept_q",
+              "let swept_current = -i(vbl)",
+              "wrdata cell_current.txt v(xcell.lwl) swept_current",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -115,10 +163,20 @@ def cell_deck(env, netlist):
 # column and slice, for the charge measurement and the read
 
 def pulse(vdd, start):
-    return f"pulse(0 {vdd} {seconds(start)} {seconds(EDGE)} {seconds(EDGE)} {seconds(2 * STOP)} {seconds(4 * STOP)})"
+    return f"pulse(0 {vdd} {seconds(start)} {seconds(EDGE)} {seconds(EDGE)} {seconds(HOLD)} {seconds(2 * HOLD)})"
 
 
-def column_and_slice(env, word_line, sae_start):
+def steps(vdd, start, changes):
+    """PWL from level `start` (0 or 1) through each (time, level) change, with bench edges."""
+    points, level = [f"0 {vdd if start else 0}"], start
+    for time, new in changes:
+        points += [f"{seconds(time)} {vdd if level else 0}", f"{seconds(time + EDGE)} {vdd if new else 0}"]
+        level = new
+    return f"pwl({' '.join(points)})"
+
+
+def column_and_slice(env, word_line, sae_start, precharge, mux):
+    """Column 0 with its cells and the slice; precharge and mux are the (time, level) changes of pre_b and sel_b."""
     vdd = env["SIGNOFF_VDD"]
     lines = [*BENCH_DRIVE, "",
              ".subckt word_line_invert in out vdd vss",
@@ -128,13 +186,11 @@ def column_and_slice(env, word_line, sae_start):
              f"vdd vdd 0 {vdd}", f"vddc vddc 0 {env['SIGNOFF_VDDC']}", f"vdrive drive 0 {vdd}", ""]
 
     # timing sources through inverter pairs
-    for name, start in (("rdc0", HEADER), ("cs0", CS), ("pre_b0", RELEASE), ("pre_b", RELEASE),
-                        ("sae", sae_start)):
-        lines += [f"v{name} {name}_src 0 {pulse(vdd, start)}", f"xd{name} {name}_src {name} drive 0 bench_drive"]
-    select = [f"0 {vdd}", f"{seconds(RELEASE)} {vdd}", f"{seconds(RELEASE + EDGE)} 0", f"{seconds(sae_start)} 0",
-              f"{seconds(sae_start + EDGE)} {vdd}"]
-    lines += [f"vsel_b0 sel_b0_src 0 pwl({' '.join(select)})", "xdsel_b0 sel_b0_src sel_b0 drive 0 bench_drive",
-              f"vwl wl_src 0 {word_line}", "xdwl wl_src wl drive 0 bench_drive",
+    for name, source in (("rdc0", pulse(vdd, HEADER)), ("cs0", pulse(vdd, CS)), ("pre_b0", steps(vdd, 0, precharge)),
+                         ("pre_b", steps(vdd, 0, precharge)), ("sae", pulse(vdd, sae_start)),
+                         ("sel_b0", steps(vdd, 1, mux))):
+        lines += [f"v{name} {name}_src 0 {source}", f"xd{name} {name}_src {name} drive 0 bench_drive"]
+    lines += [f"vwl wl_src 0 {word_line}", "xdwl wl_src wl drive 0 bench_drive",
               "xiwl wl wlb_read vdd 0 word_line_invert",
               "vwlr wlr_src 0 0", "xdwlr wlr_src wlr drive 0 bench_drive",
               "xiwlr wlr wlb_rest vdd 0 word_line_invert", ""]
@@ -164,22 +220,30 @@ def column_and_slice(env, word_line, sae_start):
 
 # bitline and data-line capacitance
 
+def pull(start):
+    end = start + PULL_TIME
+    return [f"{seconds(start)} 0", f"{seconds(start + EDGE / 6)} {PULL_CURRENT:g}", f"{seconds(end)} {PULL_CURRENT:g}",
+            f"{seconds(end + EDGE / 6)} 0"]
+
+
 def charge_deck(env, netlist):
-    vdd = env["SIGNOFF_VDD"]
-    lines = head("model: capacitance of the bitline and the data line", env, netlist)
-    lines += column_and_slice(env, "0", SAE_CLOSE)
-    pulls = []
-    for start in (PULL_START, SECOND_PULL):
-        end = start + PULL_TIME
-        pulls += [f"{seconds(start)} 0", f"{seconds(start + EDGE / 6)} {PULL_CURRENT:g}",
-                  f"{seconds(end)} {PULL_CURRENT:g}", f"{seconds(end + EDGE / 6)} 0"]
-    lines += [f"ipull bl0 0 pwl(0 0 {' '.join(pulls)})", ""]
-    for label, when in (("open_before", PULL_START - 20e-12), ("open_after", SETTLED),
-                        ("closed_before", SECOND_PULL - 20e-12), ("closed_after", SECOND_SETTLED)):
-        for name, node in (("bl", "v(bl0)"), ("blb", "v(blb0)"), ("dl", "v(xslice.dl)"), ("dlb", "v(xslice.dlb)")):
-            lines.append(f".meas tran {name}_{label} find {node} at={seconds(when)}")
-    lines += [".save v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb)",
-              f".tran {seconds(MAX_STEP)} {seconds(SECOND_SETTLED + 50e-12)} 0 {seconds(MAX_STEP)}", ".end"]
+    lines = head("model: capacitance of the bitline and the data line, and the read mux's conductance", env, netlist)
+    stop = DATA_LINE_SETTLED + 50e-12
+    lines += column_and_slice(env, "0", 2 * stop, [(RELEASE, 1), (RESTORE, 0), (SECOND_RELEASE, 1)],
+                              [(RELEASE, 0), (MUX_CLOSE, 1)])
+    lines += [f"ipull bl0 0 pwl(0 0 {' '.join(pull(OPEN_PULL) + pull(BITLINE_PULL))})",
+              f"ipull_dl xslice.dl 0 pwl(0 0 {' '.join(pull(DATA_LINE_PULL))})", ""]
+    for label, (start, settled) in PULLS.items():
+        for when, time in (("before", start - BEFORE), ("after", settled)):
+            for name, node in (("bl", "v(bl0)"), ("blb", "v(blb0)"), ("dl", "v(xslice.dl)"),
+                               ("dlb", "v(xslice.dlb)")):
+                lines.append(f".meas tran {name}_{label}_{when} find {node} at={seconds(time)}")
+
+    # voltage across the open mux, summed over both sides, so that an equalizer across either pair drops out
+    lines += ["bacross across 0 v=v(bl0)+v(blb0)-v(xslice.dl)-v(xslice.dlb)",
+              f".meas tran across_open integ v(across) from={seconds(OPEN_PULL - BEFORE)} to={seconds(OPEN_SETTLED)}",
+              ".save v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(across)",
+              f".tran {seconds(MAX_STEP)} {seconds(stop)} 0 {seconds(MAX_STEP)}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -189,29 +253,35 @@ def read_deck(env, netlist):
     vdd = env["SIGNOFF_VDD"]
     lines = head("model: one read of the slice with its column", env, netlist)
     stop = WORD_LINE + SAE_DELAY + 0.3e-9
-    lines += column_and_slice(env, pulse(vdd, WORD_LINE), WORD_LINE + SAE_DELAY)
+    sae = WORD_LINE + SAE_DELAY
+    lines += column_and_slice(env, pulse(vdd, WORD_LINE), sae, [(RELEASE, 1)], [(RELEASE, 0), (sae, 1)])
     half = float(vdd) / 2
     lines += [f".meas tran word_line_rise when v(xr{READ_ROW}.lwl)={half:g} rise=1",
               f".meas tran sense_enable_rise when v(sae)={half:g} rise=1"]
     for name, node in (("bl", "v(bl0)"), ("blb", "v(blb0)"), ("dl", "v(xslice.dl)"), ("dlb", "v(xslice.dlb)")):
         lines.append(f".meas tran {name}_at find {node} when v(sae)={half:g} rise=1")
     lines += [f".meas tran vc_at find v(vc0) when v(xr{READ_ROW}.lwl)={half:g} rise=1",
-              f".save v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(sae) v(vc0) v(xr{READ_ROW}.lwl)",
-              f".tran {seconds(MAX_STEP)} {seconds(stop)} 0 {seconds(MAX_STEP)}", ".end"]
+              f".save v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(sae) v(sel_b0) v(vc0) v(xr{READ_ROW}.lwl)",
+              f".tran {seconds(MAX_STEP)} {seconds(stop)} 0 {seconds(MAX_STEP)}",
+              ".control", "run", f"wrdata read_drive.txt v(xr{READ_ROW}.lwl) v(sel_b0)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # amplifier noise at its integration bias
 
-def amplifier_lines():
-    """Instance lines of lovage_senseamp by lower-case name, read once."""
+def instance_lines(path):
+    """Instance lines of a block by lower-case name."""
     try:
-        with open(SENSEAMP) as handle:
+        with open(path) as handle:
             text = handle.read()
     except OSError as error:
-        raise BenchError(f"cannot read {SENSEAMP}: {error.strerror}") from None
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
     return {words[0].lower(): words for words in (line.split() for line in text.splitlines())
             if words and words[0][:1].lower() == "x"}
+
+
+def amplifier_lines():
+    return instance_lines(SENSEAMP)
 
 
 def amplifier_devices(lines):
@@ -246,7 +316,7 @@ def noise_deck(env, devices):
     except OSError as error:
         raise BenchError(f"cannot read the header: {error.strerror}") from None
     vdd = float(env["SIGNOFF_VDD"])
-    left, right, unit = (devices[name] for name in ("xinl", "xinr", "xa0_0"))
+    left, right = devices["xinl"], devices["xinr"]
 
     # the stops are on through integration, so their gate goes to sae
     nodes = {"vss": "0", "armed": "sae"}
@@ -264,22 +334,81 @@ def noise_deck(env, devices):
              *tail,
              f"xinl di dl tail 0 {left[5]} {' '.join(left[6:])}",
              f"xinr dib dlb tail 0 {right[5]} {' '.join(right[6:])}",
-             "* one trim channel with its drive low and one with it high, for the switched capacitance",
-             "vzero zero 0 0", f"vgate gate_on 0 {vdd - INTEGRATION_DROP:g}", f"vhigh high 0 {vdd}",
-             f"xon zero gate_on zero 0 {unit[5]} {' '.join(unit[6:])}",
-             f"xoff high gate_on high 0 {unit[5]} {' '.join(unit[6:])}",
              ".control", "op",
-             "let gm = @m.xinl.msky130_fd_pr__nfet_01v8[gm]",
-             "let id = @m.xinl.msky130_fd_pr__nfet_01v8[id]",
-             "let vth = @m.xinl.msky130_fd_pr__nfet_01v8[vth]",
-             "let con = @m.xon.msky130_fd_pr__nfet_01v8[cgg]",
-             "let coff = @m.xoff.msky130_fd_pr__nfet_01v8[cgg]",
+             f"let gm = @m.xinl.m{left[5]}[gm]",
+             f"let id = @m.xinl.m{left[5]}[id]",
+             f"let vth = @m.xinl.m{left[5]}[vth]",
              "echo input_gm = $&gm", "echo input_id = $&id", "echo input_vth = $&vth",
-             "echo channel_on_c = $&con", "echo channel_off_c = $&coff",
              f"noise v(di,dib) vdl dec 20 {NOISE_START:g} {NOISE_STOP:g}",
              "setplot noise1", "wrdata input_noise.txt inoise_spectrum",
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# integration nodes of the extracted amplifier
+
+def amplifier_node(netlist, name):
+    """Name of an amplifier node inside the slice instance, flat where the slice is extracted."""
+    return f"xslice.xsa_{name}" if not has_subcircuit(netlist, "lovage_senseamp") else f"xslice.xsa.{name}"
+
+
+def code_levels(code, vdd):
+    return [vdd if code >> bit & 1 else "0" for bit in range(4)]
+
+
+def node_deck(env, netlist):
+    """Admittance of di and dib at each trim code, in a read's state with sae high and the latch not yet moving."""
+    vdd = env["SIGNOFF_VDD"]
+    bias = float(vdd) - INTEGRATION_DROP
+    di, dib, setb, resetb = (amplifier_node(netlist, name) for name in ("di", "dib", "setb", "resetb"))
+    lines = head("model: capacitance of the amplifier's integration nodes at the trim codes", env, netlist,
+                 with_bitcell=False)
+    lines += [f"vdd vdd 0 {vdd}", f"vddc vddc 0 {env['SIGNOFF_VDDC']}"]
+    for column in range(4):
+        lines += [f"vbl{column} bl{column} 0 {vdd}", f"vblb{column} blb{column} 0 {vdd}",
+                  f"vrdc{column} rdc{column} 0 0", f"vpre_b{column} pre_b{column} 0 {vdd}",
+                  f"vsel_b{column} sel_b{column} 0 {0 if column == 0 else vdd}"]
+    levels = code_levels(TRIM_CODES[0], vdd)
+    lines += [f"vpre_b pre_b 0 {vdd}", "vwen wen 0 0", f"vsae sae 0 {vdd}", "vcal cal 0 0", "vdin din 0 0",
+              *(f"vt{bit} trim{bit} 0 {level}" for bit, level in enumerate(levels)),
+              "xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vc0 vc1 vc2 vc3",
+              "+ rdc0 rdc1 rdc2 rdc3 pre_b0 pre_b1 pre_b2 pre_b3 sel_b0 sel_b1 sel_b2 sel_b3",
+              "+ pre_b wen sae cal din trim0 trim1 trim2 trim3 dout vdd vddc 0 lovage_slice", "",
+              "* inductors hold the integration nodes half way down and the latch outputs high, as in",
+              "* integration, and let them float at the measuring frequency",
+              f"vbias bias 0 {bias:g}", f"ldi {di} bias 1", f"ldib {dib} bias 1",
+              f"lsetb {setb} vdd 1", f"lresetb {resetb} vdd 1",
+              f"idi 0 {di} dc 0 ac 1", f"idib 0 {dib} dc 0 ac 0", "",
+              ".control"]
+    for code in TRIM_CODES:
+        lines += [f"alter vt{bit} dc={level}" for bit, level in enumerate(code_levels(code, vdd))]
+        for source, (on, off) in (("di", ("idi", "idib")), ("dib", ("idib", "idi"))):
+            lines += [f"alter {on} acmag=1", f"alter {off} acmag=0",
+                      f"ac lin 1 {NODE_FREQUENCY:g} {NODE_FREQUENCY:g}"]
+            for node, net in (("di", di), ("dib", dib)):
+                name = f"z{code}_{source}_{node}"
+                lines += [f"let {name}_re = real(v({net}))", f"let {name}_im = imag(v({net}))",
+                          f"echo {name}_re = $&{name}_re", f"echo {name}_im = $&{name}_im"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def node_names():
+    return [f"z{code}_{source}_{node}_{part}" for code in TRIM_CODES for source in ("di", "dib")
+            for node in ("di", "dib") for part in ("re", "im")]
+
+
+def node_capacitance(values, code):
+    """Capacitance of di and dib as both fall together (F, F), from the inverse of the impedance matrix."""
+    z = [[complex(values[f"z{code}_{source}_{node}_re"], values[f"z{code}_{source}_{node}_im"])
+          for source in ("di", "dib")] for node in ("di", "dib")]
+    determinant = z[0][0] * z[1][1] - z[0][1] * z[1][0]
+    if determinant == 0:
+        raise BenchError(f"node.sp: the impedance matrix at code {code} is singular")
+    admittance = [[z[1][1] / determinant, -z[0][1] / determinant], [-z[1][0] / determinant, z[0][0] / determinant]]
+    omega = 2 * math.pi * NODE_FREQUENCY
+    return tuple(model.positive(f"node capacitance at code {code}", (row[0] + row[1]).imag / omega)
+                 for row in admittance)
 
 
 # running
@@ -358,32 +487,69 @@ def measure(env, devices):
     if not has_subcircuit(netlist, "lovage_slice"):
         raise BenchError("the netlist holds no lovage_slice")
     decks = {"read": read_deck(env, netlist), "charge": charge_deck(env, netlist),
-             "cell": cell_deck(env, netlist), "noise": noise_deck(env, devices)}
+             "cell": cell_deck(env, netlist, mux_device()), "noise": noise_deck(env, devices),
+             "node": node_deck(env, netlist)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         logs = dict(zip(decks, pool.map(lambda item: run(folder, *item), decks.items())))
 
     vdd = float(env["SIGNOFF_VDD"])
-    cell = figures(logs["cell"], ("read_current", "cell_q", "cell_qb"), "cell.sp")
-    if cell["cell_q"] > 0.25 * vdd or cell["cell_qb"] < 0.5 * float(env["SIGNOFF_VDDC"]):
-        raise BenchError(f"cell.sp: the cell did not hold 0 (q {cell['cell_q']:.3f} V, qb {cell['cell_qb']:.3f} V)")
-    names = [f"{node}_{state}_{when}" for node in ("bl", "blb", "dl", "dlb") for state in ("open", "closed")
+    cell = figures(logs["cell"], ("read_current", "cell_q", "cell_qb", "mux_threshold", "mux_channel", "swept_q"),
+                   "cell.sp")
+    if max(cell["cell_q"], cell["swept_q"]) > 0.25 * vdd or cell["cell_qb"] < 0.5 * float(env["SIGNOFF_VDDC"]):
+        raise BenchError(f"cell.sp: the cell did not hold 0 (q {cell['cell_q']:.3f} V and {cell['swept_q']:.3f} V "
+                         f"in the sweep, qb {cell['cell_qb']:.3f} V)")
+    names = [f"{node}_{label}_{when}" for node in ("bl", "blb", "dl", "dlb") for label in PULLS
              for when in ("before", "after")]
     measured = {"cell": cell,
-                "charge": figures(logs["charge"], names, "charge.sp"),
+                "charge": figures(logs["charge"], (*names, "across_open"), "charge.sp"),
                 "read": figures(logs["read"], ("word_line_rise", "sense_enable_rise", "bl_at", "blb_at", "dl_at",
                                                "dlb_at", "vc_at"), "read.sp"),
-                "noise": figures(logs["noise"], ("input_gm", "input_id", "input_vth", "channel_on_c",
-                                                 "channel_off_c"), "noise.sp")}
+                "noise": figures(logs["noise"], ("input_gm", "input_id", "input_vth"), "noise.sp"),
+                "node": figures(logs["node"], node_names(), "node.sp")}
     measured["spectrum"] = spectrum(os.path.join(folder, "input_noise.txt"))
+    measured["cell_current"] = cell_current(os.path.join(folder, "cell_current.txt"), cell["read_current"])
+    measured["drive"] = table(os.path.join(folder, "read_drive.txt"), ("word_line", "mux_gate"))
     flat = not has_subcircuit(netlist, "lovage_senseamp")
     measured["wire"] = wire_capacitance(netlist, "xsa_dib") if flat else 0.0
     return measured
 
 
-def fall(values, high, low, state):
+def table(path, names):
+    try:
+        return load_wrdata(path, names)
+    except WaveformError as error:
+        raise BenchError(str(error)) from None
+
+
+def cell_current(path, read_current):
+    """The cell's current against its word line (V, A); it must end at the read current.
+
+    Below the pfet's threshold the local word line barely follows cs, so points where it has not risen are
+    dropped.
+    """
+    data = table(path, ("word_line", "current"))
+    word_line, current = [], []
+    for level, value in zip(data["word_line"][1], data["current"][1]):
+        if not word_line or level > word_line[-1]:
+            word_line.append(float(level))
+            current.append(float(value))
+    if len(word_line) < 2 or word_line[-1] - word_line[0] < 0.5 * float(data["word_line"][0][-1]):
+        raise BenchError(f"{path}: the word line does not rise through the sweep")
+    if abs(current[-1] - read_current) > 0.01 * read_current:
+        raise BenchError(f"{path}: the sweep ends at {current[-1] * 1e6:.2f} uA, not at the read current")
+    return word_line, current
+
+
+def fall(values, high, low, label):
     """Drop of high - low over a pull (V)."""
-    return ((values[f"{high}_{state}_before"] - values[f"{low}_{state}_before"])
-            - (values[f"{high}_{state}_after"] - values[f"{low}_{state}_after"]))
+    return ((values[f"{high}_{label}_before"] - values[f"{low}_{label}_before"])
+            - (values[f"{high}_{label}_after"] - values[f"{low}_{label}_after"]))
+
+
+def common_fall(values, first, second, label):
+    """Drop of first + second over a pull (V)."""
+    return ((values[f"{first}_{label}_before"] + values[f"{second}_{label}_before"])
+            - (values[f"{first}_{label}_after"] + values[f"{second}_{label}_after"]))
 
 
 def gate_area(lines, pattern):
@@ -396,6 +562,20 @@ def gate_area(lines, pattern):
     return total
 
 
+def read_inputs(measured):
+    """Times from the word line's start to sae, with the cell's current and the mux's gate at each."""
+    word_line_time, word_line = measured["drive"]["word_line"]
+    gate_time, gate = measured["drive"]["mux_gate"]
+    levels, currents = measured["cell_current"]
+    end = measured["read"]["sense_enable_rise"]
+    if not WORD_LINE < end <= min(word_line_time[-1], gate_time[-1]):
+        raise BenchError("read.sp: the written word line and mux gate do not span the read")
+    count = int(math.ceil((end - WORD_LINE) / MODEL_STEP))
+    times = [WORD_LINE + (end - WORD_LINE) * k / count for k in range(count + 1)]
+    cell = numpy.interp(numpy.interp(times, word_line_time, word_line), levels, currents)
+    return times, cell, numpy.interp(times, gate_time, gate)
+
+
 def main():
     try:
         env = environment()
@@ -404,17 +584,29 @@ def main():
         measured = measure(env, devices)
         cell, charge, read, noise = (measured[name] for name in ("cell", "charge", "read", "noise"))
 
-        # block parameters
+        # block parameters. The bitline's capacitance comes from the charge left on its pair, which an
+        # equalizer cannot move, and the pair couples by under a femtofarad. The data lines couple by several
+        # femtofarads, so the data line's comes from the pair's difference.
         charge_taken = PULL_CURRENT * PULL_TIME
-        total = charge_taken / fall(charge, "dl", "dlb", "open")
-        bitline = charge_taken / fall(charge, "bl", "blb", "closed")
-        data_line = total - bitline
+        bitline = charge_taken / common_fall(charge, "bl", "blb", "bitline")
+        data_line = charge_taken / fall(charge, "dl", "dlb", "data_line")
+        data_line_common = charge_taken / common_fall(charge, "dl", "dlb", "data_line")
         capacitance = model.total_capacitance(bitline, data_line)
+
+        # mux: charge that the data lines gave up over the voltage-time across both muxes
+        conductance = data_line_common * common_fall(charge, "dl", "dlb", "open") / model.positive(
+            "voltage-time across the mux", -charge["across_open"])
+        pulled = [charge[f"{line}_open_{when}"] for line in ("bl", "dl") for when in ("before", "after")]
+        mux = model.Mux(conductance=conductance, reference_level=sum(pulled) / len(pulled),
+                        threshold=cell["mux_threshold"], channel=cell["mux_channel"],
+                        start_level=charge["bl_open_before"])
+        tau = model.mux_time_constant(bitline, data_line, conductance)
         time = model.integration_time(read["word_line_rise"], read["sense_enable_rise"])
         current = cell["read_current"]
 
-        # split, model and transistors
-        predicted = model.split(current, time, capacitance)
+        # split: the cell's current follows its word line, and the mux its gate, which rises with sae
+        predicted_bitline, predicted = model.read_splits(*read_inputs(measured), bitline, data_line, mux)
+        constant = model.data_line_split(current, time, bitline, data_line, conductance)
         transistor = read["dlb_at"] - read["dl_at"]
         transistor_bitline = read["blb_at"] - read["bl_at"]
         model.positive("transistor split", transistor)
@@ -431,18 +623,18 @@ def main():
         load = model.load_offset(model.load_mismatch(node_units, unit_w, unit_l), gm_over_id)
         offset = model.offset_sigma(input_pair, latch_pair, reset_pair, gain, load)
 
-        # trim residue; the channels scale with their gate area, and at mid-code only a half unit is on, on
-        # either node
+        # trim step over the range, from the integration nodes of the extracted slice at its ends
+        nodes = {code: node_capacitance(measured["node"], code) for code in TRIM_CODES}
+        low, high = TRIM_CODES[0], TRIM_CODES[-1]
+        step = model.range_step(model.node_offset(*nodes[low], gm_over_id), model.node_offset(*nodes[high], gm_over_id),
+                                high - low)
+
+        # residue; at mid-code only a half unit is on, on either node
         half_units = gate_area(lines, HALF_CHANNEL) / 2 / (unit_w * unit_l)
         if not half_units:
             raise BenchError(f"{SENSEAMP} has no half unit")
-        channel_on, channel_off = noise["channel_on_c"], noise["channel_off_c"]
-        unit = channel_on - channel_off
-        node = measured["wire"] + node_units * channel_off + half_units * unit
-        step = model.trim_step(unit, node, gm_over_id)
         unit_sigma = model.load_mismatch(1, unit_w, unit_l) / math.sqrt(2)
-        mid_code_units = half_units
-        residue = model.residue_sigma(step, model.step_mismatch(step, unit_sigma, mid_code_units))
+        residue = model.residue_sigma(step, model.step_mismatch(step, unit_sigma, half_units))
 
         # noise and error rate
         frequencies, density = measured["spectrum"]
@@ -451,28 +643,40 @@ def main():
         untrimmed = model.total_sigma(offset, noise_sigma)
         q = model.q_factor(predicted, trimmed)
         q_untrimmed = model.q_factor(predicted, untrimmed)
-        needed = model.time_for_error_rate(current, capacitance, trimmed, TARGET_LOG10_BER)
+        needed = model.time_for_error_rate(current, capacitance, trimmed, TARGET_LOG10_BER, bitline, conductance)
     except (BenchError, model.ModelError) as error:
         print(f"lovage.model_bench: {error}", file=sys.stderr)
         return 1
 
-    rows = [("read_current_ua", current * 1e6, "model input, one cell at the precharge level"),
-            ("bitline_ff", bitline * 1e15, "model input, charge measurement with the mux closed"),
-            ("data_line_ff", data_line * 1e15, "model input, charge measurement with the mux open"),
+    middle = TRIM_CODES[len(TRIM_CODES) // 2]
+    rows = [("read_current_ua", current * 1e6, "model input, one cell with its word line at VDD"),
+            ("bitline_ff", bitline * 1e15, "model input, pull of bl0 with the mux closed"),
+            ("data_line_ff", data_line * 1e15, "model input, pull of dl with the mux closed"),
+            ("mux_conductance_us", conductance * 1e6, "model input, pull of bl0 with the mux open"),
+            ("mux_threshold_v", cell["mux_threshold"], "model input, the mux pfet with its gate at ground"),
+            ("mux_channel_ff", cell["mux_channel"] * 1e15, "model input, the mux pfet on less off"),
+            ("line_level_v", mux.start_level, "model input, bl0 at the word line's time in the charge measurement"),
+            ("mux_time_constant_ps", tau * 1e12, "model, C_bl C_dl / (G (C_bl + C_dl))"),
             ("integration_ps", time * 1e12, "model input, lwl to sae in the transistor read"),
             ("vc_at_word_line_v", read["vc_at"], "transistors"),
-            ("split_mv", predicted * 1e3, "model, I t / C"),
+            ("split_constant_mv", constant * 1e3, "model, constant current and mux from lwl to sae"),
+            ("split_mv", predicted * 1e3, "model, data line at sae, the current following lwl and the mux sel_b"),
             ("split_transistor_mv", transistor * 1e3, "transistors, dlb - dl at sae"),
+            ("split_bitline_mv", predicted_bitline * 1e3, "model, bitline at sae"),
             ("split_bitline_transistor_mv", transistor_bitline * 1e3, "transistors, blb - bl at sae"),
             ("split_error_pct", error, "model against transistors"),
             ("noise_uv", noise_sigma * 1e6, "model, estimate from .noise"),
             ("offset_sigma_mv", offset * 1e3, "model, before trim"),
-            ("trim_step_mv", step * 1e3, "model"),
+            ("node_di_ff", nodes[middle][0] * 1e15, f"model input, di at code {middle}, extracted slice"),
+            ("node_dib_ff", nodes[middle][1] * 1e15, f"model input, dib at code {middle}, extracted slice"),
+            ("node_wire_ff", measured["wire"] * 1e15, "model input, extracted wire on dib"),
+            ("trim_step_mv", step * 1e3, f"model, mean step from code {low} to {high}"),
             ("residue_sigma_mv", residue * 1e3, "model, after trim"),
             ("q", q, "model, after trim"),
             ("ber_log10", model.log10_bit_error_rate(q), "model, after trim"),
             ("ber_untrimmed_log10", model.log10_bit_error_rate(q_untrimmed), "model, before trim"),
-            ("integration_for_ber_ps", needed * 1e12, f"model, integration for a BER of 1e{TARGET_LOG10_BER}")]
+            ("integration_for_ber_ps", needed * 1e12,
+             f"model, constant current and mux, integration for a BER of 1e{TARGET_LOG10_BER}")]
     for name, value, source in rows:
         print(f"{name} = {value:.4g}")
         print(f"# {name}: {source}")

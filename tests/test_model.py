@@ -1,9 +1,12 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from lovage import model, model_bench
-from lovage.model_bench import BenchError, figures, spectrum, wire_capacitance
+from lovage.model_bench import BenchError, cell_current, figures, spectrum, wire_capacitance
+
+CASES = Path(__file__).parent / "cases"
 
 
 # split
@@ -43,6 +46,111 @@ def test_missing_or_garbled_split_parameters_raise(current, time, capacitance):
 def test_missing_capacitance_raises():
     with pytest.raises(model.ModelError):
         model.total_capacitance(20e-15, None)
+
+
+# bitline and data line behind the mux
+
+def test_a_shorted_mux_gives_the_charge_over_both_lines():
+    expected = 100e-6 * 0.1e-9 / 50e-15
+    assert model.data_line_split(100e-6, 0.1e-9, 20e-15, 30e-15, math.inf) == pytest.approx(expected)
+    assert model.bitline_split(100e-6, 0.1e-9, 20e-15, 30e-15, math.inf) == pytest.approx(expected)
+    assert model.data_line_split(100e-6, 0.1e-9, 20e-15, 30e-15, 1e3) == pytest.approx(expected, rel=1e-6)
+
+
+def test_an_open_mux_leaves_the_data_line_and_the_bitline_takes_it_all():
+    assert model.data_line_split(100e-6, 0.1e-9, 20e-15, 30e-15, 0.0) == 0.0
+    assert model.bitline_split(100e-6, 0.1e-9, 20e-15, 30e-15, 0.0) == pytest.approx(0.5)
+    assert model.data_line_split(100e-6, 0.1e-9, 20e-15, 30e-15, 1e-12) < 1e-6
+
+
+def test_two_capacitor_split_by_hand():
+    # tau = 12 fF / 200 uS = 60 ps; V_dl = 2e9 V/s (100 ps - 60 ps (1 - e^(-5/3))) = 102.665 mV, and the
+    # bitline leads by 100 uA 60 ps / 20 fF (1 - e^(-5/3)) = 243.337 mV
+    assert model.mux_time_constant(20e-15, 30e-15, 200e-6) == pytest.approx(60e-12)
+    data_line = model.data_line_split(100e-6, 0.1e-9, 20e-15, 30e-15, 200e-6)
+    bitline = model.bitline_split(100e-6, 0.1e-9, 20e-15, 30e-15, 200e-6)
+    assert data_line == pytest.approx(0.1026651, rel=1e-6)
+    assert bitline == pytest.approx(0.3460024, rel=1e-6)
+    assert 20e-15 * bitline + 30e-15 * data_line == pytest.approx(100e-6 * 0.1e-9)
+
+
+def test_data_line_trails_the_shorted_split_by_tau_once_settled():
+    tau = model.mux_time_constant(20e-15, 30e-15, 200e-6)
+    late = model.data_line_split(100e-6, 2e-9, 20e-15, 30e-15, 200e-6)
+    assert late == pytest.approx(100e-6 * (2e-9 - tau) / 50e-15, rel=1e-9)
+
+
+def test_data_line_starts_as_a_parabola():
+    # for t << tau, V_dl = I t^2 / (2 tau C), where the closed form cancels
+    tau = model.mux_time_constant(20e-15, 30e-15, 1e-9)
+    assert model.data_line_split(100e-6, 1e-12, 20e-15, 30e-15, 1e-9) == pytest.approx(
+        100e-6 * 1e-24 / (2 * tau * 50e-15), rel=1e-3)
+
+
+@pytest.mark.parametrize("conductance", [-1e-4, None, "x", math.nan, True])
+def test_garbled_mux_conductance_raises(conductance):
+    with pytest.raises(model.ModelError):
+        model.data_line_split(100e-6, 0.1e-9, 20e-15, 30e-15, conductance)
+
+
+def wide_mux(conductance):
+    """A mux whose level and gate do not move its conductance: zero threshold, lines at a megavolt."""
+    return model.Mux(conductance=conductance, reference_level=1e6, threshold=0.0, channel=0.0, start_level=1e6)
+
+
+def test_read_at_constant_current_and_conductance_follows_the_equation():
+    times = [k * 0.1e-12 for k in range(1001)]
+    bitline, data_line = model.read_splits(times, [100e-6] * len(times), [0.0] * len(times), 20e-15, 30e-15,
+                                           wide_mux(200e-6))
+    assert data_line == pytest.approx(model.data_line_split(100e-6, 0.1e-9, 20e-15, 30e-15, 200e-6), rel=1e-6)
+    assert bitline == pytest.approx(model.bitline_split(100e-6, 0.1e-9, 20e-15, 30e-15, 200e-6), rel=1e-6)
+
+
+def test_mux_conductance_follows_its_overdrive():
+    mux = model.Mux(conductance=200e-6, reference_level=1.7, threshold=0.7, channel=0.0, start_level=1.8)
+    assert mux.conductance_at(1.7, 0.0) == pytest.approx(200e-6)
+    assert mux.conductance_at(1.2, 0.0) == pytest.approx(100e-6)
+    assert mux.conductance_at(1.7, 0.5) == pytest.approx(100e-6)
+    assert mux.conductance_at(1.7, 1.2) == 0.0
+
+
+def test_falling_lines_slow_the_mux():
+    times = [k * 0.25e-12 for k in range(801)]
+    currents, gates = [100e-6] * len(times), [0.0] * len(times)
+    near = model.Mux(conductance=200e-6, reference_level=1.8, threshold=1.2, channel=0.0, start_level=1.8)
+    _, slowed = model.read_splits(times, currents, gates, 20e-15, 30e-15, near)
+    assert slowed < 0.9 * model.data_line_split(100e-6, 0.2e-9, 20e-15, 30e-15, 200e-6)
+
+
+def test_pulled_side_pinching_off_first_adds_half_the_channel_difference_to_each_line():
+    # 15 fC on an isolated 20 fF bitline leaves the pulled side's lines 0.375 V below the other's, so as the
+    # gate rises past both cutoffs the other side gives up 1 fF x 0.375 V more, half to each line
+    mux = model.Mux(conductance=0.0, reference_level=1.8, threshold=0.5, channel=1e-15, start_level=1.8)
+    bitline, data_line = model.read_splits([0, 1e-10, 2e-10, 3e-10], [100e-6, 100e-6, 0, 0], [0, 0, 0, 1.8],
+                                           20e-15, 30e-15, mux)
+    assert bitline == pytest.approx(0.75 + 0.1875e-15 / 20e-15)
+    assert data_line == pytest.approx(0.1875e-15 / 30e-15)
+
+
+def test_no_current_gives_no_split_whatever_the_gate_does():
+    mux = model.Mux(conductance=200e-6, reference_level=1.8, threshold=0.5, channel=1e-15, start_level=1.8)
+    assert model.read_splits([0, 1e-10, 2e-10], [0, 0, 0], [0, 0.9, 1.8], 20e-15, 30e-15, mux) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("times, currents, gates", [
+    ([0.0], [1e-4], [0.0]), ([0.0, 1e-10], [1e-4], [0.0, 0.0]), ([0.0, 0.0], [1e-4, 1e-4], [0.0, 0.0]),
+    ([0.0, 1e-10], [1e-4, -1e-4], [0.0, 0.0]), ([0.0, 1e-10], [1e-4, "x"], [0.0, 0.0]),
+    ([0.0, 1e-10], [1e-4, 1e-4], [0.0, math.nan])])
+def test_garbled_read_raises(times, currents, gates):
+    with pytest.raises(model.ModelError):
+        model.read_splits(times, currents, gates, 20e-15, 30e-15, wide_mux(200e-6))
+
+
+def test_mux_below_its_threshold_raises():
+    with pytest.raises(model.ModelError):
+        model.Mux(conductance=200e-6, reference_level=0.5, threshold=0.7, channel=0.0, start_level=1.8)
+    with pytest.raises(model.ModelError):
+        model.read_splits([0.0, 1e-10], [1e-4, 1e-4], [0.0, 0.0], 20e-15, 30e-15, 200e-6)
 
 
 # offset
@@ -99,8 +207,23 @@ def test_step_mismatch_adds_to_the_residue():
     assert model.residue_sigma(3e-3, mismatch) == pytest.approx(math.sqrt(3e-3 ** 2 / 12 + mismatch ** 2))
 
 
-def test_trim_step_from_switched_capacitance():
-    assert model.trim_step(1e-15, 50e-15, 5.0) == pytest.approx(4e-3)
+def test_equal_integration_nodes_give_no_offset():
+    assert model.node_offset(15e-15, 15e-15, 10.0) == 0.0
+
+
+def test_node_offset_is_the_log_of_the_load_ratio_over_gm_over_id():
+    assert model.node_offset(16.5e-15, 15e-15, 10.0) == pytest.approx(math.log(1.1) / 10)
+    assert model.node_offset(15e-15, 16.5e-15, 10.0) == pytest.approx(-math.log(1.1) / 10)
+    # a small load difference gives (dC / C) / (gm / ID)
+    assert model.node_offset(15.015e-15, 15e-15, 10.0) == pytest.approx(1e-3 / 10, rel=1e-3)
+
+
+def test_range_step_is_the_mean_over_the_codes():
+    assert model.range_step(-25e-3, 20e-3, 15) == pytest.approx(3e-3)
+    with pytest.raises(model.ModelError):
+        model.range_step(20e-3, -25e-3, 15)
+    with pytest.raises(model.ModelError):
+        model.range_step(-25e-3, 20e-3, 0)
 
 
 def test_missing_step_raises():
@@ -171,6 +294,18 @@ def test_time_for_error_rate_inverts_the_rate():
     assert time == pytest.approx(6.0 * 5e-3 * 50e-15 / 100e-6, rel=1e-6)
 
 
+def test_error_rate_behind_the_mux_needs_a_later_sae():
+    target = math.log10(model.bit_error_rate(6.0))
+    time = model.time_for_error_rate(100e-6, 50e-15, 5e-3, target, bitline=20e-15, conductance=200e-6)
+    assert model.data_line_split(100e-6, time, 20e-15, 30e-15, 200e-6) == pytest.approx(6.0 * 5e-3, rel=1e-6)
+    assert time > model.time_for_error_rate(100e-6, 50e-15, 5e-3, target)
+    rows = model.error_rate_against_timing(100e-6, 50e-15, 5e-3, [time], bitline=20e-15, conductance=200e-6)
+    assert rows[0][1] == pytest.approx(6.0 * 5e-3, rel=1e-6)
+    assert rows[0][2] == pytest.approx(target, abs=1e-4)
+    with pytest.raises(model.ModelError):
+        model.time_for_error_rate(100e-6, 50e-15, 5e-3, target, bitline=20e-15, conductance=0.0)
+
+
 @pytest.mark.parametrize("split_volts, sigma", [(0.1, 0.0), (0.1, None), (0.0, 5e-3), ("0.1 V", 5e-3)])
 def test_garbled_q_parameters_raise(split_volts, sigma):
     with pytest.raises(model.ModelError):
@@ -189,6 +324,13 @@ def test_figures_read_named_values():
     assert figures(log, ("read_current", "cell_q"), "cell.sp") == {"read_current": 1.198e-4, "cell_q": 0.0}
 
 
+def test_figures_read_measurements_with_their_window():
+    log = ("across_open         =   -2.08949e-11 from=  3.08000e-09 to=  3.90000e-09\n"
+           "bl_open_before      =  1.864694e+00\n")
+    assert figures(log, ("across_open", "bl_open_before"), "charge.sp") == {"across_open": -2.08949e-11,
+                                                                           "bl_open_before": 1.864694}
+
+
 @pytest.mark.parametrize("log", ["read_current = 1.2e-4\n", "read_current = 1.2e-4\ncell_q = failed\n",
                                  "read_current = nan\ncell_q = 0\n"])
 def test_missing_or_garbled_figures_fail(log):
@@ -203,6 +345,81 @@ def test_garbled_spectrum_fails(tmp_path):
         spectrum(str(path))
     with pytest.raises(BenchError):
         spectrum(str(tmp_path / "missing.txt"))
+
+
+def pull_values(label, before, after):
+    names = ("bl", "blb", "dl", "dlb")
+    values = {f"{name}_{label}_before": value for name, value in zip(names, before)}
+    values.update({f"{name}_{label}_after": value for name, value in zip(names, after)})
+    return values
+
+
+def test_falls_of_a_pull():
+    values = pull_values("bitline", (1.85, 1.85, 1.9, 1.9), (1.42, 1.84, 1.89, 1.9))
+    assert model_bench.fall(values, "bl", "blb", "bitline") == pytest.approx(0.42)
+    assert model_bench.common_fall(values, "bl", "blb", "bitline") == pytest.approx(0.44)
+
+
+def node_log(capacitances):
+    """Log of the node deck for a pair of nodes with capacitances (C_di, C_dib, C_coupling) at every code."""
+    omega = 2 * math.pi * model_bench.NODE_FREQUENCY
+    lines = []
+    for code, (di, dib, coupling) in capacitances.items():
+        y = [[1j * omega * (di + coupling), -1j * omega * coupling],
+             [-1j * omega * coupling, 1j * omega * (dib + coupling)]]
+        determinant = y[0][0] * y[1][1] - y[0][1] * y[1][0]
+        z = {("di", "di"): y[1][1] / determinant, ("dib", "dib"): y[0][0] / determinant,
+             ("di", "dib"): -y[1][0] / determinant, ("dib", "di"): -y[0][1] / determinant}
+        for (source, node), value in z.items():
+            lines += [f"z{code}_{source}_{node}_re = {value.real:.10e}", f"z{code}_{source}_{node}_im = {value.imag:.10e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_node_capacitance_leaves_out_the_coupling_between_the_nodes():
+    log = node_log({code: (15e-15 + code * 0.1e-15, 16e-15, 6e-15) for code in model_bench.TRIM_CODES})
+    values = figures(log, model_bench.node_names(), "node.sp")
+    for code in model_bench.TRIM_CODES:
+        di, dib = model_bench.node_capacitance(values, code)
+        assert di == pytest.approx(15e-15 + code * 0.1e-15, rel=1e-6)
+        assert dib == pytest.approx(16e-15, rel=1e-6)
+
+
+def test_node_deck_probes_both_nodes_at_every_code():
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VDDC": "1.5", "SIGNOFF_HEADER": "header.spice",
+           "SIGNOFF_NETLIST": "cells.spice"}
+    deck = model_bench.node_deck(env, ".subckt lovage_slice a b\n.ends\n.subckt lovage_bitcell a\n.ends\n")
+    assert "ldib xslice.xsa_dib bias 1" in deck and "num_threads=1" in deck
+    for name in model_bench.node_names():
+        assert f"echo {name} = $&{name}" in deck
+    hierarchical = model_bench.node_deck(env, ".subckt lovage_slice a\n.ends\n.subckt lovage_senseamp a\n.ends\n")
+    assert "ldi xslice.xsa.di bias 1" in hierarchical
+
+
+def test_cell_current_rises_with_the_word_line():
+    word_line, current = cell_current(str(CASES / "model_cell_current.txt"), 119.6e-6)
+    assert word_line[0] == pytest.approx(0.214) and word_line[1] == pytest.approx(0.3)
+    assert all(b > a for a, b in zip(word_line, word_line[1:]))
+    assert current[-1] == pytest.approx(119.6e-6)
+
+
+@pytest.mark.parametrize("case, read_current", [("model_cell_current.txt", 130e-6),
+                                                ("model_cell_current_stuck.txt", 0.0),
+                                                ("waveform_garbled.txt", 119.6e-6), ("absent.txt", 119.6e-6)])
+def test_cell_current_that_does_not_reach_the_read_current_fails(case, read_current):
+    with pytest.raises(BenchError):
+        cell_current(str(CASES / case), read_current)
+
+
+def test_steps_hold_each_level_between_changes():
+    assert model_bench.steps("1.8", 0, [(2.4e-9, 1), (4e-9, 0)]) == (
+        f"pwl(0 0 2.4e-09 0 {2.4e-9 + model_bench.EDGE:.6g} 1.8 4e-09 1.8 {4e-9 + model_bench.EDGE:.6g} 0)")
+
+
+def test_read_mux_is_a_pfet_with_literal_sizes():
+    words = model_bench.mux_device()
+    assert words[5].endswith("pfet_01v8")
+    width, length = model_bench.device_size(words)
+    assert width > 0 and length > 0
 
 
 def test_wire_capacitance_sums_every_capacitor_on_a_net():
