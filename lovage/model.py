@@ -161,32 +161,35 @@ def two_capacitor_interval(common, across, current, conductance, step, bitline, 
     return common, settled + (across - settled) * math.exp(-step / tau)
 
 
-def read_splits(times, currents, gates, bitline, data_line, mux):
+def read_splits(times, currents, gates, bitline, data_line, mux, coupled=None):
     """Splits on the bitline and the data line at the last of `times` (V, V).
 
     The cell current and the mux's gate are given at each time and held at the mean of their ends over each
     interval, which the two-capacitor equation solves, so a constant current and conductance give
     data_line_split. The mux's conductance falls as the pulled lines fall and as its gate rises. The
     pulled side's channel pinches off first as the gate rises, so the other side's keeps releasing charge
-    into its bitline and data line, half to each, and that adds to both splits.
+    into its bitline and data line, half to each, and that adds to both splits. coupled is the charge that
+    the wire has taken from the pulled bitline by each time, less the unpulled one's (C).
     """
     bitline, data_line = positive("bitline capacitance", bitline), positive("data-line capacitance", data_line)
     if not isinstance(mux, Mux):
         raise ModelError(f"the mux must be a Mux, not {mux!r}")
+    if coupled is None:
+        coupled = [0.0] * len(times)
     try:
-        points = [(float(t), float(i), float(g)) for t, i, g in zip(times, currents, gates)]
+        points = [(float(t), float(i), float(g), float(q)) for t, i, g, q in zip(times, currents, gates, coupled)]
     except (TypeError, ValueError):
-        raise ModelError("a time, current or gate level is not a number") from None
-    if len(points) < 2 or not len(points) == len(times) == len(currents) == len(gates):
-        raise ModelError("the read needs two or more times, each with a current and a gate level")
-    for time, current, gate in points:
+        raise ModelError("a time, current, gate level or coupled charge is not a number") from None
+    if len(points) < 2 or not len(points) == len(times) == len(currents) == len(gates) == len(coupled):
+        raise ModelError("the read needs two or more times, each with a current, a gate level and a coupled charge")
+    for time, current, gate, charge in points:
         not_negative("time", time)
         not_negative("cell current", current)
-        if not math.isfinite(gate):
-            raise ModelError(f"the mux gate is {gate}")
+        if not math.isfinite(gate) or not math.isfinite(charge):
+            raise ModelError(f"the mux gate is {gate} and the coupled charge {charge}")
 
     common, across = 0.0, 0.0
-    for (t0, i0, g0), (t1, i1, g1) in zip(points, points[1:]):
+    for (t0, i0, g0, q0), (t1, i1, g1, q1) in zip(points, points[1:]):
         step = t1 - t0
         if not step > 0:
             raise ModelError("the read's times must rise")
@@ -197,8 +200,8 @@ def read_splits(times, currents, gates, bitline, data_line, mux):
         # the unpulled side's channel gives up more charge, half to each of its lines
         level = mux.start_level - sum(line_drops(common, across, bitline, data_line)) / 2
         extra = mux.released(mux.start_level, g0, g1) - mux.released(level, g0, g1)
-        common += extra / (bitline + data_line)
-        across += extra / 2 * (1 / bitline - 1 / data_line)
+        common += (extra + q1 - q0) / (bitline + data_line)
+        across += extra / 2 * (1 / bitline - 1 / data_line) + (q1 - q0) / bitline
     return line_drops(common, across, bitline, data_line)
 
 

@@ -261,9 +261,10 @@ def read_deck(env, netlist):
     for name, node in (("bl", "v(bl0)"), ("blb", "v(blb0)"), ("dl", "v(xslice.dl)"), ("dlb", "v(xslice.dlb)")):
         lines.append(f".meas tran {name}_at find {node} when v(sae)={half:g} rise=1")
     lines += [f".meas tran vc_at find v(vc0) when v(xr{READ_ROW}.lwl)={half:g} rise=1",
-              f".save v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(sae) v(sel_b0) v(vc0) v(xr{READ_ROW}.lwl)",
+              f".save v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(sae) v(sel_b0) v(cs0) v(vc0) v(xr{READ_ROW}.lwl)",
               f".tran {seconds(MAX_STEP)} {seconds(stop)} 0 {seconds(MAX_STEP)}",
-              ".control", "run", f"wrdata read_drive.txt v(xr{READ_ROW}.lwl) v(sel_b0)", "quit", ".endc", ".end"]
+              ".control", "run", f"wrdata read_drive.txt v(xr{READ_ROW}.lwl) v(sel_b0) v(cs0) v(vc0)", "quit", ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -508,7 +509,7 @@ def measure(env, devices):
                 "node": figures(logs["node"], node_names(), "node.sp")}
     measured["spectrum"] = spectrum(os.path.join(folder, "input_noise.txt"))
     measured["cell_current"] = cell_current(os.path.join(folder, "cell_current.txt"), cell["read_current"])
-    measured["drive"] = table(os.path.join(folder, "read_drive.txt"), ("word_line", "mux_gate"))
+    measured["drive"] = table(os.path.join(folder, "read_drive.txt"), ("word_line", "mux_gate", "cs", "vc"))
     flat = not has_subcircuit(netlist, "lovage_senseamp")
     measured["wire"] = wire_capacitance(netlist, "xsa_dib") if flat else 0.0
     return measured
@@ -562,18 +563,32 @@ def gate_area(lines, pattern):
     return total
 
 
+def wire_between(first, second):
+    """Array wire capacitance between two nets of column 0 (F)."""
+    for line in COLUMN_WIRE:
+        words = line.split()
+        if {words[1], words[2]} == {first, second}:
+            return float(words[3].rstrip("f")) * 1e-15
+    raise BenchError(f"the column's wire joins no {first} to {second}")
+
+
 def read_inputs(measured):
-    """Times from the word line's start to sae, with the cell's current and the mux's gate at each."""
-    word_line_time, word_line = measured["drive"]["word_line"]
-    gate_time, gate = measured["drive"]["mux_gate"]
+    """Times from the word line's start to sae, with the cell's current, the mux's gate and the charge that
+    cs and vc couple into the bitlines at each."""
+    drive = measured["drive"]
     levels, currents = measured["cell_current"]
     end = measured["read"]["sense_enable_rise"]
-    if not WORD_LINE < end <= min(word_line_time[-1], gate_time[-1]):
-        raise BenchError("read.sp: the written word line and mux gate do not span the read")
+    if not WORD_LINE < end <= min(time[-1] for time, _ in drive.values()):
+        raise BenchError("read.sp: the written word line, mux gate, cs and vc do not span the read")
     count = int(math.ceil((end - WORD_LINE) / MODEL_STEP))
     times = [WORD_LINE + (end - WORD_LINE) * k / count for k in range(count + 1)]
-    cell = numpy.interp(numpy.interp(times, word_line_time, word_line), levels, currents)
-    return times, cell, numpy.interp(times, gate_time, gate)
+    at = {name: numpy.interp(times, *drive[name]) for name in drive}
+    cell = numpy.interp(at["word_line"], levels, currents)
+
+    # cs falls as the local word line draws on it, and takes charge from bl through the array wire
+    coupled = (wire_between("cs0", "bl0") * (at["cs"][0] - at["cs"])
+               - wire_between("vc0", "blb0") * (at["vc"][0] - at["vc"]))
+    return times, cell, at["mux_gate"], coupled
 
 
 def main():
@@ -604,8 +619,10 @@ def main():
         time = model.integration_time(read["word_line_rise"], read["sense_enable_rise"])
         current = cell["read_current"]
 
-        # split: the cell's current follows its word line, and the mux its gate, which rises with sae
-        predicted_bitline, predicted = model.read_splits(*read_inputs(measured), bitline, data_line, mux)
+        # split: the cell's current follows its word line, and the mux its gate, which rises with sae, and the
+        # lines' level
+        times, currents, gates, coupled = read_inputs(measured)
+        predicted_bitline, predicted = model.read_splits(times, currents, gates, bitline, data_line, mux, coupled)
         constant = model.data_line_split(current, time, bitline, data_line, conductance)
         transistor = read["dlb_at"] - read["dl_at"]
         transistor_bitline = read["blb_at"] - read["bl_at"]

@@ -132,6 +132,22 @@ def test_pulled_side_pinching_off_first_adds_half_the_channel_difference_to_each
     assert data_line == pytest.approx(0.1875e-15 / 30e-15)
 
 
+def test_charge_coupled_into_the_bitline_spreads_over_both_lines():
+    times = [k * 1e-12 for k in range(1001)]
+    coupled = [min(1.0, k / 100) * 1e-15 for k in range(1001)]
+    zeros = [0.0] * len(times)
+    open_mux = model.Mux(conductance=0.0, reference_level=1.8, threshold=0.5, channel=0.0, start_level=1.8)
+    assert model.read_splits(times, zeros, zeros, 20e-15, 30e-15, open_mux, coupled) == pytest.approx((0.05, 0.0))
+    bitline, data_line = model.read_splits(times, zeros, zeros, 20e-15, 30e-15, wide_mux(200e-6), coupled)
+    assert bitline == pytest.approx(0.02, rel=1e-6) and data_line == pytest.approx(0.02, rel=1e-6)
+
+
+def test_column_wire_couples_cs_into_the_bitline():
+    assert model_bench.wire_between("bl0", "cs0") == pytest.approx(4.92e-15)
+    with pytest.raises(BenchError):
+        model_bench.wire_between("cs0", "blb0")
+
+
 def test_no_current_gives_no_split_whatever_the_gate_does():
     mux = model.Mux(conductance=200e-6, reference_level=1.8, threshold=0.5, channel=1e-15, start_level=1.8)
     assert model.read_splits([0, 1e-10, 2e-10], [0, 0, 0], [0, 0.9, 1.8], 20e-15, 30e-15, mux) == (0.0, 0.0)
@@ -144,6 +160,12 @@ def test_no_current_gives_no_split_whatever_the_gate_does():
 def test_garbled_read_raises(times, currents, gates):
     with pytest.raises(model.ModelError):
         model.read_splits(times, currents, gates, 20e-15, 30e-15, wide_mux(200e-6))
+
+
+@pytest.mark.parametrize("coupled", [[0.0], [0.0, math.inf], [0.0, "q"]])
+def test_garbled_coupled_charge_raises(coupled):
+    with pytest.raises(model.ModelError):
+        model.read_splits([0.0, 1e-10], [1e-4, 1e-4], [0.0, 0.0], 20e-15, 30e-15, wide_mux(200e-6), coupled)
 
 
 def test_mux_below_its_threshold_raises():
@@ -371,7 +393,8 @@ def node_log(capacitances):
         z = {("di", "di"): y[1][1] / determinant, ("dib", "dib"): y[0][0] / determinant,
              ("di", "dib"): -y[1][0] / determinant, ("dib", "di"): -y[0][1] / determinant}
         for (source, node), value in z.items():
-            lines += [f"z{code}_{source}_{node}_re = {value.real:.10e}", f"z{code}_{source}_{node}_im = {value.imag:.10e}"]
+            name = f"z{code}_{source}_{node}"
+            lines += [f"{name}_re = {value.real:.10e}", f"{name}_im = {value.imag:.10e}"]
     return "\n".join(lines) + "\n"
 
 
