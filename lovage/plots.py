@@ -119,15 +119,16 @@ def error_rate(run, out):
     log = run / "model" / "tt" / "command.log"
     values = figures(log)
     current = needed(values, "read_current_ua", log) * 1e-6
-    capacitance = model.total_capacitance(needed(values, "bitline_ff", log) * 1e-15,
-                                          needed(values, "data_line_ff", log) * 1e-15)
+    bitline = needed(values, "bitline_ff", log) * 1e-15
+    capacitance = model.total_capacitance(bitline, needed(values, "data_line_ff", log) * 1e-15)
+    conductance = needed(values, "mux_conductance_us", log) * 1e-6
     noise = needed(values, "noise_uv", log) * 1e-6
     trimmed = model.total_sigma(needed(values, "residue_sigma_mv", log) * 1e-3, noise)
     untrimmed = model.total_sigma(needed(values, "offset_sigma_mv", log) * 1e-3, noise)
-    times = np.linspace(1e-12, 60e-12, 120)
+    times = np.linspace(1e-12, 80e-12, 160)
     figure, axis = plt.subplots(figsize=SIZE)
     for sigma, label in ((untrimmed, "before trim"), (trimmed, "after trim")):
-        rows = model.error_rate_against_timing(current, capacitance, sigma, times)
+        rows = model.error_rate_against_timing(current, capacitance, sigma, times, bitline, conductance)
         axis.plot([row[0] * 1e12 for row in rows], [row[2] for row in rows], label=label)
     axis.set_ylim(-20, 0)
     axis.set_xlabel("integration before sae (ps)")
