@@ -974,3 +974,71 @@ to 1.22 mV, so the worst trimmed offset reached 4.52 mV, with one sample beyond 
 (same trim bench at ss). Across the three layouts the offset sigma at ss rose as the ``sae`` load fell
 (4.52, 4.96 and 5.36 mV), which suggests that the offset depends on the ``sae`` edge rate. The
 change waits until that dependence is understood.
+
+Model of the split behind the read mux
+--------------------------------------
+
+On the redesigned slice the model missed by 73 to 327% at every corner (clean-clone ``.ci/run`` at commit
+``1f9fd03``), because it took I t / C, which is the bitline's split, while the mux and the data line hold the
+amplifier's split to about a third of it. A two-capacitor form with the measured capacitances and mux
+conductance was still 38 to 134% high. The cell's current follows the slow rise of its local word line (at ss,
+8.8 fC had reached the lines by ``sae`` against I t = 12.8 fC), and the read mux shuts as ``sae`` rises. The
+model now takes the cell's current from the cell's own sweep against its word line, and the mux's conductance
+from its gate and the lines' level.
+
+Releasing precharge 0.7 ns before the pull did not move the transistors' split (155.8 to 155.4 mV at tt):
+the precharge had not been feeding the read. The charge measurement's first sample had been caught in the
+release kick instead (``blb`` rose 38 mV inside the open-mux window). Every pull now starts from a settled
+precharge level, 20 ps after which the first sample is taken.
+
+A differential bitline measurement let an equalizer fault move the model. With the equalizer left on, the
+pair's difference barely fell, the bitline read 932 fF, and the model fell with the transistors. The bitline
+is now taken from the common fall of the pair, which an equalizer cannot move (22.8 fF, against 23.2 fF
+differential at tt). The data line is taken from its own pull, differentially, because ``dl`` and ``dlb``
+couple by about 8 fF through wire and the input pair.
+
+The mux's dependence on the lines' level alone left ss and sf at -11 and -14%. Two more terms came from the
+waveforms. As ``sel_b`` rises, the pulled side's mux pinches off first while the other side still releases
+channel charge (0.62 to 0.67 fF). ``cs`` dips 35 mV at ss as the local word line draws on it, and couples into
+``bl`` through the 4.92 fF of array wire between them. With both terms the model lies within 0.4 to 7.8% at
+the five corners (model bench, extracted slice).
+
+The model's trim step was 2.3 to 2.5 times the trim bench's, because it counted about 8 fF on each
+integration node (wire and off channels). The admittance of the extracted nodes at 100 MHz, biased as in
+integration, gives 14 to 16.5 fF. The nodes also couple through the tail, so the common-mode value (15.3 fF at
+tt) is used, since both nodes fall together in integration. The step now lies 4 to 14% above the trim
+bench's, which takes gm/ID at one bias point.
+
+ngspice's ``wrdata`` read ``v(xcell.lwl) -i(vbl)`` as one difference and wrote two columns, so the current is
+made a vector with ``let`` first. A ``.meas integ`` line prints ``from=`` and ``to=`` after its value, which
+the bench's figure reader now accepts.
+
+Failures met in the search through d_cosim and the model fault
+---------------------------------------------------------------
+
+The trim bench drives the slice's trim pins from the SystemVerilog search through d_cosim, with Icarus
+through ivlng. A second ``tran`` in the same ngspice run set the cosimulation up again, but Icarus did not
+restart: the log reported no ports, the outputs stayed at zero and ngspice exited 0. The search is now its own
+run, and the bisections a second run in the same folder from the logic's code. Both decks place the kit's
+devices in the same order, both list every device's ``delvto``, and the bench fails where the two lists
+differ, so both runs carry the same mismatch sample.
+
+A ``meas`` at the transient's last point fails as out of interval and leaves the vector at its previous value,
+so the chosen code read 11 while the pins held 10 (tt, sample 4). The error went to standard error, which the
+bench did not read. The final code is now read from the vector's last point, and the bench fails on an error
+in either stream.
+
+ngspice lowers ``trtol`` to 1 whenever an XSPICE device is in the circuit. ``set xtrtol=7`` keeps the
+setting that the bisections have always run with.
+
+A hand run of a signoff deck drew a different mismatch sample from signoff's own run (code 7 against 4),
+because signoff starts ngspice in HSPICE compatibility. A hand run needs the same ``.spiceinit`` lines as the
+``[spice]`` section of the configuration.
+
+The model fault was to collapse the transistors' split by gating the column's equalizer from a phase that
+stays on through integration. With ``sel_b`` on its gate, the split at the amplifier's inputs fell by only 22
+to 34% (155.8 to 112.4 mV at tt, model bench), because the 0.42/0.15 equalizer, under half a read mux, carries
+only part of the cell's charge across in the 143 to 177 ps of integration. Any phase that is low through
+integration gives the same split at ``sae``, since the mux isolates the amplifier once ``sae`` rises. A patch
+to the layout script alone failed LVS on the gate counts of ``pre_b`` and ``sel_b``, so the fault patches the
+script and the column schematic together and rebuilds the slice.

@@ -75,6 +75,15 @@ search leaves is centred on zero.
 | search | from the MSB, set the trial bit, fire a calibration cycle, keep the bit when `dout` = 1 |
 | residue | the search ends on the largest code whose calibration offset is negative; the read offset is within half a step of zero where the calibration and read states agree |
 
+The trim bench runs the search on the slice's transistors in two ngspice runs in one folder. In the first, the
+SystemVerilog search (`rtl/lovage_trim_search.sv`, through the wrapper `rtl/lovage_trim_cosim.v`) drives
+the slice's trim pins through d_cosim and Icarus, at a 5 ns clock with one calibration cycle every other
+cycle, and samples the slice's `dout` as the macro would. The wrapper records each calibration cycle's code
+and decision, and the bench replays those decisions through the tested Python search and fails where the
+replayed code differs from the code that the SystemVerilog left on the pins. The second run starts from
+that code and measures the offsets. Both runs list every device's threshold shift, and the bench fails
+where the lists differ, so both carry the same mismatch sample.
+
 The trim bench measures the read offset as a read presents it. One bitline stays at its precharged level and
 the other falls at a steady slope from the release of precharge until `sae` rises, through the column's
 read mux, as a cell at the threshold would pull it. The offset is taken at the amplifier's own inputs, as
@@ -153,8 +162,20 @@ The trim search is a SystemVerilog block, `rtl/lovage_trim_search.sv`. It search
 in parallel, two cycles a bit: one cycle presents the trial code with `ce` and `cal` raised for the next,
 and the calibration cycle's `dout` decides the bit on the edge that ends it. `done` rises with the codes
 eight cycles after `start` and holds until the next `start`. Its self-checking Icarus bench is the
-`trim_rtl` bench, and `lovage/model.py` is the model of a read, whose parameters the `model` bench takes
-from block simulations at each corner.
+`trim_rtl` bench, and the trim bench drives the slice from it through d_cosim (see Trim).
+
+`lovage/model.py` is the model of a read, whose parameters the `model` bench takes from block simulations
+on the extracted slice at each corner. The cell's current follows its local word line into the bitline's
+capacitance, and the read mux joins the bitline to the data line's capacitance through its measured
+conductance, so the split at the amplifier's inputs follows both time constants:
+
+    V_dl(t) = I / (C_bl + C_dl) * (t - tau * (1 - exp(-t / tau))),   tau = C_bl C_dl / (G (C_bl + C_dl))
+
+The bench steps this equation over the read, with the cell current taken from its own sweep against the
+word line and the mux conductance from its gate and the lines' level, and prints the model's split beside
+the transistors'. The model's trim step is the offset that the code's admittance on the extracted
+integration nodes gives through the input pair's gm/ID. Its error rate against `sae` timing and its noise
+estimate are the model's.
 
 `make plots` draws the datasheet's curves under `doc/` from the run folders of the last whole `signoff
 run` (`lovage/plots.py`); the committed curves come from the clean-clone run named under Results.
