@@ -164,7 +164,8 @@ row names the part and the finding stands in ``signoff/pending``.
      - The layout fault rebuilds the GDS (``build = "make layout"``), and the model fault patches what the
        extracted benches simulate.
      - The layout fault is planted in ``signoff/slice.toml`` with its rebuild and fails ``lvs``. The model
-       fault waits for the model and is listed as pending.
+       fault patches the layout script and the column schematic together, rebuilds the slice and fails
+       ``model_split``; the model bench prints the model's split beside the transistors'.
    * - G3
      - Longer pfets on every gate would cost about 3.5 pJ a read and slow access at ss.
      - serious
@@ -181,11 +182,11 @@ row names the part and the finding stands in ``signoff/pending``.
      - Driving the trim bench from the SystemVerilog search at the real clock would double its cost, and a
        replay of decisions that the search itself made proves nothing.
      - serious
-     - The whole run is held to 150 CPU minutes, and the SystemVerilog code is to be compared with the tested
-       Python search replayed on recorded decisions.
-     - The README's run-time table. The SystemVerilog search is built and checked by its own Icarus bench
-       (``trim_rtl``), but the trim bench does not drive the slice from it or replay its decisions yet, as
-       listed in ``signoff/pending``.
+     - The trim bench drives the slice from the SystemVerilog search through d_cosim at a 5 ns clock, records
+       each decision that the transistors make, replays the decisions through the tested Python search and
+       fails where the two codes differ. The whole run is held to 150 CPU minutes where it can be.
+     - ``trim`` bench at every corner (``logic_code`` and ``replay_code``), ``offset_trimmed`` row, and the
+       README's run-time table.
    * - H1
      - A read cost 6.45 pJ at tt against 3 pJ (energy bench, extracted slice), and three recorded attempts
        had taken only 0.23 pJ off it: the cost was in the architecture (ballast trim units on 38 fF
@@ -221,10 +222,13 @@ row names the part and the finding stands in ``signoff/pending``.
      - The model bench measured a data-line capacitance that the precharge was still feeding, and took the
        bitline's split as the data line's, so ``model_split`` missed at sf and fs.
      - serious
-     - Not yet mended: the release before the pull and the data line behind the mux are the next piece of
-       work. On the redesigned slice the model misses at every corner (72.9 to 327.2%, the clean-clone
-       ``.ci/run`` at commit ``1f9fd03``), since the amplifier's split is now a third of the bitline's.
-     - ``model_split`` row, which stands in ``signoff/pending``.
+     - Precharge releases 0.7 ns before the pull, and every sample is taken from a settled level. The model
+       carries the data line behind the read mux through the mux's conductance measured in the same deck,
+       with the cell's current following its word line. The model's trim step counts the admittance of the
+       extracted integration nodes. The design notes (model of the split behind the read mux) hold the
+       steps.
+     - ``model_split`` row at every corner; the model's tests give the two-capacitor equation known
+       answers.
    * - H5
      - The word line stayed open 0.35 ns after ``sae``, so the cell pulled the bitline far past the split that
        sensing used.
@@ -260,5 +264,5 @@ row names the part and the finding stands in ``signoff/pending``.
      - The energy bench's reads are a worst case, and the datasheet says so. ``wen`` now turns on with the
        column's release (both one gate behind the window). A read now draws 0.006 pJ from VDDC at tt
        (energy bench, the clean-clone ``.ci/run`` at commit ``1f9fd03``). R1 names the present cell. The
-       model's trim step waits for the model's rework.
+       model's trim step now counts the extracted nodes' admittance.
      - ``read_energy``, ``write`` pattern and ``energy`` benches; the datasheet's read-energy row.
