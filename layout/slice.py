@@ -14,6 +14,7 @@ SIZES = {
     "latch_p": (1.5, 0.15),
     "reset_d": (0.42, 0.15),
     "reset_s": (0.84, 0.5),
+    "reset_tail": (0.42, 0.18),   # one a half
     "trim": (0.42, 0.28),     # a unit
     "trim_double": (0.42, 0.53),
     "trim_half": (0.42, 0.15),
@@ -416,7 +417,7 @@ def senseamp(d, y0):
     # pfet latch and resets; the latch row, its channel and the input row sit just above them, so that the
     # resets of di and dib reach the sense channel directly
     y_p = y_vdd + 0.45
-    pfets = [SIZES[key] for key in ("latch_p", "reset_s", "reset_d")]
+    pfets = [SIZES[key] for key in ("latch_p", "reset_s", "reset_d", "reset_tail")]
     # the latch outputs sit on either side of sae, so that its edges kick both alike
     pn_channel = Channel(d, y_p + max(w for w, l in pfets) + 0.59, ["resetb", "sae", "setb", "spare", "armed"])
     y_l = pn_channel.top + 0.54
@@ -446,7 +447,25 @@ def senseamp(d, y0):
         sense.drop(reset_d.sd[1], reset_d.mid, own["d"])
         pn_channel.li(reset_d.gx[0], reset_d.gate_y[0], "sae")
         pn_channel.via(c + SPINE["q"], own["q"])
+
+        # tail reset, its drop between the vss and q spines
+        w, l = SIZES["reset_tail"]
+        x -= 0.27 + mos_length(l)
+        reset_tail = Mos(d, "p", x, y_p, w, l, 1, "top")
+        li_to(d, reset_tail.sd[0], reset_tail.li_y[0][0], y_vdd)
+        pn_channel.li(reset_tail.gx[0], reset_tail.gate_y[0], "sae")
         edge["pfet"] = c - x
+
+        # the drop jogs on met3 over the latch row and lands inside the tail track's own span, because a longer
+        # tail track would run beside di further on one side than beside dib on the other
+        x_drop, x_land, y_jog = reset_tail.sd[1], c - 1.3, y_l + 1.2
+        stack(d, x_drop, reset_tail.mid)
+        spine(d, x_drop, reset_tail.mid, y_jog)
+        via2(d, x_drop, y_jog)
+        d.box("met3", x_drop - 0.165, y_jog - 0.185, x_land + 0.165, y_jog + 0.185)
+        via2(d, x_land, y_jog)
+        spine(d, x_land, y_jog, sense.y["tail"])
+        sense.via(x_land, "tail")
 
     both(d, pfet_half)
     reach = max(edge.values()) + 0.4
