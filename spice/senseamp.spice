@@ -27,7 +27,7 @@ xrdib dib sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xrsetb setb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrresetb resetb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * the tail is held at vdd while sae is low, so that a decision does not depend on how long ago the last one was
-* minimum devices, one a half for the drawn symmetry, restore it within 0.1 mV in 2 ns at ss against the 5 ns
+* minimum devices, one a half for the drawn symmetry, restore it within 0.5 mV in 2 ns at ss against the 5 ns
 * that sae is low, and at 0.18 um they leak a tenth of what 0.15 um would into the tail while sae is high at ff
 xrtail0 tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrtail1 tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
