@@ -1042,3 +1042,31 @@ only part of the cell's charge across in the 143 to 177 ps of integration. Any p
 integration gives the same split at ``sae``, since the mux isolates the amplifier once ``sae`` rises. A patch
 to the layout script alone failed LVS on the gate counts of ``pre_b`` and ``sel_b``, so the fault patches the
 script and the column schematic together and rebuilds the slice.
+
+Amplifier's offset depended on its last decision
+------------------------------------------------
+
+The first trim bench through d_cosim moved the worst trimmed offset at ff from 3.53 to 4.88 mV (30 samples,
+``signoff sim`` at commit ``40e87e2``), and the residue to 1.13 steps. The search's calibration cycles run
+back to back, while each bisection of the offset starts from a DC operating point. After ``sae`` falls, the
+amplifier's tail recharged only through the input pair in subthreshold: it stood at 1.41 V at DC and at
+1.17 V after a decision at tt, and was still recovering 20 ns later. The amplifier's threshold therefore
+depended on how long ago it had last fired, so the search kept trials that a read after idle did not
+support. Longer clock periods in the bench (up to 20 ns) gave the same decisions.
+
+Two minimum pfets (0.42/0.18, one in each half of the reset row) now hold the tail at VDD while ``sae`` is
+low, so the tail stands at VDD on every rise of ``sae`` (1.9799 V on each of four cycles at ff). The worst
+trimmed offset fell to 3.49 mV at ff, 3.32 at tt, 3.46 at ss, 3.04 at sf and 2.65 at fs (30 samples a corner,
+``signoff sim`` on the extracted slice). The tail now falls from VDD before the input pair conducts in every
+decision, which costs 0.11 ns of access at ss (4.18 to 4.29 ns) and 0.16 pJ a read at tt (5.42 to 5.58 pJ,
+energy bench). The old figures had relied on a tail still low from the previous read.
+
+The first drawing lengthened the tail track out to the new pfets, and extraction gave 2.08 fF from the tail
+to ``di`` against 1.87 fF to ``dib``, because the latch's common-centroid row runs the ``di`` track 1.3 um
+further out than the ``dib`` track. Each drop now jogs on met3 over the latch row and lands inside the
+track's own span, which leaves 0.06 fF between the two.
+
+The residue still leans positive (up to 1.33 steps at ss). In calibration cycles ``dl`` - ``dlb`` at the
+half-swing point of ``sae`` is +0.6 to +2.9 mV, because ``sae``'s edge kicks both data lines up by about 37 mV
+with about 5% asymmetry, and the sample falls inside that kick. That is a separate cause, present before
+the tail reset, and is listed in ``signoff/pending``.
