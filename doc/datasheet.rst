@@ -70,7 +70,9 @@ equalizer of the selected column group release, the read mux opens and the word 
 (``tc``) ``sae`` rises and the read mux shuts in the same number of gates, so the latch's kickback stays off
 the bitlines, and ``cs`` falls two gates after the mux has shut, which drops the local word line so the cell
 stops pulling. The mux stays shut until the next precharge. ``sae`` is held until the clock's falling edge,
-long after the output latch has set, and the amplifier's tail is cut once its latch has decided. ``dout``
+long after the output latch has set. The amplifier's tail is cut once its latch has decided, and is held at
+VDD while ``sae`` is low, so every decision starts from the same state however recently the last one was
+made. ``dout``
 holds the decision until the next read or calibration cycle. A write drives the data lines through the
 write mux while the word line is high; ``wen`` turns on with the column's release, and stays on until after
 ``cs`` has fallen, so no written bitline floats.

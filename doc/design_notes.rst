@@ -1059,7 +1059,10 @@ low, so the tail stands at VDD on every rise of ``sae`` (1.9799 V on each of fou
 trimmed offset fell to 3.49 mV at ff, 3.32 at tt, 3.46 at ss, 3.04 at sf and 2.65 at fs (30 samples a corner,
 ``signoff sim`` on the extracted slice). The tail now falls from VDD before the input pair conducts in every
 decision, which costs 0.11 ns of access at ss (4.18 to 4.29 ns) and 0.16 pJ a read at tt (5.42 to 5.58 pJ,
-energy bench). The old figures had relied on a tail still low from the previous read.
+energy bench). The old figures had relied on a tail still low from the previous read. The longer decision
+also lets the data line catch up: at the crossing of ff, 1.62 V and 85 C the split at the amplifier's inputs
+rose from 78 mV, under the plan's floor of 80 mV, to 84 mV (``make crossings`` at commits ``b6e6bfc`` and
+``9291fd4``).
 
 The first drawing lengthened the tail track out to the new pfets, and extraction gave 2.08 fF from the tail
 to ``di`` against 1.87 fF to ``dib``, because the latch's common-centroid row runs the ``di`` track 1.3 um
