@@ -10,6 +10,9 @@ FIGURES = {"snm_half": ("snm_mv", min), "snm_read": ("snm_mv", min), "wtp": ("wt
 # trim figures that the record also gives: the spread before trim, and each sample's trim range
 PRETRIM = "offset_pretrim_mv"
 RANGE = ("range_low_mv", "range_high_mv")
+RESIDUE = "residue_magnitude_steps"
+# the plan's bound on the residue that the search leaves
+RESIDUE_BOUND = 0.75
 OUTPUTS = ("command.log", "post.log")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
@@ -96,6 +99,9 @@ def rows(corners):
             if len(pretrim) >= 2:
                 row["pretrim_mean"], row["pretrim_sigma"] = statistics(pretrim)
             row["beyond_range"] = sum(beyond_range(values) for values in corner.values.values())
+            residues = [values[RESIDUE] for values in corner.values.values()]
+            row["residue_worst"] = max(residues)
+            row["residue_over_bound"] = sum(residue > RESIDUE_BOUND for residue in residues)
         table.append(row)
     return table
 
@@ -114,6 +120,8 @@ def report(table):
         if "beyond_range" in row:
             measured = row["samples"] - row["failed"]
             parts.append(f"beyond the trim range {row['beyond_range']} of {measured}")
+            parts.append(f"worst residue {row['residue_worst']:.3f} step, over {RESIDUE_BOUND} step "
+                         f"{row['residue_over_bound']} of {measured}")
         lines.append("; ".join(parts))
     return lines
 

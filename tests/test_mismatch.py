@@ -11,7 +11,7 @@ def sample(root, bench, where, number, text, log="command.log"):
 
 def trim_text(trimmed, pretrim, low, high):
     return (f"code = 8\noffset_trimmed_mv = {trimmed}\noffset_pretrim_mv = {pretrim}\n"
-            f"range_low_mv = {low}\nrange_high_mv = {high}\n")
+            f"range_low_mv = {low}\nrange_high_mv = {high}\nresidue_magnitude_steps = {trimmed / 4}\n")
 
 
 def test_cell_statistics_and_worst(tmp_path):
@@ -35,6 +35,8 @@ def test_trim_range_and_failed_sample(tmp_path):
     assert row["worst"] == 3.0
     assert row["beyond_range"] == 1
     assert "beyond the trim range 1 of 2" in mismatch.report([row])[0]
+    assert row["residue_worst"] == 0.75
+    assert row["residue_over_bound"] == 0
 
 
 def test_failed_sample_fails_the_record(tmp_path, capsys):
