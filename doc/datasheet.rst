@@ -87,12 +87,13 @@ cycle's ``dout`` keeps the bit when it is 1. A higher code raises the amplifier'
 .. figure:: timing.png
 
    A read of address 63 (data F) at 30 ns, a read of address 0 at 40 ns and a write of 0 to address 63 at
-   50 ns, at tt on the extracted slice (``timing`` bench, ``signoff sim timing --corner tt`` at commit
-   ``1f9fd03``). ``wlb15`` is the active-low word line of row 15, ``cs3`` the column select and ``vc15``,
+   50 ns, at tt on the extracted slice (``timing`` bench, ``make bench BENCH=timing`` at commit
+   ``9291fd4``). ``wlb15`` is the active-low word line of row 15, ``cs3`` the column select and ``vc15``,
    ``bl15`` and ``blb15`` the cell supply and bitlines of physical column 15, which holds bit 3.
 
-In the read of address 63, ``vc15`` has risen with the clock edge and stands at 1.784 V when ``wlb15`` crosses
-VDD/2 falling, 1.51 ns after the edge; ``sae`` crosses VDD/2 at 1.71 ns and ``dout3`` at 2.53 ns. ``cs3`` falls
+In the read of address 63, ``vc15`` has risen with the clock edge and stands at 1.782 V when ``wlb15`` crosses
+VDD/2 falling, 1.43 ns after the clock crosses VDD/2; ``sae`` crosses VDD/2 at 1.65 ns and ``dout3`` at
+2.52 ns. ``cs3`` falls
 just after ``sae`` and drops the local word line, and the bitlines then hold until the precharge returns at
 the falling clock edge (their fall while ``cs3`` falls is mostly its coupling). The header returns the column
 to VDDC at the falling edge.
