@@ -116,11 +116,11 @@ Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (1.62 V, -4
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one clean-clone run of ``.ci/run`` at commit ``1f9fd03`` (``signoff run
-signoff/lovage.toml``), on 2026-12-25. Mismatch rows use 30 fixed-seed samples at each corner and give mean
-minus 3 sigma (or the worst sample where stated). The source column says whether the figure comes from the
-schematic, the extracted slice (the macro with the drawn slice extracted and the rest on its schematic) or
-the model. Rows marked 'plan' hold the plan's budgets, not the specification's limits.
+Every figure below comes from one clean-clone run of ``.ci/run`` at commit ``9291fd4`` (``signoff run
+signoff/lovage.toml``) on 2026-12-25, on two cores. Mismatch rows use 30 fixed-seed samples at each corner and
+give mean minus 3 sigma (or the worst sample where stated). The source column says whether the figure comes
+from the schematic, the extracted slice (the macro with the drawn slice extracted and the rest on its
+schematic) or the model. Rows marked 'plan' hold the plan's budgets, not the specification's limits.
 
 .. list-table::
    :header-rows: 1
@@ -135,51 +135,51 @@ the model. Rows marked 'plan' hold the plan's budgets, not the specification's l
      - Source
    * - Read access, clock to valid data (ns)
      - at most 5.0
-     - 2.69
-     - 4.18
-     - 1.96
-     - 3.72
-     - 3.32
+     - 2.74
+     - 4.29
+     - 2.00
+     - 3.77
+     - 3.41
      - extracted slice
    * - Split at the amplifier's inputs, ``dl`` - ``dlb`` at ``sae`` (mV)
      - at least 80 (plan)
-     - 110 to 121
-     - 108 to 120
-     - 112 to 121
-     - 93 to 102
-     - 100 to 108
+     - 116 to 130
+     - 111 to 123
+     - 121 to 133
+     - 97 to 109
+     - 105 to 115
      - extracted slice
    * - Bitline split, ``bl`` - ``blb`` at ``sae`` (mV)
      -
-     - 391 to 431
-     - 516 to 564
-     - 368 to 404
-     - 533 to 580
-     - 298 to 321
+     - 411 to 465
+     - 547 to 606
+     - 388 to 436
+     - 574 to 637
+     - 308 to 342
      - extracted slice
    * - Bitline swing in a read (mV)
      -
-     - 882 to 1111
-     - 1092 to 1216
-     - 841 to 1109
-     - 1335 to 1361
-     - 615 to 809
+     - 883 to 1113
+     - 1092 to 1220
+     - 840 to 1104
+     - 1337 to 1363
+     - 614 to 810
      - extracted slice
    * - Cell supply below VDD at the local word line's rise (mV)
      - at most 20 (plan)
      - 12.5
-     - 8.7
-     - 16.9
+     - 8.8
+     - 17.0
      - 9.9
      - 11.5
      - extracted slice
    * - Output latch set to ``sae`` fall, least (ns)
      - positive (plan)
-     - 4.07
-     - 3.53
-     - 4.34
-     - 3.69
-     - 3.83
+     - 4.03
+     - 3.42
+     - 4.31
+     - 3.64
+     - 3.75
      - extracted slice
    * - Half-selected SNM, VDDC 1.32 V (mV)
      - at least 250
@@ -207,35 +207,35 @@ the model. Rows marked 'plan' hold the plan's budgets, not the specification's l
      - schematic
    * - Offset after trim, worst sample (mV)
      - at most 5
-     - 2.90
-     - 3.35
-     - 3.53
-     - 2.64
-     - 2.83
+     - 3.32
+     - 3.46
+     - 3.49
+     - 3.04
+     - 2.65
      - extracted slice
    * - Offset sigma before trim (mV)
      - at most 10 (stretch)
-     - 6.28
+     - 6.09
+     - 5.95
+     - 6.29
      - 6.08
-     - 6.57
-     - 6.21
-     - 6.07
+     - 5.99
      - extracted slice
    * - Trim step (mV)
      - 2.3 to 4 (plan)
-     - 3.43 to 3.54
-     - 2.53 to 2.62
-     - 4.16 to 4.31, above
-     - 3.12 to 3.23
-     - 2.67 to 2.78
+     - 3.51 to 3.61
+     - 2.53 to 2.64
+     - 4.30 to 4.44, above
+     - 3.18 to 3.27
+     - 2.73 to 2.81
      - extracted slice
    * - Worst residue after the search (steps)
      - at most 0.75 (plan)
-     - 0.83, above
-     - 1.30, above
-     - 0.83, above
-     - 0.84, above
-     - 1.05, above
+     - 0.93, above
+     - 1.32, above
+     - 0.80, above
+     - 0.93, above
+     - 0.95, above
      - extracted slice
    * - Standby leakage at 1.98 V, 85 C (nA per bit)
      - at most 5
@@ -245,47 +245,155 @@ the model. Rows marked 'plan' hold the plan's budgets, not the specification's l
      -
      -
      - extracted slice
-   * - Read energy at 1.8 V, 27 C (pJ)
-     - at most 3
-     - 5.42, not met
-     -
-     -
-     -
-     -
+   * - Read energy (pJ)
+     - at most 3 at tt
+     - 5.58, not met
+     - 4.41
+     - 6.84
+     - 4.31
+     - 4.49
      - extracted slice
    * - Energy of an idle cycle, ``ce`` low (pJ)
      -
      - 0.24
-     -
-     -
-     -
-     -
+     - 0.12
+     - 0.28
+     - 0.21
+     - 0.20
      - extracted slice
    * - Model split against transistors (%)
      - within 15
-     - 118.5, not met
-     - 327.2, not met
-     - 72.9, not met
-     - 318.5, not met
-     - 127.1, not met
+     - 0.5
+     - 4.6
+     - 2.1
+     - 8.3
+     - 3.7
+     - model against extracted slice
+   * - Model split, ``dl`` - ``dlb`` at ``sae`` (mV)
+     -
+     - 157.0
+     - 49.0
+     - 275.0
+     - 67.7
+     - 90.9
+     - model
+   * - Transistor split in the model bench's read (mV)
+     -
+     - 156.2
+     - 51.4
+     - 269.3
+     - 73.8
+     - 87.6
+     - extracted slice
+   * - Trim step (mV)
+     -
+     - 3.79
+     - 2.86
+     - 4.73
+     - 3.40
+     - 3.07
      - model
    * - Input-referred noise (uV rms)
      -
-     - 364
-     - 350
-     - 373
-     - 325
-     - 477
+     - 361
+     - 347
+     - 371
+     - 322
+     - 473
      - model, estimated from .noise
 
 The half-selected and read SNM are the mean minus 3 sigma of 30 samples. The leakage is the whole macro's
 standby current (341 nA from VDD and 10.9 nA from VDDC) over 256 bits. The read energy counts all that VDD and
-VDDC deliver and credits no charge returned into VDDC. The energy bench reads every word of row 15 with all
-four bits toggling, which is a worst case of the data; the budget of a read by net is in the design notes.
-The bitline's swing after ``sae`` is mostly the coupling of ``cs``'s fall into the floating bitlines. The
-model's split is far from the transistors' on the redesigned slice, since the model does not yet carry the
-data line behind the read mux, so the model rows and the error-rate curve below are optimistic; the model is
-the next piece of work.
+VDDC deliver and credits no charge returned into VDDC. The specification sets it at tt, and the other corners
+are printed for this table. The energy bench reads every word of row 15 with all four bits toggling, which is
+a worst case of the data; the budget of a read by net is in the design notes. The bitline's swing after
+``sae`` is mostly the coupling of ``cs``'s fall into the floating bitlines. The model's split is its
+prediction of ``dl`` - ``dlb`` at ``sae`` in the model bench's own read, whose transistor figure is given beside
+it, and the model's trim step is the mean over the code. In every sample of the trim bench the code that the
+SystemVerilog search left on the pins was the code that the tested Python search reaches from the same
+decisions, and no amplifier's offset lay beyond its trim range.
+
+Mismatch record
+---------------
+
+``make mismatch`` runs the trim bench and the three cell benches with 300 fixed-seed samples at tt and at
+each row's worst corner in CI, once and outside CI (``lovage/mismatch.py`` summarizes the run folders). The
+record below comes from one run at commit ``9291fd4``, which took 120 CPU minutes (``/usr/bin/time``), about
+89 of them in the 600 trim samples. No sample failed. The CI figure beside each row is the same row's figure from the clean-clone run
+named above, with 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Worst of 300
+     - Mean
+     - Sigma
+     - Mean minus 3 sigma
+     - CI, 30 samples
+   * - Half-selected SNM (mV)
+     - tt
+     - 450.1
+     - 500.7
+     - 11.0
+     - 467.7
+     - 453.4
+   * - Half-selected SNM (mV)
+     - sf
+     - 351.2
+     - 402.0
+     - 11.5
+     - 367.6
+     - 354.2
+   * - Read SNM (mV)
+     - tt
+     - 374.7
+     - 415.4
+     - 11.0
+     - 382.5
+     - 376.0
+   * - Read SNM (mV)
+     - sf
+     - 341.4
+     - 374.2
+     - 10.6
+     - 342.4
+     - 332.5
+   * - Write trip (mV)
+     - tt
+     - 839.8
+     - 906.5
+     - 23.8
+     - 835.0
+     - 822.5
+   * - Write trip (mV)
+     - fs
+     - 723.5
+     - 788.9
+     - 24.7
+     - 714.9
+     - 699.3
+   * - Offset after trim (mV)
+     - tt
+     - 3.74
+     - 1.51
+     - 0.99
+     -
+     - 3.32
+   * - Offset after trim (mV)
+     - ff
+     - 3.79
+     - 1.43
+     - 1.01
+     -
+     - 3.49
+
+The offset before trim has a sigma of 6.43 mV at tt and 6.56 mV at ff over the 300 samples (means +4.94 and
++3.60 mV), and no amplifier's offset lies beyond its trim range at either corner. The search's residue exceeds
+the plan's 0.75 step in 45 of 300 samples at tt (worst 1.05 steps) and in 17 at ff (worst 0.86), which the
+residue's row in ``signoff/pending`` lists. The cell rows are limits on the mean minus 3 sigma, and the
+trimmed offset's on the worst sample. Each holds at 300 samples.
 
 Curves
 ------
@@ -306,14 +414,15 @@ Curves
 .. figure:: ber_sae.png
 
    Read bit-error rate against the integration time before ``sae``, from the model with its parameters at
-   tt. The split grows linearly with time, and the offset after trim leaves the residue and the noise.
+   tt. The split on the data line follows the model's two-capacitor equation behind the read mux, and the
+   offset after trim leaves the residue and the noise.
 
 .. figure:: ../layout/slice.png
 
    The drawn slice, 17.6 um wide and 65.7 um tall.
 
 The curves are made by ``python3 -m lovage.plots`` from the run folders of the run above
-(``build/signoff/lovage/spec``). Read energy is specified at tt only, so it has no corner curve.
+(``build/signoff/lovage/spec``), and the drawn slice by ``layout/slice.py --plot``.
 
 Area
 ----
@@ -329,7 +438,7 @@ Per bit                           about 54
 ================================  ============  ==================================================
 
 The control and row decoder hold 780 kit devices (644 and 136, counted by flattening their schematic
-netlists), and the drawn slice holds 195 in 1,156.6 um2 (its extracted netlist, dummies included), 5.9 um2 a
+netlists), and the drawn slice holds 197 in 1,156.6 um2 (its extracted netlist, dummies included), 5.9 um2 a
 device. The estimate above places the control and row decoder at that density; the control grew with the
 read phase for each column group. The array is estimated from the cell pitch under logic rules. Figures are
 from the clean-clone run named above.

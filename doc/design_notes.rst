@@ -1041,7 +1041,11 @@ to 34% (155.8 to 112.4 mV at tt, model bench), because the 0.42/0.15 equalizer, 
 only part of the cell's charge across in the 143 to 177 ps of integration. Any phase that is low through
 integration gives the same split at ``sae``, since the mux isolates the amplifier once ``sae`` rises. A patch
 to the layout script alone failed LVS on the gate counts of ``pre_b`` and ``sel_b``, so the fault patches the
-script and the column schematic together and rebuilds the slice.
+script and the column schematic together and rebuilds the slice. The model takes the bitline from the pair's
+common fall, which the equalizer cannot move, so under the fault its capacitances and its split stay put
+(157.2 mV at tt against 157.0 clean) while the transistors' split falls (156.2 to 114.2 mV). In the
+clean-clone ``.ci/run`` at commit ``9291fd4`` the fault failed ``model_split`` at four corners of five (13.9
+to 53.6%, worst at ff), where the clean slice gives 0.5 to 8.3%.
 
 Amplifier's offset depended on its last decision
 ------------------------------------------------

@@ -194,9 +194,9 @@ row names the part and the finding stands in ``signoff/pending``.
      - serious
      - A budget of the read net by net whose sum is checked against the bench, then the redesign that it
        names: integration nodes without ballast units and a steered bank, a tail cut by the decision, one read
-       phase for each column group, a chain of three taps and a compact redrawn slice. A read now costs
-       5.42 pJ at tt (the clean-clone ``.ci/run`` at commit ``1f9fd03``, extracted slice), still over the
-       limit, so ``read_energy`` stands in ``signoff/pending`` with the parts that the budget names.
+       phase for each column group, a chain of three taps and a compact redrawn slice. A read cost 5.42 pJ
+       at tt after the redesign (the clean-clone ``.ci/run`` at commit ``1f9fd03``, extracted slice) and
+       5.58 pJ with the amplifier's tail reset (the same run at commit ``9291fd4``), still over the limit, so ``read_energy`` stands in ``signoff/pending`` with the parts that the budget names.
      - ``read_energy`` row, and the ``energy_breakdown`` bench, whose parts add up to it; the budget table in
        the design notes (read energy by net).
    * - H2
@@ -204,8 +204,8 @@ row names the part and the finding stands in ``signoff/pending``.
        because the header turned on six gates after ``rd`` and was sized for 40 fF of a 75 fF column.
      - serious
      - The header turns from the registered read mode and column select at the clock edge, with its
-       break-before-make, and is 4/0.25. vc is 8.7 to 16.9 mV below VDD when the local word line rises over
-       the five corners (access bench, the clean-clone ``.ci/run`` at commit ``1f9fd03``, extracted slice).
+       break-before-make, and is 4/0.25. vc is 8.8 to 17.0 mV below VDD when the local word line rises over
+       the five corners (access bench, the clean-clone ``.ci/run`` at commit ``9291fd4``, extracted slice).
      - The access bench prints ``vc_below_vdd_at_word_line_mv`` at every corner; ``read_snm`` row.
    * - H3
      - Calibration held the precharge on through integration, a state that no read presents, which left up
@@ -214,8 +214,8 @@ row names the part and the finding stands in ``signoff/pending``.
      - A calibration cycle is a read without a word line: precharge and equalize release at the read's tap
        with the lines at VDD, and ``rd``, ``cs`` and ``wlen`` stay low; the trim bench's calibration state
        releases in the same way; the half unit is resized. The shift between calibration and read is now
-       0.22 to 0.56 step, but the worst residue is 0.83 to 1.30 steps over the corners (trim bench, 30
-       samples a corner, the clean-clone ``.ci/run`` at commit ``1f9fd03``), over the 0.75 step allowed.
+       0.26 to 0.58 step, but the worst residue is 0.80 to 1.32 steps over the corners (trim bench, 30
+       samples a corner, the clean-clone ``.ci/run`` at commit ``9291fd4``), over the 0.75 step allowed.
      - ``trim`` bench: each sample's residue and shift in steps and each corner's worst residue;
        ``offset_trimmed`` row. A corner whose worst residue exceeds 0.75 step stands in ``signoff/pending``.
    * - H4
@@ -245,16 +245,16 @@ row names the part and the finding stands in ``signoff/pending``.
      - serious
      - ``sae`` is held until the clock's falling edge, well after the output latch has set, and the tail is
        cut by the latch's decision.
-     - The access bench prints ``latch_set_to_sae_fall_min_ps``, which must be positive at every corner (3.53
-       to 4.34 ns over the five corners, the clean-clone ``.ci/run`` at commit ``1f9fd03``); ``access`` row.
+     - The access bench prints ``latch_set_to_sae_fall_min_ps``, which must be positive at every corner (3.42
+       to 4.31 ns over the five corners, the clean-clone ``.ci/run`` at commit ``9291fd4``); ``access`` row.
    * - H7
      - The access bench reported the bitline's split (153 mV at ss) while the amplifier saw 41 to 46 mV.
      - serious
      - A smaller input pair and data line, and the plan's 80 mV floor applied at the amplifier's inputs.
        The README names which split each figure is.
      - The access bench prints ``split_amplifier_min_mv`` (dl - dlb at ``sae``) beside the bitline's
-       ``split_min_mv`` at every corner: 93 to 121 mV over the five corners, with the bitline's 298 to
-       580 mV (the clean-clone ``.ci/run`` at commit ``1f9fd03``).
+       ``split_min_mv`` at every corner: 97 to 133 mV over the five corners, with the bitline's 308 to
+       637 mV (the clean-clone ``.ci/run`` at commit ``9291fd4``).
    * - H8
      - Lesser items of the same review: the energy bench reads every word on row 15 with all four bits
        toggling; ``wen`` turned on about 80 ps before the column's release and fought the precharge; a read
@@ -263,6 +263,6 @@ row names the part and the finding stands in ``signoff/pending``.
      - minor
      - The energy bench's reads are a worst case, and the datasheet says so. ``wen`` now turns on with the
        column's release (both one gate behind the window). A read now draws 0.006 pJ from VDDC at tt
-       (energy bench, the clean-clone ``.ci/run`` at commit ``1f9fd03``). R1 names the present cell. The
+       (energy bench, the clean-clone ``.ci/run`` at commit ``9291fd4``). R1 names the present cell. The
        model's trim step now counts the extracted nodes' admittance.
      - ``read_energy``, ``write`` pattern and ``energy`` benches; the datasheet's read-energy row.

@@ -93,25 +93,26 @@ calibration and read states in steps.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit `1f9fd03` (`signoff run
-signoff/lovage.toml` on 8 cores, 2026-12-25). Mismatch rows use 30 fixed-seed samples at each of the five
+Every figure below comes from one clean-clone run of `.ci/run` at commit `9291fd4` (`signoff run
+signoff/lovage.toml` on two cores, 2026-12-25). Mismatch rows use 30 fixed-seed samples at each of the five
 corners. The macro rows simulate the slice extracted from its layout with the rest of the macro on its
 schematic, and the cell rows the schematic cell. signoff's tables label the macro rows after the bitcell,
-which has no layout, as schematic. Both planted faults of the macro (a local inverter on VDD, and the search
-keeping the wrong branch) were caught. The specification's limits are in
-`signoff/lovage.limits.toml`, and `doc/datasheet.rst` gives every row at every corner.
+which has no layout, as schematic. All three planted faults of the macro (a local inverter on VDD, the search
+keeping the wrong branch, and the column's equalizer on a phase that stays on through sensing) were caught.
+The specification's limits are in `signoff/lovage.limits.toml`, and `doc/datasheet.rst` gives every row at
+every corner.
 
 | row | limit | figure | corners and samples | source |
 |---|---|---|---|---|
-| read access, clock to valid data | at most 5.0 ns | 4.18 ns at ss (tt 2.69, ff 1.96, sf 3.72, fs 3.32) | five corners | extracted slice |
+| read access, clock to valid data | at most 5.0 ns | 4.29 ns at ss (tt 2.74, ff 2.00, sf 3.77, fs 3.41) | five corners | extracted slice |
 | half-selected SNM, mean minus 3 sigma, VDDC 1.32 V | at least 250 mV | 354 mV at sf | five corners, 30 samples | schematic |
 | read SNM, mean minus 3 sigma, cell supply 1.62 V | at least 100 mV | 333 mV at sf | five corners, 30 samples | schematic |
 | write trip, mean minus 3 sigma, VDD 1.98 V | at least 200 mV | 699 mV at fs | five corners, 30 samples | schematic |
-| offset after trim, worst sample | at most 5 mV | 3.53 mV at ff (tt 2.90, ss 3.35, sf 2.64, fs 2.83) | five corners, 30 samples | extracted slice |
-| offset sigma before trim (stretch) | at most 10 mV | 6.57 mV at ff (tt 6.28, ss 6.08, sf 6.21, fs 6.07) | five corners, 30 samples | extracted slice |
+| offset after trim, worst sample | at most 5 mV | 3.49 mV at ff (tt 3.32, ss 3.46, sf 3.04, fs 2.65) | five corners, 30 samples | extracted slice |
+| offset sigma before trim (stretch) | at most 10 mV | 6.29 mV at ff (tt 6.09, ss 5.95, sf 6.08, fs 5.99) | five corners, 30 samples | extracted slice |
 | standby leakage at ff, 1.98 V, 85 C | at most 5 nA per bit | 1.37 nA per bit (341 nA from VDD, 10.9 nA from VDDC) | ff | extracted slice |
-| read energy at tt | at most 3 pJ | 5.42 pJ, not met; 0.24 pJ an idle cycle | tt | extracted slice |
-| model split against transistors | within 15% | 327.2% at ss, not met at any corner (tt 118.5, ff 72.9, sf 318.5, fs 127.1) | five corners | model against extracted slice |
+| read energy at tt | at most 3 pJ | 5.58 pJ, not met; 0.24 pJ an idle cycle (ss 4.41, ff 6.84, sf 4.31, fs 4.49, printed only) | tt | extracted slice |
+| model split against transistors | within 15% | 8.3% at sf (tt 0.5, ss 4.6, ff 2.1, fs 3.7) | five corners | model against extracted slice |
 | checkerboard, 64 words | 64 | 64 at every corner | five corners | extracted slice |
 | inverse checkerboard at tt | 64 | 64 | tt | extracted slice |
 | address as data at tt | 64 | 64 | tt | extracted slice |
@@ -120,16 +121,19 @@ keeping the wrong branch) were caught. The specification's limits are in
 | trim search flow: setup and hold slack, route violations, derate | at least 0 ns, at least 0 ns, 0, at least 5% | 3.04 ns, 0.27 ns, 0, 5% | slow and fast Liberty | OpenROAD on sky130hd |
 | drawn slice: DRC, LVS, slice reads | zero errors, match, 3 reads | clean, match, 3 reads at tt, ss and ff; 1156.6 um2 (`signoff run signoff/slice.toml`, SIGNOFF PASS, with its layout fault caught) | tt, ss, ff | extracted slice |
 
-The access bench gives two splits at the rising edge of `sae`: the bitline's (`bl` - `blb`, 298 to 580 mV
-over the five corners) and the amplifier's (`dl` - `dlb` at its inputs, behind the read mux, 93 to 121 mV),
+The access bench gives two splits at the rising edge of `sae`: the bitline's (`bl` - `blb`, 308 to 637 mV
+over the five corners) and the amplifier's (`dl` - `dlb` at its inputs, behind the read mux, 97 to 133 mV),
 and the plan's floor of 80 mV applies to the amplifier's. It also prints the cell supply's shortfall from VDD
-when the local word line rises (8.7 to 16.9 mV), the bitline's swing in a read (0.61 to 1.36 V, most of it
-the coupling of `cs`'s fall after `sae`) and the margin from the output latch's set to `sae`'s fall (3.53 to
-4.34 ns). The trim bench prints the step, the range, and each sample's residue and shift in steps. The step is
-3.43 to 3.54 mV at tt, 2.53 to 2.62 mV at ss, 4.16 to 4.31 mV at ff, 3.12 to 3.23 mV at sf and 2.67 to
-2.78 mV at fs, inside the plan's 2.3 to 4 mV except at ff. The worst residue is 0.83 to 1.30 steps over the
-corners, above the plan's 0.75. The crossings in `doc/crossings.rst` were taken on an earlier schematic
-slice and were not rerun.
+when the local word line rises (8.8 to 17.0 mV), the bitline's swing in a read (0.61 to 1.36 V, most of it
+the coupling of `cs`'s fall after `sae`) and the margin from the output latch's set to `sae`'s fall (3.42 to
+4.31 ns). The trim bench prints the step, the range, and each sample's residue and shift in steps, and the
+code that the SystemVerilog search left beside the code that the tested Python search reaches from the same
+decisions, which agreed in all 150 samples. The step is 3.51 to 3.61 mV at tt, 2.53 to 2.64 mV at ss, 4.30 to
+4.44 mV at ff, 3.18 to 3.27 mV at sf and 2.73 to 2.81 mV at fs, inside the plan's 2.3 to 4 mV except at ff.
+The worst residue is 0.80 to 1.32 steps over the corners, above the plan's 0.75. The model bench's split
+(model against the transistors at the amplifier's inputs) and the model's trim step and noise are given at
+every corner in the datasheet. `doc/crossings.rst` holds the crossings on the same slice, and the datasheet
+the mismatch record of 300 samples.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -182,31 +186,38 @@ run` (`lovage/plots.py`); the committed curves come from the clean-clone run nam
 
 `make layout` draws the slice, and `signoff run signoff/slice.toml` checks it alone (DRC, LVS, extraction,
 the slice read bench and the planted layout fault). `make crossings` runs each block's shortest bench at the
-crossing corners of `sweeps/crossings.toml`, outside CI; `doc/crossings.rst` records the figures.
+crossing corners of `sweeps/crossings.toml`, outside CI; `doc/crossings.rst` records the figures. `make
+mismatch` runs the trim bench and the cell benches with 300 samples at tt and at each row's worst corner,
+outside CI, and prints the record that `doc/datasheet.rst` carries (worst sample, mean, sigma, failed
+samples, and amplifiers whose offset lies beyond the trim range).
 
 ## Run time
 
-The clean-clone run of `.ci/run` at commit `1f9fd03` took 46.4 minutes of wall time and 191 CPU minutes
-(11,249 s of user and 211 s of system time, `/usr/bin/time`) on 8 cores, with five runs at a time and an
-empty HOME. The minutes of each bench below are the spans of its run folders in that run, from the first
-file written to the last, which is the CPU time of a single-threaded ngspice run on a core of its own; they
-add up to 187 minutes.
+The clean-clone run of `.ci/run` at commit `9291fd4` took 103.2 minutes of wall time and 202.3 CPU minutes
+(11,936 s of user and 204 s of system time, `/usr/bin/time`), pinned to two cores with `taskset` and an empty
+HOME, so `signoff run` ran two simulations at a time. Other runs (the mismatch record and the crossings)
+used the machine's other six cores at the same time. The minutes of each bench below are the spans of its
+run folders in that run, from the first file written to the last, which is the CPU time of a
+single-threaded ngspice run on a core of its own; they add up to 199 minutes.
 
 | bench | runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| checkerboard (five corners and 1.5 V at tt) | 6 | 16.4 to 20.4 | 108.7 |
-| inverse, address | 2 | 18.0, 18.5 | 36.5 |
-| trim | 150 samples | 0.08 to 0.16 | 15.9 |
-| access | 5 | 2.2 to 2.5 | 11.6 |
-| snm_half, snm_read, wtp | 450 | under 0.05 | 7.6 |
-| energy | 1 | 4.5 | 4.5 |
-| trim_flow | 1 | 1.4 | 1.4 |
-| leakage | 1 | 0.6 | 0.6 |
-| model | 5 | under 0.1 | 0.3 |
-| trim_rtl, faults, slice checks, generated files and Python tests | | | about 4, the rest of the 191 |
+| checkerboard (five corners and 1.5 V at tt) | 6 | 14.6 to 18.0 | 100.2 |
+| inverse, address | 2 | 16.9, 17.6 | 34.5 |
+| energy (tt, and the other four corners for the datasheet) | 5 | 4.0 to 5.4 | 23.1 |
+| trim (two ngspice runs a sample, the first with Icarus through d_cosim) | 150 samples | 0.11 to 0.23 | 21.3 |
+| access | 5 | 1.8 to 2.3 | 10.4 |
+| snm_half, snm_read, wtp | 450 | under 0.05 | 6.6 |
+| trim_flow | 1 | 1.1 | 1.1 |
+| leakage | 1 | 0.8 | 0.8 |
+| model | 5 | under 0.2 | 0.6 |
+| trim_rtl, faults, slice checks, generated files and Python tests | | | about 3, the rest of the 202 |
 
-The whole sign-off is within the 200 CPU minutes that a two-core machine can finish inside CI's 120 minutes,
-but over the 150 budgeted, so the budget stands in `signoff/pending`. No two-core run was made. The pattern
-benches run at the cheapest step settings whose words, split at the amplifier's inputs (within 10%) and
-decision margin match a fine reference on a short cut of the checkerboard deck; the comparison is in
-`doc/design_notes.rst`. The eight 128-cycle pattern runs are 145 of the 191 minutes.
+The run finished inside CI's 120 minutes on two cores. It took 11 CPU minutes more than the run at commit
+`1f9fd03` (191): the trim bench through d_cosim added 5.4 (0.14 CPU minutes a sample against 0.11) and the
+read energy at the four other corners added 18.6, while the pattern runs came out 10.5 shorter. That is 2.3
+over the 200 CPU minutes set as the ceiling and 52 over the 150 budgeted, so the budget stands in
+`signoff/pending`. The pattern benches run at the cheapest step settings whose words, split at the
+amplifier's inputs (within 10%) and decision margin match a fine reference on a short cut of the
+checkerboard deck; the comparison is in `doc/design_notes.rst`. The eight 128-cycle pattern runs are 135 of
+the 202 minutes.
