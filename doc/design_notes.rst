@@ -1068,6 +1068,13 @@ also lets the data line catch up: at the crossing of ff, 1.62 V and 85 C the spl
 rose from 78 mV, under the plan's floor of 80 mV, to 84 mV (``make crossings`` at commits ``b6e6bfc`` and
 ``9291fd4``).
 
+The read-energy budget by net on the same netlists (``signoff sim signoff/lovage.toml energy_breakdown --corner
+tt`` at commit ``0e8e734``, whose netlists are those of ``9291fd4``, 4.4 CPU minutes) puts the cost in the
+tails: each amplifier's tail (18.6 fF) now swings 1.76 V every read, 0.059 pJ apiece, and the amplifiers'
+part rose from 1.06 to 1.20 pJ. The budget sums to 6.02 pJ against the bench's 5.58 (+7.9%), with the
+decode and global phases at 2.37 pJ, the clock part at 0.69, the slices' gating at 0.78, the bitlines and
+data lines at 0.63 and the output at 0.34.
+
 The first drawing lengthened the tail track out to the new pfets, and extraction gave 2.08 fF from the tail
 to ``di`` against 1.87 fF to ``dib``, because the latch's common-centroid row runs the ``di`` track 1.3 um
 further out than the ``dib`` track. Each drop now jogs on met3 over the latch row and lands inside the
