@@ -154,13 +154,18 @@ def latch_or_threshold(text, vdd):
     return volts > 0
 
 
-def parse(path, vdd):
-    """Decisions file of one trim run: search trials, the chosen code and the bisections."""
+def split_lines(path):
+    """Words of each non-empty line of a file that the bench or the logic wrote."""
     try:
         with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
+            return [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise TrimError(f"cannot read {path}: {error.strerror}") from None
+
+
+def parse(path, vdd):
+    """Decisions file of one trim run: search trials, the chosen code and the bisections."""
+    rows = split_lines(path)
     chosen, trials, differences, points, at_threshold = None, [], {}, {}, set()
     for row in rows:
         try:
@@ -219,11 +224,7 @@ class SearchLog:
 
 def parse_search_log(path):
     """The logic's own record: each calibration cycle's code and sampled dout, and the code left when done rose."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise TrimError(f"cannot read {path}: {error.strerror}") from None
+    rows = split_lines(path)
     decisions, done = [], None
     for row in rows:
         try:
