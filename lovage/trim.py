@@ -138,14 +138,6 @@ def level(text, vdd):
     return volts > vdd / 2
 
 
-def latch_level(text, vdd):
-    """resetb - setb where the run stopped as a decision; setb low sets dout."""
-    decision = latch_or_threshold(text, vdd)
-    if decision is None:
-        raise ValueError
-    return decision
-
-
 def latch_or_threshold(text, vdd):
     """Decision of a latch, or None where it had not resolved, so that its input sat on the threshold."""
     volts = float(text)
