@@ -82,7 +82,9 @@ read's tap with the bitlines equalized at VDD, the headers stay at VDDC, ``cs`` 
 and the sense amplifiers fire at the read's ``sae``. The trim search in ``rtl/lovage_trim_search.sv`` sets
 each amplifier's code from the MSB, two cycles a bit: one cycle presents the trial code, and the calibration
 cycle's ``dout`` keeps the bit when it is 1. A higher code raises the amplifier's offset by one step, and
-``dout`` = 1 in calibration means a negative offset at the present code.
+``dout`` = 1 in calibration means a negative offset at the present code. The offset figures hold for codes
+that the search found at the present supply. The trim step grows with VDD, and codes found at 1.62 V and held
+at 1.98 V fail the specification's 5 mV, so run the search again after VDD changes.
 
 .. figure:: timing.png
 

@@ -72,7 +72,7 @@ search leaves is centred on zero.
 | offset Vos | `dout` = 1 when `dl` - `dlb` > Vos at the rising edge of `sae` |
 | code | a higher code raises Vos by one step |
 | `dout` in a calibration cycle | 1 means that Vos is negative with the present code |
-| search | from the MSB, set the trial bit, fire a calibration cycle, keep the bit when `dout` = 1 |
+| search | from the MSB, set the trial bit, fire a calibration cycle, keep the bit when `dout` = 1, at the operating supply and again after VDD changes |
 | residue | the search ends on the largest code whose calibration offset is negative; the read offset is within half a step of zero where the calibration and read states agree |
 
 The trim bench runs the search on the slice's transistors in two ngspice runs in one folder. In the first, the
